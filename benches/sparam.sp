@@ -1,0 +1,57 @@
+* sparam: whole amplifier at its trimmed code, S-parameters from 1 to 200 GHz
+.include $ROOT/cells/levels/eband_pa.sp
+
+.param hirange=1
+
+* Supplies and reference
+vvcc vcc 0 {vdd}
+vvdig vdig 0 {vdig}
+iiref 0 iref 50u
+rirefp iref 0 1meg
+
+* Code and range pins, driven as the controller's output buffers drive them
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+xb0 code0 c0 vdig 0 sg13g2_buf_2
+xb1 code1 c1 vdig 0 sg13g2_buf_2
+xb2 code2 c2 vdig 0 sg13g2_buf_2
+xb3 code3 c3 vdig 0 sg13g2_buf_2
+vrange range 0 {hirange*vdig}
+
+* 50 ohm ports
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp eband_pa
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* Trim by the controller's own search, one operating point a step
+op
+let high = v(vdig)
+let code = 0
+let weight = 8
+foreach bit 3 2 1 0
+  alter vc$bit dc = $&high
+  op
+  if v(cmp) > high / 2
+    alter vc$bit dc = 0
+  else
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+echo "trim_code = $&code"
+
+op
+sp lin 399 1e9 200e9
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end

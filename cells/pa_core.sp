@@ -1,0 +1,96 @@
+* PA cell core
+.subckt pa_core inp inn outp outn ibias vcc gnd
+
+* common-emitter pair, 8 unit devices a side at 1.625 mA
+xce1 cep inp ep1 gnd npn13G2 Nx=1
+xce2 cep inp ep2 gnd npn13G2 Nx=1
+xce3 cep inp ep3 gnd npn13G2 Nx=1
+xce4 cep inp ep4 gnd npn13G2 Nx=1
+xce5 cep inp ep5 gnd npn13G2 Nx=1
+xce6 cep inp ep6 gnd npn13G2 Nx=1
+xce7 cep inp ep7 gnd npn13G2 Nx=1
+xce8 cep inp ep8 gnd npn13G2 Nx=1
+xce9 cen inn ep9 gnd npn13G2 Nx=1
+xce10 cen inn ep10 gnd npn13G2 Nx=1
+xce11 cen inn ep11 gnd npn13G2 Nx=1
+xce12 cen inn ep12 gnd npn13G2 Nx=1
+xce13 cen inn ep13 gnd npn13G2 Nx=1
+xce14 cen inn ep14 gnd npn13G2 Nx=1
+xce15 cen inn ep15 gnd npn13G2 Nx=1
+xce16 cen inn ep16 gnd npn13G2 Nx=1
+
+* emitter ballast, 3 ohm each
+xrb1 ep1 tail gnd rsil w=4u l=0.5u
+xrb2 ep2 tail gnd rsil w=4u l=0.5u
+xrb3 ep3 tail gnd rsil w=4u l=0.5u
+xrb4 ep4 tail gnd rsil w=4u l=0.5u
+xrb5 ep5 tail gnd rsil w=4u l=0.5u
+xrb6 ep6 tail gnd rsil w=4u l=0.5u
+xrb7 ep7 tail gnd rsil w=4u l=0.5u
+xrb8 ep8 tail gnd rsil w=4u l=0.5u
+xrb9 ep9 tail gnd rsil w=4u l=0.5u
+xrb10 ep10 tail gnd rsil w=4u l=0.5u
+xrb11 ep11 tail gnd rsil w=4u l=0.5u
+xrb12 ep12 tail gnd rsil w=4u l=0.5u
+xrb13 ep13 tail gnd rsil w=4u l=0.5u
+xrb14 ep14 tail gnd rsil w=4u l=0.5u
+xrb15 ep15 tail gnd rsil w=4u l=0.5u
+xrb16 ep16 tail gnd rsil w=4u l=0.5u
+
+* tail degeneration, 9.5 ohm for 0.25 V at 26 mA
+xrtail tail gnd gnd rsil w=10u l=12.3u
+
+* cascode devices
+xcb1 outp casc cep gnd npn13G2 Nx=1
+xcb2 outp casc cep gnd npn13G2 Nx=1
+xcb3 outp casc cep gnd npn13G2 Nx=1
+xcb4 outp casc cep gnd npn13G2 Nx=1
+xcb5 outp casc cep gnd npn13G2 Nx=1
+xcb6 outp casc cep gnd npn13G2 Nx=1
+xcb7 outp casc cep gnd npn13G2 Nx=1
+xcb8 outp casc cep gnd npn13G2 Nx=1
+xcb9 outn casc cen gnd npn13G2 Nx=1
+xcb10 outn casc cen gnd npn13G2 Nx=1
+xcb11 outn casc cen gnd npn13G2 Nx=1
+xcb12 outn casc cen gnd npn13G2 Nx=1
+xcb13 outn casc cen gnd npn13G2 Nx=1
+xcb14 outn casc cen gnd npn13G2 Nx=1
+xcb15 outn casc cen gnd npn13G2 Nx=1
+xcb16 outn casc cen gnd npn13G2 Nx=1
+
+* bias mirror
+* One unit device at the density of the pair keeps the tail at 16 x ibias in both ranges.
+* A group of N devices at 1/N of that density leaves a fixed Vt ln N between the two sides,
+* which does not halve with the current. With N = 32 the low-range tail came out 18% below
+* half of the high-range tail.
+* The price is mismatch: 10% x sqrt(1 + 1/16) x 26 mV / (V + 26 mV) with V = 0.25 V in the
+* high range and 0.125 V in the low range, 0.97% and 1.8% at one sigma (2.9% and 5.3% at 3 sigma).
+* 167 ohm, 16 x the tail plus the ballast and base-feed drops
+xmir1 ibias ibias mire gnd npn13G2 Nx=1
+xrmir mire gnd gnd rsil w=2u l=47u
+
+* base feed, 400 ohm to the bypassed mirror node
+xrbasep ibias inp gnd rppd w=1u l=1.35u
+xrbasen ibias inn gnd rppd w=1u l=1.35u
+xcbias ibias gnd cap_cmim w=25u l=25u
+
+* cascode base divider
+* 1 mA through 2.5 kohm sets 0.79 vcc and sinks the reversed base current of the cascode
+* devices under avalanche at ff_85c. The 1 pF bypass sits behind 1.1 kohm. With less than
+* about 1 kohm in series the common mode of the cascode showed reflection gain between 50
+* and 90 GHz at ff_0c, so the bypass only filters the supply below 150 MHz.
+xrctop vcc casc gnd rppd w=2u l=3.65u
+xrcbot casc gnd gnd rppd w=2u l=15.2u
+xrcdamp casc cascd gnd rppd w=1u l=4u
+xccasc cascd gnd cap_cmim w=25.8u l=25.8u
+
+* estimated wire loads
+cwinp inp gnd 3f
+cwinn inn gnd 3f
+cwcep cep gnd 3f
+cwcen cen gnd 3f
+cwoutp outp gnd 5f
+cwoutn outn gnd 5f
+cwtail tail gnd 3f
+cwcasc casc gnd 3f
+.ends pa_core
