@@ -37,9 +37,8 @@ rsrcp srcp inp {rsource/2}
 rsrcn srcn inn {rsource/2}
 
 * load, centre at vcc like the combiner's input loop
-rloadp outp loadc {zload/2}
-rloadn outn loadc {zload/2}
-vloadc loadc vcc 0
+rloadp outp vcc {zload/2}
+rloadn outn vcc {zload/2}
 
 * probes
 .save v(srcp) v(srcn) v(outp) v(outn) v(ibdrv) v(ibpa) v(xbr.drvinp) v(xbr.drvinn) v(xbr.drvoutp)
@@ -118,6 +117,5 @@ echo "pstart $&pstart_v" >> branch_meta.txt
 echo "pstep $&pstep_v" >> branch_meta.txt
 echo "zload $&zload_v" >> branch_meta.txt
 echo "rsource $&rsource_v" >> branch_meta.txt
-rusage totaltime
 .endc
 .end

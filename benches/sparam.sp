@@ -32,21 +32,26 @@ xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp eband_pa
 set num_threads=1
 
 * Trim by the controller's own search, one operating point a step
+* Each op opens a new plot, so the running code is kept in variables.
 op
 let high = v(vdig)
-let code = 0
-let weight = 8
+set high = "$&high"
+set code = 0
+set weight = 8
 foreach bit 3 2 1 0
-  alter vc$bit dc = $&high
+  alter vc$bit dc = $high
   op
-  if v(cmp) > high / 2
+  let level = v(cmp)
+  if level > $high / 2
     alter vc$bit dc = 0
   else
-    let code = code + weight
+    let sum = $code + $weight
+    set code = "$&sum"
   end
-  let weight = weight / 2
+  let half = $weight / 2
+  set weight = "$&half"
 end
-echo "trim_code = $&code"
+echo "trim_code = $code"
 
 op
 sp lin 399 1e9 200e9

@@ -3,6 +3,8 @@
 .param ramp=1u
 
 * stand-in of a core's ibias input: four diode-connected units over rsil
+* Self-heating is off in the stand-ins, because diodes that jump from zero to 1.6 mA
+* in a few ns give the kit's thermal node a NaN.
 .subckt startup_load pin gnd rdeg=123
 vm pin p 0
 xq1 p p e gnd npn13G2 Nx=1 selft=0
@@ -34,7 +36,7 @@ rrange rsrc range 1k
 
 xbias iref code0 code1 code2 code3 range ready ipa1 ipa2 ipa3 ipa4 idrv1 idrv2 idrv3 idrv4 irep itgt vcc vdig 0 bias
 
-* loads
+* loads, and the comparator's target resistor on itgt
 xl1 ipa1 0 startup_load rdeg=123
 xl2 ipa2 0 startup_load rdeg=123
 xl3 ipa3 0 startup_load rdeg=123
@@ -43,8 +45,8 @@ xd1 idrv1 0 startup_load rdeg=267
 xd2 idrv2 0 startup_load rdeg=267
 xd3 idrv3 0 startup_load rdeg=267
 xd4 idrv4 0 startup_load rdeg=267
-xlr irep 0 startup_load rdeg=246
-rtgt vcc itgt 2.4k
+xlr irep 0 startup_load rdeg=123
+xrtgt vcc itgt 0 rppd w=4u l=37.1u
 
 .save v(vcc) v(vdig) v(ready) i(v.xl1.vm)
 .options method=gear reltol=1e-4
@@ -55,57 +57,63 @@ set num_threads=1
 * 1 us ramp
 alterparam ramp=1u
 reset
-tran 10n 20u 0 100n
-  let t90 = -1
-  let t95 = -1
-  let tready = -1
-  meas tran vfinal find v(vcc) at=20u
-  meas tran ifinal find i(v.xl1.vm) at=20u
-  meas tran vdfinal find v(vdig) at=20u
-  let v90 = 0.9*vfinal
-  let i95 = 0.95*ifinal
-  let vhalf = 0.5*vdfinal
-  meas tran t90 when v(vcc)=$&v90 rise=1
-  meas tran t95 when i(v.xl1.vm)=$&i95 rise=last
-  meas tran tready when v(ready)=$&vhalf rise=1
-  if t95 > 0
-    let settle = (t95 - t90)*1e6
-    if settle < 0
-      let settle = 0
-    end
-    echo settle_us = $&settle
+tran 10n 10u 0 100n
+let t90 = -1
+let t95 = -1
+let tready = -1
+meas tran vfinal find v(vcc) at=10u
+meas tran ifinal find i(v.xl1.vm) at=10u
+meas tran vdfinal find v(vdig) at=10u
+let v90 = 0.9*vfinal
+let i95 = 0.95*ifinal
+let vhalf = 0.5*vdfinal
+meas tran t90 when v(vcc)=$&v90 rise=1
+meas tran t95 when i(v.xl1.vm)=$&i95 rise=last
+meas tran tready when v(ready)=$&vhalf rise=1
+
+* A core already within 5% when vcc reaches 90% has no settling time left. One that
+* never starts leaves only leakage in the load, so under 0.2 mA there is no figure.
+if t90 > 0 and t95 > 0 and ifinal > 2e-4
+  let settle = (t95 - t90)*1e6
+  if settle < 0
+    let settle = 0
   end
-  if tready > 0
-    let ready_us = tready*1e6
-    echo ready_us = $&ready_us
-  end
+  echo settle_us = $&settle
+end
+if tready > 0
+  let ready_us = tready*1e6
+  echo ready_us = $&ready_us
+end
 
 * 100 us ramp
 alterparam ramp=100u
 reset
-tran 50n 130u 0 500n
-  let t90 = -1
-  let t95 = -1
-  let tready = -1
-  meas tran vfinal find v(vcc) at=130u
-  meas tran ifinal find i(v.xl1.vm) at=130u
-  meas tran vdfinal find v(vdig) at=130u
-  let v90 = 0.9*vfinal
-  let i95 = 0.95*ifinal
-  let vhalf = 0.5*vdfinal
-  meas tran t90 when v(vcc)=$&v90 rise=1
-  meas tran t95 when i(v.xl1.vm)=$&i95 rise=last
-  meas tran tready when v(ready)=$&vhalf rise=1
-  if t95 > 0
-    let settle = (t95 - t90)*1e6
-    if settle < 0
-      let settle = 0
-    end
-    echo settle_us = $&settle
+tran 50n 110u 0 500n
+let t90 = -1
+let t95 = -1
+let tready = -1
+meas tran vfinal find v(vcc) at=110u
+meas tran ifinal find i(v.xl1.vm) at=110u
+meas tran vdfinal find v(vdig) at=110u
+let v90 = 0.9*vfinal
+let i95 = 0.95*ifinal
+let vhalf = 0.5*vdfinal
+meas tran t90 when v(vcc)=$&v90 rise=1
+meas tran t95 when i(v.xl1.vm)=$&i95 rise=last
+meas tran tready when v(ready)=$&vhalf rise=1
+
+* A core already within 5% when vcc reaches 90% has no settling time left. One that
+* never starts leaves only leakage in the load, so under 0.2 mA there is no figure.
+if t90 > 0 and t95 > 0 and ifinal > 2e-4
+  let settle = (t95 - t90)*1e6
+  if settle < 0
+    let settle = 0
   end
-  if tready > 0
-    let ready_us = tready*1e6
-    echo ready_us = $&ready_us
-  end
+  echo settle_us = $&settle
+end
+if tready > 0
+  let ready_us = tready*1e6
+  echo ready_us = $&ready_us
+end
 .endc
 .end

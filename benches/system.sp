@@ -4,12 +4,8 @@
 
 .param hirange=1
 .param ftone=83.5e9
-* Small tone, -30 dBm available from 50 ohm
+* -30 dBm available from 50 ohm, far below compression
 .param atone=0.02
-.param tstart=3u
-.param ttone=7u
-.param tlow=7.5u
-.param tstop=8.6u
 
 * Supplies through their source resistance
 vvcc vcc_src 0 pwl(0 0 1u {vdd})
@@ -19,29 +15,110 @@ rvdig vdig_src vdig 1
 
 * Reference current with its source resistance
 iiref 0 iref 50u
-rirefp iref 0 1meg
+rirefp iref 0 100meg
 
 * Logic pins, 1 ns edges through series resistors
 vclk clk_src 0 pulse(0 {vdig} 0 1n 1n 49n 100n)
 rclk clk_src clk 100
-vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdig})
+vstart start_src 0 pwl(0 0 2u 0 2.001u {vdig})
 rstart start_src trim_start 1k
-vrange range_src 0 pwl(0 {vdig} {tlow} {vdig} {tlow+1n} 0)
+* high range, low from 5.4 to 6.0 us, high again for the tone
+vrange range_src 0 pwl(0 {vdig} 5.4u {vdig} 5.401u 0 6u 0 6.001u {vdig})
 rrange range_src range 1k
 
-* RF ports: 50 ohm source and load
-vrf rf_src 0 dc 0 sin(0 {atone} {ftone} {ttone})
+* RF ports: 50 ohm source and load, the tone from 6.4 us
+vrf rf_src 0 dc 0 sin(0 {atone} {ftone} 6.4u)
 rsrc rf_src rfin 50
 rload rfout 0 50
 
 xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp eband_pa
 xlogic clk trim_start ready cmp code0 code1 code2 code3 done vdig 0 trim_logic
 
-.options method=gear reltol=1e-4
-.include $ROOT/benches/system_probes.inc
+* ngspice drops trtol to 1 once XSPICE devices are present, which took the run from
+* minutes to hours. The analog part needs no tighter control than its own default.
+.options method=gear reltol=1e-4 xtrtol=7
 
 .control
 set num_threads=1
-tran 0.2n {tstop}
+save v(vcc) v(vdig) v(vcc_src) v(vdig_src) v(rfout) v(rf_src) v(done) v(ready)
+save v(code0) v(code1) v(code2) v(code3) i(vvcc) i(vvdig)
+save @q.xdut.xbr1.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce8.qnpn13g2[ie]
+save @q.xdut.xbr1.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce16.qnpn13g2[ie]
+save @q.xdut.xbr2.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce8.qnpn13g2[ie]
+save @q.xdut.xbr2.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr2.xpa.xce16.qnpn13g2[ie]
+save @q.xdut.xbr3.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce8.qnpn13g2[ie]
+save @q.xdut.xbr3.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce16.qnpn13g2[ie]
+save @q.xdut.xbr4.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce8.qnpn13g2[ie]
+save @q.xdut.xbr4.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce16.qnpn13g2[ie]
+tran 1n 6.40032u
+
+let itail1 = -(@q.xdut.xbr1.xpa.xce1.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce2.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce3.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce4.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce5.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce6.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce7.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce8.qnpn13g2[ie])
+let itail1 = itail1 - (@q.xdut.xbr1.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce10.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce11.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce12.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce13.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce14.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce15.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce16.qnpn13g2[ie])
+let itail2 = -(@q.xdut.xbr2.xpa.xce1.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce2.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce3.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce4.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce5.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce6.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce7.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce8.qnpn13g2[ie])
+let itail2 = itail2 - (@q.xdut.xbr2.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce10.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce11.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce12.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce13.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce14.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce15.qnpn13g2[ie] + @q.xdut.xbr2.xpa.xce16.qnpn13g2[ie])
+let itail3 = -(@q.xdut.xbr3.xpa.xce1.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce2.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce3.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce4.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce5.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce6.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce7.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce8.qnpn13g2[ie])
+let itail3 = itail3 - (@q.xdut.xbr3.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce10.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce11.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce12.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce13.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce14.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce15.qnpn13g2[ie] + @q.xdut.xbr3.xpa.xce16.qnpn13g2[ie])
+let itail4 = -(@q.xdut.xbr4.xpa.xce1.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce2.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce3.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce4.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce5.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce6.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce7.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce8.qnpn13g2[ie])
+let itail4 = itail4 - (@q.xdut.xbr4.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce10.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce11.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce12.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce13.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce14.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce15.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce16.qnpn13g2[ie])
+let code = (v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)) / v(vdig)
+
+* Untrimmed: code 6 while trim_start is low
+meas tran iu1 avg itail1 from=1.8u to=2.0u
+meas tran iu2 avg itail2 from=1.8u to=2.0u
+meas tran iu3 avg itail3 from=1.8u to=2.0u
+meas tran iu4 avg itail4 from=1.8u to=2.0u
+meas tran code_untrimmed find code at=2.0u
+
+* Trimmed, high range
+meas tran ih1 avg itail1 from=5.2u to=5.4u
+meas tran ih2 avg itail2 from=5.2u to=5.4u
+meas tran ih3 avg itail3 from=5.2u to=5.4u
+meas tran ih4 avg itail4 from=5.2u to=5.4u
+meas tran trim_code find code at=5.4u
+meas tran done_high find v(done) at=5.2u
+meas tran vdig_high find v(vdig) at=5.2u
+
+* DC power from both supplies, high range after trim
+let psupply = -(v(vcc_src) * i(vvcc) + v(vdig_src) * i(vvdig))
+meas tran psupply_avg avg psupply from=5.2u to=5.4u
+
+* Trimmed, low range
+meas tran il1 avg itail1 from=5.8u to=6.0u
+meas tran il2 avg itail2 from=5.8u to=6.0u
+meas tran il3 avg itail3 from=5.8u to=6.0u
+meas tran il4 avg itail4 from=5.8u to=6.0u
+
+* Gain over the last ten cycles of the tone, high range
+meas tran vout_pp pp v(rfout) from=6.4002u to=6.40031976u
+meas tran done_tone find v(done) at=6.4u
+
+echo "untrimmed 1 $&iu1" > tails.dat
+echo "untrimmed 2 $&iu2" >> tails.dat
+echo "untrimmed 3 $&iu3" >> tails.dat
+echo "untrimmed 4 $&iu4" >> tails.dat
+echo "code_untrimmed = $&code_untrimmed"
+echo "trim_code = $&trim_code"
+
+* Trimmed figures only once trim_done has risen
+if done_high > vdig_high / 2
+  let pdc = psupply_avg * 1000
+  echo "pdc_mw = $&pdc"
+  echo "high 1 $&ih1" >> tails.dat
+  echo "high 2 $&ih2" >> tails.dat
+  echo "high 3 $&ih3" >> tails.dat
+  echo "high 4 $&ih4" >> tails.dat
+  echo "low 1 $&il1" >> tails.dat
+  echo "low 2 $&il2" >> tails.dat
+  echo "low 3 $&il3" >> tails.dat
+  echo "low 4 $&il4" >> tails.dat
+else
+  echo "trim_done still low at 5.2 us"
+end
+if done_tone > vdig_high / 2
+  let gain = 20 * log10(vout_pp / 0.02)
+  echo "gain_db = $&gain"
+else
+  echo "trim_done still low at the tone"
+end
 .endc
 .end

@@ -6,35 +6,41 @@
 *
 *   part                                  high range   low range
 *   quantisation, half LSB at ff_0c          2.2          2.2
-*   cell mirror, pa_core's own               1.5          1.5
-*   replica mirror, 4 against 8, 0.2 V       2.1          2.1
+*   cell mirror, pa_core's allowance         1.5          1.5
+*   replica mirror, 1 against 4, 0.25 V      8.5          8.5
 *   target mirror, 16 against 65, 0.4 V      0.5          0.5
 *   comparator offset                        1.0          1.0
-*   ipa against irep, 8 against 4 units      0.3          0.3
+*   ipa against irep, 8 against 8 units      0.2          0.2
 *   range halves, 4 against 4 units           -           0.3
-*   random parts, root sum square            2.8          2.9
-*   range ratio, base current, IR drop,
-*   self-heating                             0.8          0.8
-*   sum (limit 6)                            5.8          5.9
+*   random parts, root sum square            8.7          8.7
+*   replica against pa_core, base current    3.2          3.2
+*   range ratio, IR drop, self-heating       0.5          0.8
+*   sum (limit 6)                           14.6         14.9
 *
-* The replica is half a PA cell rather than an eighth because an eighth
-* (1 against 2 instances) costs 4.2% on its own.
+* The sum misses the limit. The replica copies pa_core's single mirror device at the
+* pair's density. At 1.6 mA an Nx=1 device is near high injection, and a 10% area
+* change moves its VBE by 7.7 mV instead of 2.5 mV, so the replica mirror line is the
+* 20-sample result at tt scaled from eight pair devices to four, rather than the 26 mV
+* rule. pa_core's own mirror has the same problem. Each pa_core mirror device also
+* feeds sixteen bases against the replica's four, which leaves the replica 3.2% high
+* at ss_85c and 1.4% low at ff_0c once the two are matched at tt.
+* The replica is a quarter of a PA cell, not a half, so that the DC power fits.
 
 * Every npn here runs self-heating off (selft=0). None dissipates more than 50 uW,
 * under 0.6 K, and the kit's thermal node turns NaN when they start from zero current.
 
 * self-biased VBE/rppd core, 25 uA a branch
-xmc1 na nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
+xmc1 na nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u ; 0.35 V overdrive at 25 uA
 xmc2 nc nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
 xqc1 na nb gnd gnd npn13G2 Nx=1 selft=0
 xqc2 nc na nb gnd npn13G2 Nx=1 selft=0
-xrc1 nb gnd gnd rppd w=0.5u l=57.32u ; sets the core current, VBE/28k
+xrc1 nb gnd gnd rppd w=0.5u l=56.3u ; 29.6k, 25 uA from one VBE
 xcc na gnd cap_cmim w=12u l=12u ; loop compensation
 
 * start-up, off once na reaches two VBE
 xmsp ns gnd vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u ; about 2 uA pull-up
 xmsk ns na gnd gnd sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmss nc ns gnd gnd sg13_hv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; long, so the kick stays below 60 uA
+xmss nc ns gnd gnd sg13_hv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; long, to limit the kick to about 50 uA
 
 * core copies
 xmcd1 nr nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
@@ -47,12 +53,12 @@ xmcv nvb nc vcc vcc sg13_hv_pmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6
 xrrc rc gnd gnd rppd w=0.5u l=380u
 xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 xrd1 vcc nv gnd rppd w=0.5u l=240u
-xrd2 nv gnd gnd rppd w=0.5u l=160u
+xrd2 nv gnd gnd rppd w=0.5u l=160u ; divider sets the trip point
 xqv nw nv ne gnd npn13G2 Nx=1 selft=0
 xre1 ne ne2 gnd rppd w=0.5u l=23u
 xre2 ne2 gnd gnd rppd w=0.5u l=15u
-xcnw nw gnd cap_cmim w=18u l=18u ; slows the regenerative edge and filters vcc dips
-xmh ne2 vok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; hysteresis, about 0.1 V
+xcnw nw vcc cap_cmim w=18u l=18u ; to vcc, so vok starts low on a fast ramp, and it slows the regenerative edge
+xmh ne2 vok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; hysteresis, about 0.15 V
 xmvp vok nw vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmvn vok nw gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
@@ -66,7 +72,7 @@ cwready ready gnd 20f ; wire to the trim logic
 
 * DAC reference, 8 units of 6.35 uA with beta helper
 xqr1 nr nd er1 gnd npn13G2 Nx=1 selft=0
-xrr1 er1 gnd gnd rppd w=0.5u l=91.2u
+xrr1 er1 gnd gnd rppd w=0.5u l=91.2u ; 0.3 V at 6.35 uA
 xqr2 nr nd er2 gnd npn13G2 Nx=1 selft=0
 xrr2 er2 gnd gnd rppd w=0.5u l=91.2u
 xqr3 nr nd er3 gnd npn13G2 Nx=1 selft=0
@@ -144,7 +150,7 @@ xra26 ea26 gnd gnd rppd w=0.5u l=91.2u
 * code0
 xqb0_1 dacout nd eb0_1 gnd npn13G2 Nx=1 selft=0
 xrb0_1 eb0_1 sb0_1 gnd rppd w=0.5u l=91.2u
-xsb0_1 sb0_1 code0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
+xsb0_1 sb0_1 code0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u ; under 5 mV drop
 * code1
 xqb1_1 dacout nd eb1_1 gnd npn13G2 Nx=1 selft=0
 xrb1_1 eb1_1 sb1_1 gnd rppd w=0.5u l=91.2u
@@ -201,7 +207,7 @@ xrh eh gnd gnd rppd w=0.5u l=193u ; 2.1 units of resistance give half the curren
 
 * distribution diode, one unit of 203 uA at code 6
 xrdd vcc sdd gnd rppd w=4u l=22.5u
-xmdd dacout dacout sdd vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+xmdd dacout dacout sdd vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u ; 0.35 V overdrive, 0.5 mV sigma
 cwdac dacout gnd 300f ; gate line across the distribution
 
 * ipa1: four units always, four more in the high range
@@ -280,7 +286,7 @@ xrpa4b4 vcc spa4b4 gnd rppd w=4u l=22.5u
 xmpa4b4 ipa4 gb spa4b4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
 cwpa4 ipa4 gnd 50f
 
-* irep, four units as the replica is half a PA cell
+* irep, eight units like a PA output in the high range
 xrrep1 vcc srep1 gnd rppd w=4u l=22.5u
 xmrep1 irep dacout srep1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
 xrrep2 vcc srep2 gnd rppd w=4u l=22.5u
@@ -289,11 +295,19 @@ xrrep3 vcc srep3 gnd rppd w=4u l=22.5u
 xmrep3 irep dacout srep3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
 xrrep4 vcc srep4 gnd rppd w=4u l=22.5u
 xmrep4 irep dacout srep4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+xrrep5 vcc srep5 gnd rppd w=4u l=22.5u
+xmrep5 irep dacout srep5 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+xrrep6 vcc srep6 gnd rppd w=4u l=22.5u
+xmrep6 irep dacout srep6 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+xrrep7 vcc srep7 gnd rppd w=4u l=22.5u
+xmrep7 irep dacout srep7 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+xrrep8 vcc srep8 gnd rppd w=4u l=22.5u
+xmrep8 irep dacout srep8 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
 cwrep irep gnd 50f
 
 * idrv1
 xrdr1u1 vcc sdr1u1 gnd rppd w=4u l=24.4u
-xmdr1u1 idrv1 dacout sdr1u1 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u ; 12/13 of a unit
+xmdr1u1 idrv1 dacout sdr1u1 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u ; 12/13 of a unit, its rppd 13/12
 xrdr1u2 vcc sdr1u2 gnd rppd w=4u l=24.4u
 xmdr1u2 idrv1 dacout sdr1u2 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u
 xrdr1u3 vcc sdr1u3 gnd rppd w=4u l=24.4u
@@ -304,7 +318,7 @@ cwdr1 idrv1 gnd 50f
 
 * idrv2
 xrdr2u1 vcc sdr2u1 gnd rppd w=4u l=24.4u
-xmdr2u1 idrv2 dacout sdr2u1 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u ; 12/13 of a unit
+xmdr2u1 idrv2 dacout sdr2u1 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u ; 12/13 of a unit, its rppd 13/12
 xrdr2u2 vcc sdr2u2 gnd rppd w=4u l=24.4u
 xmdr2u2 idrv2 dacout sdr2u2 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u
 xrdr2u3 vcc sdr2u3 gnd rppd w=4u l=24.4u
@@ -315,7 +329,7 @@ cwdr2 idrv2 gnd 50f
 
 * idrv3
 xrdr3u1 vcc sdr3u1 gnd rppd w=4u l=24.4u
-xmdr3u1 idrv3 dacout sdr3u1 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u ; 12/13 of a unit
+xmdr3u1 idrv3 dacout sdr3u1 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u ; 12/13 of a unit, its rppd 13/12
 xrdr3u2 vcc sdr3u2 gnd rppd w=4u l=24.4u
 xmdr3u2 idrv3 dacout sdr3u2 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u
 xrdr3u3 vcc sdr3u3 gnd rppd w=4u l=24.4u
@@ -326,7 +340,7 @@ cwdr3 idrv3 gnd 50f
 
 * idrv4
 xrdr4u1 vcc sdr4u1 gnd rppd w=4u l=24.4u
-xmdr4u1 idrv4 dacout sdr4u1 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u ; 12/13 of a unit
+xmdr4u1 idrv4 dacout sdr4u1 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u ; 12/13 of a unit, its rppd 13/12
 xrdr4u2 vcc sdr4u2 gnd rppd w=4u l=24.4u
 xmdr4u2 idrv4 dacout sdr4u2 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u
 xrdr4u3 vcc sdr4u3 gnd rppd w=4u l=24.4u
@@ -338,7 +352,7 @@ cwdr4 idrv4 gnd 50f
 * range switch on the second half of each PA mirror
 xrgp rangeb range vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
 xrgn rangeb range gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.54u ps=1.54u
-xlsa rhb range gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xlsa rhb range gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; wide, as range drives the gate with 1.08 V at least
 xlsb rh rangeb gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xlsc rhb rh vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xlsd rh rhb vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -349,7 +363,7 @@ cwgb gb gnd 150f
 
 * target mirror of iref, 16 in and 65 out at 3.125 uA
 xqti1 iref tb eti1 gnd npn13G2 Nx=1 selft=0
-xrti1 eti1 gnd gnd rppd w=0.5u l=249u
+xrti1 eti1 gnd gnd rppd w=0.5u l=249u ; 0.4 V at 3.125 uA
 xqti2 iref tb eti2 gnd npn13G2 Nx=1 selft=0
 xrti2 eti2 gnd gnd rppd w=0.5u l=249u
 xqti3 iref tb eti3 gnd npn13G2 Nx=1 selft=0

@@ -1,8 +1,8 @@
 * replica against target current comparator
 .subckt comparator irep itgt cmp vcc vdig gnd
 
-* sense resistors, 64 units against one
-xrs1 vcc irep gnd rppd w=4u l=37.1u ; 0.5 V at 13 mA
+* sense resistors, 32 units against one
+xrs1 vcc irep gnd rppd w=4u l=37.1u ; 0.5 V at 6.5 mA
 xrs2 vcc irep gnd rppd w=4u l=37.1u
 xrs3 vcc irep gnd rppd w=4u l=37.1u
 xrs4 vcc irep gnd rppd w=4u l=37.1u
@@ -34,42 +34,10 @@ xrs29 vcc irep gnd rppd w=4u l=37.1u
 xrs30 vcc irep gnd rppd w=4u l=37.1u
 xrs31 vcc irep gnd rppd w=4u l=37.1u
 xrs32 vcc irep gnd rppd w=4u l=37.1u
-xrs33 vcc irep gnd rppd w=4u l=37.1u
-xrs34 vcc irep gnd rppd w=4u l=37.1u
-xrs35 vcc irep gnd rppd w=4u l=37.1u
-xrs36 vcc irep gnd rppd w=4u l=37.1u
-xrs37 vcc irep gnd rppd w=4u l=37.1u
-xrs38 vcc irep gnd rppd w=4u l=37.1u
-xrs39 vcc irep gnd rppd w=4u l=37.1u
-xrs40 vcc irep gnd rppd w=4u l=37.1u
-xrs41 vcc irep gnd rppd w=4u l=37.1u
-xrs42 vcc irep gnd rppd w=4u l=37.1u
-xrs43 vcc irep gnd rppd w=4u l=37.1u
-xrs44 vcc irep gnd rppd w=4u l=37.1u
-xrs45 vcc irep gnd rppd w=4u l=37.1u
-xrs46 vcc irep gnd rppd w=4u l=37.1u
-xrs47 vcc irep gnd rppd w=4u l=37.1u
-xrs48 vcc irep gnd rppd w=4u l=37.1u
-xrs49 vcc irep gnd rppd w=4u l=37.1u
-xrs50 vcc irep gnd rppd w=4u l=37.1u
-xrs51 vcc irep gnd rppd w=4u l=37.1u
-xrs52 vcc irep gnd rppd w=4u l=37.1u
-xrs53 vcc irep gnd rppd w=4u l=37.1u
-xrs54 vcc irep gnd rppd w=4u l=37.1u
-xrs55 vcc irep gnd rppd w=4u l=37.1u
-xrs56 vcc irep gnd rppd w=4u l=37.1u
-xrs57 vcc irep gnd rppd w=4u l=37.1u
-xrs58 vcc irep gnd rppd w=4u l=37.1u
-xrs59 vcc irep gnd rppd w=4u l=37.1u
-xrs60 vcc irep gnd rppd w=4u l=37.1u
-xrs61 vcc irep gnd rppd w=4u l=37.1u
-xrs62 vcc irep gnd rppd w=4u l=37.1u
-xrs63 vcc irep gnd rppd w=4u l=37.1u
-xrs64 vcc irep gnd rppd w=4u l=37.1u
 xrt vcc itgt gnd rppd w=4u l=37.1u
 
-* bias, 50 uA
-xrbias vcc nbias gnd rppd w=0.5u l=62u
+* bias
+xrbias vcc nbias gnd rppd w=0.5u l=31u
 xmb nbias nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmt tail nbias gnd gnd sg13_hv_nmos w=16u l=2u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 

@@ -2,7 +2,7 @@
 .subckt drv_match inp inn coreinp coreinn coreoutp coreoutn outp outn vcc gnd
 
 * input shunt coils
-* Their centre tap at gnd also gives the floating splitter loop its DC level.
+* Grounding them also gives the floating splitter loop its DC level.
 xlinp inp gnd drv_match_coil l=79p
 xlinn inn gnd drv_match_coil l=79p
 

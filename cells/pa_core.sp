@@ -75,14 +75,21 @@ xrbasen ibias inn gnd rppd w=1u l=1.35u
 xcbias ibias gnd cap_cmim w=25u l=25u
 
 * cascode base divider
-* 1 mA through 2.5 kohm sets 0.79 vcc and sinks the reversed base current of the cascode
-* devices under avalanche at ff_85c. The 1 pF bypass sits behind 1.1 kohm. With less than
-* about 1 kohm in series the common mode of the cascode showed reflection gain between 50
-* and 90 GHz at ff_0c, so the bypass only filters the supply below 150 MHz.
-xrctop vcc casc gnd rppd w=2u l=3.65u
-xrcbot casc gnd gnd rppd w=2u l=15.2u
-xrcdamp casc cascd gnd rppd w=1u l=4u
+* 1 mA through 2.4 kohm sets 0.88 vcc, higher than the usual 0.78, because the pair
+* saturated first at the slow corners, where the tail node reaches 0.31 V at ss_85c.
+* The divider also sinks the reversed base current of the cascode devices under avalanche
+* at ff_85c.
+xrctop vcc cascdiv gnd rppd w=2u l=1.9u
+xrcbot cascdiv gnd gnd rppd w=2u l=16.5u
+
+* cascode base bypass and feed
+* The common mode of the cascode needs a resistive base. With less than about 1 kohm in
+* series with the 1 pF bypass its mu fell below 1 between 50 and 90 GHz at ff_0c, and with
+* the bases tied straight to the divider it was 1.04. The 200 ohm feed brings it to 1.18.
+* The bypass filters only below 150 MHz.
+xrcdamp cascdiv cascd gnd rppd w=1u l=4u
 xccasc cascd gnd cap_cmim w=25.8u l=25.8u
+xrcfeed cascdiv casc gnd rppd w=2u l=1.4u
 
 * estimated wire loads
 cwinp inp gnd 3f

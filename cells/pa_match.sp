@@ -13,6 +13,11 @@ xcin inn coreinn cap_cmim w=25u l=25u
 xlop vcc coreoutp pa_match_coil l=131p
 xlon vcc coreoutn pa_match_coil l=131p
 
+* collector damping
+* 4 kohm across the collectors costs 0.2 dB of op1db and lifts the differential
+* mu of the branch near 90 GHz at ff_0c from 1.05 to 1.10.
+xrdamp coreoutp coreoutn gnd rppd w=1u l=15u
+
 * output DC block
 * The collectors sit at vcc through the feed coils, and the caps keep the combiner's
 * centre-tapped loop, also at vcc, from sharing the DC current.

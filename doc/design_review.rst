@@ -99,3 +99,57 @@ list.
      - The system deck resolves the tone only in its own window at the end
        of the run. Each bench's CPU time is recorded in the README.
      - CI run time
+
+A second reading of the plan, again by hand and without simulation, added the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - On a 1 ms vcc ramp with trim_start already high, the bias core runs
+       near 1.5 V, the search ends with the replica starved of headroom,
+       and the code lands at 15 (28% high at full supply).
+     - serious
+     - ready now also requires vcc above about 2.1 V, with hysteresis, and
+       the controller holds code 6 whenever the synchronised ready is low,
+       so its fall restarts the search.
+     - startup bench (ready_us on the 100 us ramp); a trim run on a slow
+       ramp is pending key slow_ramp_trim
+   * - trim_start tied high and vcc up first: ready is already high when
+       vdig rises, the registers start at random, and one random state is
+       done with code 15.
+     - serious
+     - Not fixed yet. The controller resets on a low ready or trim_start,
+       but ready rises together with vdig. A vdig power-on delay on ready
+       is needed.
+     - pending key vdig_power_on_reset
+   * - The PA mirrors' input current was missing from the DC power budget.
+     - serious
+     - Each PA mirror input is now tail/16, the driver's likewise, and
+       every current is counted in the system bench's pdc_mw. The figure
+       is over the limit at tt, see the results table.
+     - row pdc
+   * - The trim error budget counted eight replica devices where the plan
+       gives two, and ignored the low range's halved degeneration drop. The
+       sum came to 6.8% against 6%.
+     - serious
+     - The replica was enlarged and every range is budgeted at its own
+       drop. The budget still does not close, because a unit npn13G2 near
+       1.6 mA mismatches three times more than the rule assumes (see
+       doc/notes/bias-replica-mismatch.md).
+     - rows tail_trim and tail_trim_mismatch
+   * - Compression is measured into an ideal 100 ohm load while the
+       combiner may present another impedance at a corner, so the model
+       could report a passing whole-amplifier figure that the circuit
+       misses.
+     - serious
+     - The combiner bench now prints the impedance at input 1 with all four
+       inputs driven (85 ohm at ss, 137 ohm at ff). Using it as the branch
+       load is not done yet.
+     - combiner bench zport_re_ohm and zport_im_ohm; pending key
+       branch_port_impedance
