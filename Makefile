@@ -22,7 +22,8 @@ sim: all
 	signoff sim signoff/eband_pa.toml $(BENCH) --corner $(CORNER)
 
 test:
-	python3 tests/run.py
+	mkdir -p build
+	python3 tests/run.py | tee build/unit_tests.log; exit $${PIPESTATUS[0]}
 
 check: all test
 	@status=0; for config in $(CONFIGS); do \
@@ -30,6 +31,8 @@ check: all test
 	  signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
+	echo "== unit tests"; \
+	tail -n 1 build/unit_tests.log; \
 	exit $$status
 
 pending:
