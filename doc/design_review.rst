@@ -140,8 +140,8 @@ cases below.
      - serious
      - The replica was enlarged and every range is budgeted at its own
        drop. The budget still does not close, because a unit npn13G2 near
-       1.6 mA mismatches three times more than the rule assumes (see
-       doc/notes/bias-replica-mismatch.md).
+       1.6 mA mismatches three times more than the rule assumes (see the
+       note on replica mirror mismatch).
      - rows tail_trim and tail_trim_mismatch
    * - Compression is measured into an ideal 100 ohm load while the
        combiner may present another impedance at a corner, so the model

@@ -16,11 +16,66 @@ iref --> bias (core, 4-bit DAC, range halving, distribution, target mirror) --> 
               +--> ready ---------------------------------------^      ^ clk, trim_start
 ```
 
-The splitter and the combiner are each three single-loop transformer 2-way combiners, resonated with cap_cmim, with L-C and C-L-C sections that absorb the routing inductance. The signal path is described in doc/blocks/passives.md and doc/blocks/branch.md, the bias and trim in doc/blocks/bias.md, and the faults met on the way in doc/notes/.
+The splitter and the combiner are each three single-loop transformer 2-way combiners, resonated with cap_cmim, with L-C and C-L-C sections that absorb the routing inductance. Each block family has a short description under doc/blocks, and each design failure met on the way has a note under doc/notes with its cause and fix.
 
 ## Results
 
-RESULTS_TABLE
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit d84388d, on 2026-12-19. Every figure is from the schematic; nothing is drawn or extracted yet and the model is not built. The verdict of that run was SIGNOFF OPEN: every failed item is on the pending list. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners.
+
+| row | limit | unit | tt | worst (where) | status | from |
+|---|---|---|---|---|---|---|
+| system_typical | at least 10 | dB | 23.93 | 23.93 (tt) | met | schematic |
+| system_corners | at least 10 | dB | 23.93 | 15.09 (ss_85c) | met | schematic |
+| s21 | at least 10 | dB | 23.57 | 14.74 (ss_85c hirange=1) | met | schematic |
+| s11 | at most -7 | dB | -17.83 | -12.04 (ff_85c hirange=0) | met | schematic |
+| mu | at least 1.05 |  | 1.092 | 1.092 (tt hirange=0) | met | schematic |
+| branch_op1db | at least 5 | dBm | 7.654 | 5.871 (ss_85c hirange=1) | met | schematic |
+| vce_peak | at most 1.6 | V | 1.592 | 1.637 (ff_0c) | missed (stretch) | schematic |
+| vcb_peak | at most 4.8 | V | 0.7964 | 0.8285 (ff_0c) | met (stretch) | schematic |
+| combiner_loss | at most 3 | dB | 2.362 | 2.59 (ss_85c) | met | schematic |
+| op1db_high | at least 8 | dBm | | | not measured | |
+| op1db_low | at least 2 | dBm | | | not measured | |
+| model_agreement | at most 1 | dB | | | not measured | |
+| psat | at least 12.5 | dBm | | | not measured (stretch) | |
+| tail_trim | at most 6 | % | 1.967 | 3.062 (ff_85c) | met | schematic |
+| tail_trim_mismatch | at most 6 | % | 10.82 | 10.82 (tt sample 7) | missed | schematic |
+| untrimmed | reported | % | -0.009 | -22.03 (ss_85c) | reported (stretch) | schematic |
+| pdc | at most 450 | mW | 448.6 | 448.6 (tt temp=0) | met | schematic |
+| startup | at most 5 | us | 0 | 0.03143 (ss_0c) | met | schematic |
+| logic_bench | at most 0 |  | | | not measured | |
+| logic_reset | at most 0 |  | | | not measured | |
+| flow_setup | at least 0 | ns | | | not measured | |
+| flow_hold | at least 0 | ns | | | not measured | |
+| flow_route | at most 0 |  | | | not measured | |
+
+The trimmed tail error meets 6% at every corner without mismatch (3.1% at worst), but 27 of the 160 values of the 20 mismatch samples miss it. The single mirror device of each PA cell and of the replica is the cause (see the notes on mirror density and replica mismatch). The DC power meets 450 mW by 1.4 mW at 0 C, after the replica was cut to a quarter of a PA cell. mu is 1.09 at every corner, at the low end of the sweep, where the amplifier has no gain and mu reduces to 1/|S22|.
+
+CPU time of one run of each bench, one ngspice thread, measured in runs at tt of the same decks:
+
+| bench | CPU a run | runs in `signoff run` |
+|---|---|---|
+| system | 437 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| branch | 87 to 103 s | 10 |
+| sparam | 28 s | 10 |
+| startup | 12 s | 5 |
+| combiner | under 1 s | 5, and 5 more for the planted fault |
+
+The whole `make check` took 30 minutes on 8 cores (217 CPU-minutes) in that CI run.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| rfin | in | 50 ohm single-ended | RF input, 81 to 86 GHz, 0 V DC through the input balun |
+| rfout | out | 50 ohm single-ended | RF output, 0 V DC through the output balun |
+| vcc | supply | 2.5 V (2.375 to 2.625 V) | every analog block |
+| vdig | supply | 1.2 V (1.08 to 1.32 V) | trim logic, its buffers and the logic side of the bias and comparator |
+| gnd | supply | 0 V | common ground |
+| iref | in | 50 uA into the pin | trim target; the pin sits near 1.8 V at tt because of the beta helper of the target mirror |
+| clk | in | vdig logic, 10 MHz | trim clock |
+| trim_start | in | vdig logic | low holds code 6; high runs one search once ready has been high for 16 clocks |
+| range | in | vdig logic | 1 selects the high range, 0 halves the PA tails |
+| trim_done | out | vdig logic | high once the search has finished |
 
 ## Use
 

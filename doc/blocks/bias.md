@@ -19,11 +19,11 @@ The target mirror takes iref into 16 unit npn with 0.4 V of degeneration and a b
 
 Ready is the AND of two conditions, formed by two stacked hv NMOS that pull down a weak pull-up on vdig, followed by a vdig inverter. The first condition is a copy of the core current in a 195k resistor with a 95 ns RC. The second is an npn on a vcc divider that trips near 2.1 V with about 0.15 V of hysteresis. Its collector node has a filter cap to vcc, so on a fast ramp it starts in the "vcc low" state. Without vcc the ready output is held low by its pull-up, and without vdig it cannot rise, so the order of the supplies does not matter.
 
-The replica is pa_core with a quarter of its pair: one mirror device at the pair's density (ratio 4, fed by irep), four common-emitter unit devices behind the same ballast, four pa_core tail resistors in series, a base feed of four times pa_core's resistance per side and four cascode devices with their base at 0.86 of vcc. Its collectors carry 6.5 mA at the target. The comparator runs that current through 32 parallel rppd units and itgt through one such unit, so both sense nodes sit about 0.5 V below vcc and are equal at the target. The first cut used half a PA cell (13 mA), which put the whole amplifier at 458 mW at tt, so the replica was cut to a quarter (see doc/notes/system-dc-power.md). A large hv NMOS pair with a PMOS mirror load, a PMOS gain stage and an hv inverter whose source is on vdig bring the decision down to vdig. cmp is high when the replica current is above the threshold.
+The replica is pa_core with a quarter of its pair: one mirror device at the pair's density (ratio 4, fed by irep), four common-emitter unit devices behind the same ballast, four pa_core tail resistors in series, a base feed of four times pa_core's resistance per side and four cascode devices with their base at 0.86 of vcc. Its collectors carry 6.5 mA at the target. The comparator runs that current through 32 parallel rppd units and itgt through one such unit, so both sense nodes sit about 0.5 V below vcc and are equal at the target. The first cut used half a PA cell (13 mA), which put the whole amplifier at 458 mW at tt, so the replica was cut to a quarter (see the note on DC power). A large hv NMOS pair with a PMOS mirror load, a PMOS gain stage and an hv inverter whose source is on vdig bring the decision down to vdig. cmp is high when the replica current is above the threshold.
 
 ## Results
 
-All figures are from the schematic. The trim runs are scratch operating-point decks (bias, replica, comparator, and stand-ins of four npn over rsil on the ipa and idrv outputs), with the successive approximation done in the control block.
+All figures are from the schematic, and all but the last paragraph were taken with the first, half-size replica. The trim runs are scratch operating-point decks (bias, replica, comparator, and stand-ins of four npn over rsil on the ipa and idrv outputs), with the successive approximation done in the control block.
 
 | corner | code | replica residual | LSB |
 |---|---|---|---|
@@ -47,7 +47,9 @@ Supply currents at tt, code 6, high range:
 | replica | 13.20 mA at the collectors and 0.53 mA in the cascode divider |
 | comparator | 0.32 mA |
 
-vdig draws under 1 uA. The three blocks take 64.9 mW from vcc, of which 24.2 mW is the cores' ibias.
+vdig draws under 1 uA. The three blocks took 64.9 mW from vcc, of which 24.2 mW is the cores' ibias.
+
+The quarter-size replica carries 6.5 mA at its collectors and 0.26 mA in its divider, about 6.9 mA less than the half-size one. At a fixed ibias of 1.625 mA it sits within 0.05% of a quarter of the pa_core tail at tt, 3.2% high at ss_85c and 1.4% low at ff_0c (scratch operating points). The whole-amplifier figures are in the results table of README.md.
 
 ## Probes
 
