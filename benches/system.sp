@@ -78,8 +78,9 @@ meas tran trim_code find code at=5.4u
 meas tran done_high find v(done) at=5.2u
 meas tran vdig_high find v(vdig) at=5.2u
 
-* DC power from both supplies, high range after trim
-let psupply = -(v(vcc_src) * i(vvcc) + v(vdig_src) * i(vvdig))
+* DC power into both supply pins, high range after trim
+* Taken at the pins, so the loss in the bench's source resistance is not counted.
+let psupply = -(v(vcc) * i(vvcc) + v(vdig) * i(vvdig))
 meas tran psupply_avg avg psupply from=5.2u to=5.4u
 
 * Trimmed, low range
