@@ -50,7 +50,8 @@ save @q.xdut.xbr3.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce2.qnpn13g2[ie] @q.xd
 save @q.xdut.xbr3.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce16.qnpn13g2[ie]
 save @q.xdut.xbr4.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce8.qnpn13g2[ie]
 save @q.xdut.xbr4.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce16.qnpn13g2[ie]
-tran 1n 6.40032u
+* A 5 ns step ceiling halves the points between clock edges; at 10 ns the supply ramp fails to converge
+tran 5n 6.40032u
 
 let itail1 = -(@q.xdut.xbr1.xpa.xce1.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce2.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce3.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce4.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce5.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce6.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce7.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce8.qnpn13g2[ie])
 let itail1 = itail1 - (@q.xdut.xbr1.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce10.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce11.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce12.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce13.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce14.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce15.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce16.qnpn13g2[ie])
