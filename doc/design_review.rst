@@ -131,8 +131,9 @@ cases below.
    * - The PA mirrors' input current was missing from the DC power budget.
      - serious
      - Each PA mirror input is now tail/16, the driver's likewise, and
-       every current is counted in the system bench's pdc_mw. The figure
-       is over the limit at tt, see the results table.
+       every current is counted in the system bench's pdc_mw, taken at the
+       supply pins. The replica was cut to a quarter of a PA cell to bring
+       the total under 450 mW (see the results table).
      - row pdc
    * - The trim error budget counted eight replica devices where the plan
        gives two, and ignored the low range's halved degeneration drop. The

@@ -20,7 +20,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit d84388d, on 2026-12-19. Every figure is from the schematic; nothing is drawn or extracted yet and the model is not built. The verdict of that run was SIGNOFF OPEN: every failed item is on the pending list. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 078d5b8, on 2026-12-20. Every figure is from the schematic; nothing is drawn or extracted yet and the model is not built. The verdict of that run was SIGNOFF OPEN: every failed item is on the pending list. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | tail_trim | at most 6 | % | 1.967 | 3.062 (ff_85c) | met | schematic |
 | tail_trim_mismatch | at most 6 | % | 10.82 | 10.82 (tt sample 7) | missed | schematic |
 | untrimmed | reported | % | -0.009 | -22.03 (ss_85c) | reported (stretch) | schematic |
-| pdc | at most 450 | mW | 448.6 | 448.6 (tt temp=0) | met | schematic |
+| pdc | at most 450 | mW | 445.3 | 445.3 (tt temp=0) | met | schematic |
 | startup | at most 5 | us | 0 | 0.03143 (ss_0c) | met | schematic |
 | logic_bench | at most 0 |  | | | not measured | |
 | logic_reset | at most 0 |  | | | not measured | |
@@ -48,19 +48,19 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | flow_hold | at least 0 | ns | | | not measured | |
 | flow_route | at most 0 |  | | | not measured | |
 
-The trimmed tail error meets 6% at every corner without mismatch (3.1% at worst), but 27 of the 160 values of the 20 mismatch samples miss it. The single mirror device of each PA cell and of the replica is the cause (see the notes on mirror density and replica mismatch). The DC power meets 450 mW by 1.4 mW at 0 C, after the replica was cut to a quarter of a PA cell. mu is 1.09 at every corner, at the low end of the sweep, where the amplifier has no gain and mu reduces to 1/|S22|.
+The trimmed tail error meets 6% at every corner without mismatch (3.1% at worst), but 27 of the 160 values of the 20 mismatch samples miss it. The single mirror device of each PA cell and of the replica is the cause (see the notes on mirror density and replica mismatch). The DC power, taken at the supply pins, meets 450 mW by 4.7 mW at 0 C, after the replica was cut to a quarter of a PA cell. mu is 1.09 at every corner, at the low end of the sweep, where the amplifier has no gain and mu reduces to 1/|S22|.
 
-CPU time of one run of each bench, one ngspice thread, measured in runs at tt of the same decks:
+Time of one run of each bench on one ngspice thread, read from the file times of each run in that CI run, with every core busy:
 
-| bench | CPU a run | runs in `signoff run` |
+| bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 437 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| branch | 87 to 103 s | 10 |
-| sparam | 28 s | 10 |
-| startup | 12 s | 5 |
-| combiner | under 1 s | 5, and 5 more for the planted fault |
+| system | 285 to 399 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| branch | 88 to 114 s | 10 |
+| sparam | 28 to 53 s | 10 |
+| startup | 13 to 16 s | 5 |
+| combiner | about 1 s | 5, and 5 more for the planted fault |
 
-The whole `make check` took 30 minutes on 8 cores (217 CPU-minutes) in that CI run.
+The whole `.ci/run` took 24 minutes on 8 cores in that CI run, 1,423 s of it in the specification checks.
 
 ## Pins
 
