@@ -6,7 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cosim_top.so
 RTL := rtl/cosim_top.v rtl/trim_sar.sv
 
-.PHONY: all cosim sim test check pending clean
+CROSSED := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*c[a-z_]*\)"$$/\1/p' corners/crossed.toml)
+CROSSED_BENCHES := combiner startup sparam branch system
+CROSSED_JOBS ?= 7
+
+.PHONY: all cosim sim test check pending clean crossed crossed-one
 
 all: cosim
 
@@ -38,6 +42,23 @@ check: all test
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Each crossed corner runs in its own copy of the tree, because signoff keeps one folder a bench
+crossed: all
+	rm -rf build/crossed && mkdir -p build/crossed
+	printf '%s\n' $(CROSSED) | xargs -P $(CROSSED_JOBS) -I@ $(MAKE) --no-print-directory crossed-one CROSS=@
+	grep -h -E '^(row |[a-z]+ [a-z0-9_]+:|[a-z]+ exit )' \
+	  $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log)) \
+	  | tee build/crossed/summary.txt
+
+crossed-one:
+	mkdir -p build/crossed/$(CROSS)/tree/build
+	rsync -a --exclude /build --exclude /.git ./ build/crossed/$(CROSS)/tree/
+	cp -r build/cosim build/crossed/$(CROSS)/tree/build/
+	cd build/crossed/$(CROSS)/tree && for bench in $(CROSSED_BENCHES); do \
+	  signoff sim corners/crossed.toml $$bench --corner $(CROSS) > ../$$bench.log 2>&1; \
+	  echo "$$bench exit $$? at $(CROSS)" >> ../$$bench.log; \
+	done
 
 clean:
 	rm -rf build
