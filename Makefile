@@ -8,7 +8,7 @@ RTL := rtl/cosim_top.v rtl/trim_sar.sv
 
 CROSSED := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*c[a-z_]*\)"$$/\1/p' corners/crossed.toml)
 CROSSED_BENCHES := combiner startup sparam branch system
-CROSSED_JOBS ?= 7
+CROSSED_JOBS ?= 6
 
 .PHONY: all cosim sim test check pending clean crossed crossed-one
 
@@ -43,20 +43,24 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# Each crossed corner runs in its own copy of the tree, because signoff keeps one folder a bench
+# Each crossed corner runs in its own copy of the tree, because signoff keeps one folder a bench.
+# Mismatch samples stay at the typical corner.
 crossed: all
 	rm -rf build/crossed && mkdir -p build/crossed
 	printf '%s\n' $(CROSSED) | xargs -P $(CROSSED_JOBS) -I@ $(MAKE) --no-print-directory crossed-one CROSS=@
-	grep -h -E '^(row |[a-z]+ [a-z0-9_]+:|[a-z]+ exit )' \
+	grep -h -E '^(row |[a-z]+ [a-z0-9_]+( [a-z]+=[0-9.]+)*:|[a-z]+ exit )' \
 	  $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log)) \
 	  | tee build/crossed/summary.txt
 
+# The corner's own temperature keeps sim from adding the 0 and 85 C runs of the typical-only pdc row
+crossed-one: CROSS_TEMP = $(if $(findstring _85c,$(CROSS)),85,0)
 crossed-one:
 	mkdir -p build/crossed/$(CROSS)/tree/build
 	rsync -a --exclude /build --exclude /.git ./ build/crossed/$(CROSS)/tree/
 	cp -r build/cosim build/crossed/$(CROSS)/tree/build/
 	cd build/crossed/$(CROSS)/tree && for bench in $(CROSSED_BENCHES); do \
-	  signoff sim corners/crossed.toml $$bench --corner $(CROSS) > ../$$bench.log 2>&1; \
+	  at=; [ $$bench = system ] && at="--at temp=$(CROSS_TEMP)"; \
+	  signoff sim corners/crossed.toml $$bench --corner $(CROSS) --samples 0 $$at > ../$$bench.log 2>&1; \
 	  echo "$$bench exit $$? at $(CROSS)" >> ../$$bench.log; \
 	done
 
