@@ -2,7 +2,6 @@
 .include $ROOT/cells/levels/branch.sp
 
 .param hirange=1
-.param zload=100
 .param rsource=100
 .param f0=83.5e9
 .param ncyc=25
@@ -17,7 +16,6 @@
 .csparam nstep_v={nstep}
 .csparam pstart_v={pstart}
 .csparam pstep_v={pstep}
-.csparam zload_v={zload}
 .csparam rsource_v={rsource}
 .csparam tstop_v={tstop}
 
@@ -36,12 +34,22 @@ bsrcn srcn 0 v = -v(srcp)
 rsrcp srcp inp {rsource/2}
 rsrcn srcn inn {rsource/2}
 
-* load, centre at vcc like the combiner's input loop
-rloadp outp vcc {zload/2}
-rloadn outn vcc {zload/2}
+* load: the combiner with all four inputs driven in phase
+* Inputs 2 to 4 copy the branch output through controlled sources, so input 1 shows the
+* port impedance of the corner at the tone and its harmonics, and the PA is fed through it.
+vip outp i1p dc 0
+vin outn i1n dc 0
+e2p i2p 0 outp 0 1
+e2n i2n 0 outn 0 1
+e3p i3p 0 outp 0 1
+e3n i3n 0 outn 0 1
+e4p i4p 0 outp 0 1
+e4n i4n 0 outn 0 1
+xcomb i1p i1n i2p i2n i3p i3n i4p i4n rfout vcc 0 combiner
+rrfout rfout 0 50
 
 * probes
-.save v(srcp) v(srcn) v(outp) v(outn) v(ibdrv) v(ibpa) v(xbr.drvinp) v(xbr.drvinn) v(xbr.drvoutp)
+.save v(srcp) v(srcn) v(outp) v(outn) i(vip) i(vin) v(ibdrv) v(ibpa) v(xbr.drvinp) v(xbr.drvinn) v(xbr.drvoutp)
 + v(xbr.drvoutn) v(xbr.xdrv.cep) v(xbr.xdrv.cen) v(xbr.xdrv.casc) v(xbr.xdrv.mire) v(xbr.xdrv.ep1)
 + v(xbr.xdrv.ep2) v(xbr.xdrv.ep3) v(xbr.xdrv.ep4) v(xbr.xdrv.ep5) v(xbr.xdrv.ep6) v(xbr.xdrv.ep7)
 + v(xbr.xdrv.ep8) v(xbr.painp) v(xbr.painn) v(xbr.paoutp) v(xbr.paoutn) v(xbr.xpa.cep)
@@ -106,16 +114,16 @@ end
 * waveforms and step plan for meas/compression.py
 let vsrc = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
+let iout = (i(vip) - i(vin))/2
 let vcasc = v(xbr.xpa.casc)
 set wr_singlescale
 set wr_vecnames
-wrdata branch_wave.txt vsrc vout vcemax vcbmax vcasc
+wrdata branch_wave.txt vsrc vout iout vcemax vcbmax vcasc
 echo "f0 $&f0_v" > branch_meta.txt
 echo "ncyc $&ncyc_v" >> branch_meta.txt
 echo "nstep $&nstep_v" >> branch_meta.txt
 echo "pstart $&pstart_v" >> branch_meta.txt
 echo "pstep $&pstep_v" >> branch_meta.txt
-echo "zload $&zload_v" >> branch_meta.txt
 echo "rsource $&rsource_v" >> branch_meta.txt
 .endc
 .end

@@ -9,8 +9,8 @@ import numpy as np
 
 WAVE_FILE = "branch_wave.txt"
 META_FILE = "branch_meta.txt"
-WAVE_COLUMNS = ("time", "vsrc", "vout", "vcemax", "vcbmax", "vcasc")
-META_KEYS = ("f0", "ncyc", "nstep", "pstart", "pstep", "zload", "rsource")
+WAVE_COLUMNS = ("time", "vsrc", "vout", "iout", "vcemax", "vcbmax", "vcasc")
+META_KEYS = ("f0", "ncyc", "nstep", "pstart", "pstep", "rsource")
 WINDOW_CYCLES = 10
 POINTS_PER_CYCLE = 64
 
@@ -41,7 +41,7 @@ def read_meta(path):
         raise MeasurementError(f"non-finite value in {path}")
     if meta["f0"] <= 0 or meta["ncyc"] < WINDOW_CYCLES or meta["nstep"] < 3:
         raise MeasurementError(f"unusable step plan in {path}")
-    if meta["zload"] <= 0 or meta["rsource"] <= 0:
+    if meta["rsource"] <= 0:
         raise MeasurementError(f"unusable impedance in {path}")
     return meta
 
@@ -71,7 +71,7 @@ def read_wave(path, columns=WAVE_COLUMNS):
 
 
 def fundamental(time, value, f0, t_end, cycles=WINDOW_CYCLES):
-    """Amplitude of the f0 component over whole periods ending at t_end."""
+    """Complex amplitude of the f0 component over whole periods ending at t_end."""
     period = 1.0 / f0
     t_start = t_end - cycles * period
     if t_start < time[0] - 1e-3 * period or t_end > time[-1] + 1e-3 * period:
@@ -79,8 +79,7 @@ def fundamental(time, value, f0, t_end, cycles=WINDOW_CYCLES):
     count = cycles * POINTS_PER_CYCLE
     grid = t_start + np.arange(count) * (period / POINTS_PER_CYCLE)
     samples = np.interp(grid, time, value)
-    phasor = 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * f0 * grid))
-    return abs(phasor)
+    return 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * f0 * grid))
 
 
 def dbm(watts):
@@ -99,12 +98,15 @@ def step_powers(wave, meta):
     pin, pout = [], []
     for k in range(nstep):
         t_end = (k + 1) * step_time
-        source = fundamental(wave["time"], wave["vsrc"], f0, t_end)
-        output = fundamental(wave["time"], wave["vout"], f0, t_end)
+        source = abs(fundamental(wave["time"], wave["vsrc"], f0, t_end))
+        voltage = fundamental(wave["time"], wave["vout"], f0, t_end)
+        current = fundamental(wave["time"], wave["iout"], f0, t_end)
         pin.append(dbm(source ** 2 / (8.0 * meta["rsource"])))
-        pout.append(dbm(output ** 2 / (2.0 * meta["zload"])))
+        pout.append(dbm(0.5 * (voltage * current.conjugate()).real))
     pin = np.array(pin)
     pout = np.array(pout)
+    if not np.all(np.isfinite(pout)):
+        raise MeasurementError("the branch delivers no power to its load in some step")
     if not np.all(np.isfinite(pin)) or not np.all(np.diff(pin) > 0):
         raise MeasurementError("input power does not rise from step to step")
     return pin, pout

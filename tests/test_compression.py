@@ -20,11 +20,11 @@ ZLOAD = 100.0
 
 
 def meta_text(nstep, pstart, pstep):
-    return (f"f0 {F0}\nncyc {NCYC}\nnstep {nstep}\npstart {pstart}\npstep {pstep}\n"
-            f"zload {ZLOAD}\nrsource {RSOURCE}\n")
+    return f"f0 {F0}\nncyc {NCYC}\nnstep {nstep}\npstart {pstart}\npstep {pstep}\nrsource {RSOURCE}\n"
 
 
-def stepped_record(folder, amplifier, nstep=30, pstart=-30.0, pstep=1.0, vce=None, vcb=None):
+def stepped_record(folder, amplifier, nstep=30, pstart=-30.0, pstep=1.0, vce=None, vcb=None,
+                   load_angle=0.0, load_sign=1.0):
     points = 32
     step_time = NCYC / F0
     time = np.arange(int(nstep * NCYC * points) + points) / (F0 * points)
@@ -33,10 +33,16 @@ def stepped_record(folder, amplifier, nstep=30, pstart=-30.0, pstep=1.0, vce=Non
     amplitude = np.sqrt(8 * RSOURCE * 1e-3 * 10 ** (pin_dbm / 10))
     vsrc = amplitude * np.sin(2 * np.pi * F0 * time)
     vout = amplifier(vsrc / 2)
+    # The load current lags the voltage by load_angle: sin(wt - phi) = sin(wt) cos(phi) - cos(wt) sin(phi),
+    # and cos(wt) is the record a quarter period later.
+    vlater = np.interp(time + 0.25 / F0, time, vout)
+    iout = load_sign * (vout * math.cos(load_angle) - vlater * math.sin(load_angle)) / ZLOAD
     vce = np.full_like(time, 1.0) if vce is None else vce(time)
     vcb = np.full_like(time, 0.5) if vcb is None else vcb(time)
     vcasc = np.full_like(time, 1.97)
-    table = np.column_stack([time, vsrc, vout, vce, vcb, vcasc])
+    columns = {"time": time, "vsrc": vsrc, "vout": vout, "iout": iout,
+               "vcemax": vce, "vcbmax": vcb, "vcasc": vcasc}
+    table = np.column_stack([columns[name] for name in compression.WAVE_COLUMNS])
     header = " ".join(compression.WAVE_COLUMNS)
     np.savetxt(folder / compression.WAVE_FILE, table, header=header, comments="")
     (folder / compression.META_FILE).write_text(meta_text(nstep, pstart, pstep))
@@ -84,6 +90,36 @@ def test_tanh_limiter_op1db():
     assert figures["p3db_dbm"] > figures["op1db_dbm"] + 1.0
     saturated = 10 * math.log10((4 / math.pi * vsat) ** 2 / (2 * ZLOAD) / 1e-3)
     assert abs(figures["psat_dbm"] - saturated) < 0.3, (figures, saturated)
+
+
+def test_reactive_load_takes_only_the_real_power():
+    # A load of 100 ohm at 60 degrees takes cos(60) = half the power of a 100 ohm resistor,
+    # so the gain falls by 3.01 dB and the 1-dB point by the same.
+    gain_v, vsat = 20.0, 1.2
+    with tempfile.TemporaryDirectory() as name:
+        folder = pathlib.Path(name)
+        stepped_record(folder, tanh_limiter(gain_v, vsat), nstep=36, pstart=-40.0)
+        resistive = compression.measure(folder)
+        stepped_record(folder, tanh_limiter(gain_v, vsat), nstep=36, pstart=-40.0, load_angle=math.pi / 3)
+        reactive = compression.measure(folder)
+    drop = 10 * math.log10(2)
+    assert abs(resistive["gain_db"] - reactive["gain_db"] - drop) < 0.05, (resistive, reactive)
+    assert abs(resistive["op1db_dbm"] - reactive["op1db_dbm"] - drop) < 0.1, (resistive, reactive)
+
+
+def test_current_into_the_branch_fails():
+    # A current probe turned round makes the load deliver power, which is refused
+    with tempfile.TemporaryDirectory() as name:
+        folder = pathlib.Path(name)
+        stepped_record(folder, tanh_limiter(20.0, 1.2), load_sign=-1.0)
+        try:
+            compression.measure(folder)
+        except compression.MeasurementError as error:
+            assert "no power" in str(error)
+        else:
+            raise AssertionError("a reversed load current was accepted")
+        result = run_script(folder)
+    assert result.returncode != 0 and "=" not in result.stdout
 
 
 def test_linear_amplifier_has_no_compression_point():
