@@ -149,8 +149,8 @@ cases below.
        could report a passing whole-amplifier figure that the circuit
        misses.
      - serious
-     - The combiner bench now prints the impedance at input 1 with all four
-       inputs driven (85 ohm at ss, 137 ohm at ff). Using it as the branch
-       load is not done yet.
-     - combiner bench zport_re_ohm and zport_im_ohm; pending key
-       branch_port_impedance
+     - The branch bench now loads the PA with the combiner itself. Inputs 2
+       to 4 copy the branch output, so input 1 presents the port impedance
+       of the corner (85 ohm with wcs passives, 137 ohm with bcs) at the tone
+       and its harmonics. branch_op1db falls to 5.35 dBm at ss_85c.
+     - row branch_op1db; combiner bench zport_re_ohm and zport_im_ohm

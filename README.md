@@ -86,6 +86,8 @@ make check                         # unit tests, then signoff run on every confi
 
 `make` builds the trim controller for ngspice (Verilator through `ngspice vlnggen`) into build/cosim. `make sim` runs one bench at one corner with `signoff sim`, which also runs the mismatch samples and temperatures that the bench's rows ask for at that corner. The test command used by CI is `make check`, through `.ci/run`.
 
+`make crossed` runs every bench once, outside CI, at twelve more corners that cross the supply and the passives against the transistors (corners/crossed.toml). doc/corners.md gives their results.
+
 ## Tools
 
 | tool | use |
@@ -109,5 +111,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | meas/ | measurements run after a deck: compression, S-parameters, tail currents |
 | rtl/ | the trim controller in SystemVerilog and its cosimulation wrapper |
 | signoff/ | the configuration, the locked limits and the pending list |
+| corners/ | the crossed corners, run by `make crossed` outside CI |
 | tests/ | unit tests of meas/ (`python3 tests/run.py`), their cases, and the planted faults |
-| doc/ | block descriptions, the design review table and the notes on design failures |
+| doc/ | block descriptions, the crossed corners, the design review table and the notes on design failures |
