@@ -20,14 +20,14 @@ rirefp iref 0 100meg
 * Logic pins, 1 ns edges through series resistors
 vclk clk_src 0 pulse(0 {vdig} 0 1n 1n 49n 100n)
 rclk clk_src clk 100
-vstart start_src 0 pwl(0 0 2u 0 2.001u {vdig})
+vstart start_src 0 pwl(0 0 1.5u 0 1.501u {vdig})
 rstart start_src trim_start 1k
-* high range, low from 5.4 to 6.0 us, high again for the tone
-vrange range_src 0 pwl(0 {vdig} 5.4u {vdig} 5.401u 0 6u 0 6.001u {vdig})
+* high range, low from 4.9 to 5.3 us, high again for the tone
+vrange range_src 0 pwl(0 {vdig} 4.9u {vdig} 4.901u 0 5.3u 0 5.301u {vdig})
 rrange range_src range 1k
 
-* RF ports: 50 ohm source and load, the tone from 6.4 us
-vrf rf_src 0 dc 0 sin(0 {atone} {ftone} 6.4u)
+* RF ports: 50 ohm source and load, the tone from 5.6 us
+vrf rf_src 0 dc 0 sin(0 {atone} {ftone} 5.6u)
 rsrc rf_src rfin 50
 rload rfout 0 50
 
@@ -51,7 +51,7 @@ save @q.xdut.xbr3.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce10.qnpn13g2[ie] @q.x
 save @q.xdut.xbr4.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce8.qnpn13g2[ie]
 save @q.xdut.xbr4.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce16.qnpn13g2[ie]
 * A 5 ns step ceiling halves the points between clock edges; at 10 ns the supply ramp fails to converge
-tran 5n 6.40032u
+tran 5n 5.60032u
 
 let itail1 = -(@q.xdut.xbr1.xpa.xce1.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce2.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce3.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce4.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce5.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce6.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce7.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce8.qnpn13g2[ie])
 let itail1 = itail1 - (@q.xdut.xbr1.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce10.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce11.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce12.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce13.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce14.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce15.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce16.qnpn13g2[ie])
@@ -64,35 +64,35 @@ let itail4 = itail4 - (@q.xdut.xbr4.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce
 let code = (v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)) / v(vdig)
 
 * Untrimmed: code 6 while trim_start is low
-meas tran iu1 avg itail1 from=1.8u to=2.0u
-meas tran iu2 avg itail2 from=1.8u to=2.0u
-meas tran iu3 avg itail3 from=1.8u to=2.0u
-meas tran iu4 avg itail4 from=1.8u to=2.0u
-meas tran code_untrimmed find code at=2.0u
+meas tran iu1 avg itail1 from=1.3u to=1.5u
+meas tran iu2 avg itail2 from=1.3u to=1.5u
+meas tran iu3 avg itail3 from=1.3u to=1.5u
+meas tran iu4 avg itail4 from=1.3u to=1.5u
+meas tran code_untrimmed find code at=1.5u
 
 * Trimmed, high range
-meas tran ih1 avg itail1 from=5.2u to=5.4u
-meas tran ih2 avg itail2 from=5.2u to=5.4u
-meas tran ih3 avg itail3 from=5.2u to=5.4u
-meas tran ih4 avg itail4 from=5.2u to=5.4u
-meas tran trim_code find code at=5.4u
-meas tran done_high find v(done) at=5.2u
-meas tran vdig_high find v(vdig) at=5.2u
+meas tran ih1 avg itail1 from=4.7u to=4.9u
+meas tran ih2 avg itail2 from=4.7u to=4.9u
+meas tran ih3 avg itail3 from=4.7u to=4.9u
+meas tran ih4 avg itail4 from=4.7u to=4.9u
+meas tran trim_code find code at=4.9u
+meas tran done_high find v(done) at=4.7u
+meas tran vdig_high find v(vdig) at=4.7u
 
 * DC power into both supply pins, high range after trim
 * Taken at the pins, so the loss in the bench's source resistance is not counted.
 let psupply = -(v(vcc) * i(vvcc) + v(vdig) * i(vvdig))
-meas tran psupply_avg avg psupply from=5.2u to=5.4u
+meas tran psupply_avg avg psupply from=4.7u to=4.9u
 
 * Trimmed, low range
-meas tran il1 avg itail1 from=5.8u to=6.0u
-meas tran il2 avg itail2 from=5.8u to=6.0u
-meas tran il3 avg itail3 from=5.8u to=6.0u
-meas tran il4 avg itail4 from=5.8u to=6.0u
+meas tran il1 avg itail1 from=5.1u to=5.3u
+meas tran il2 avg itail2 from=5.1u to=5.3u
+meas tran il3 avg itail3 from=5.1u to=5.3u
+meas tran il4 avg itail4 from=5.1u to=5.3u
 
 * Gain over the last ten cycles of the tone, high range
-meas tran vout_pp pp v(rfout) from=6.4002u to=6.40031976u
-meas tran done_tone find v(done) at=6.4u
+meas tran vout_pp pp v(rfout) from=5.6002u to=5.60031976u
+meas tran done_tone find v(done) at=5.6u
 
 echo "untrimmed 1 $&iu1" > tails.dat
 echo "untrimmed 2 $&iu2" >> tails.dat
@@ -114,7 +114,7 @@ if done_high > vdig_high / 2
   echo "low 3 $&il3" >> tails.dat
   echo "low 4 $&il4" >> tails.dat
 else
-  echo "trim_done still low at 5.2 us"
+  echo "trim_done still low at 4.7 us"
 end
 if done_tone > vdig_high / 2
   let gain = 20 * log10(vout_pp / 0.02)
