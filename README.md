@@ -20,7 +20,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 078d5b8, on 2026-12-20. Every figure is from the schematic; nothing is drawn or extracted yet and the model is not built. The verdict of that run was SIGNOFF OPEN: every failed item is on the pending list. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit c080e54, on 2026-12-20. Every figure is from the schematic; nothing is drawn or extracted yet and the model is not built. The verdict of that run was SIGNOFF OPEN: every failed item is on the pending list. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
@@ -29,9 +29,9 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | s21 | at least 10 | dB | 23.57 | 14.74 (ss_85c hirange=1) | met | schematic |
 | s11 | at most -7 | dB | -17.83 | -12.04 (ff_85c hirange=0) | met | schematic |
 | mu | at least 1.05 |  | 1.092 | 1.092 (tt hirange=0) | met | schematic |
-| branch_op1db | at least 5 | dBm | 7.654 | 5.871 (ss_85c hirange=1) | met | schematic |
-| vce_peak | at most 1.6 | V | 1.592 | 1.637 (ff_0c) | missed (stretch) | schematic |
-| vcb_peak | at most 4.8 | V | 0.7964 | 0.8285 (ff_0c) | met (stretch) | schematic |
+| branch_op1db | at least 5 | dBm | 7.525 | 5.347 (ss_85c hirange=1) | met | schematic |
+| vce_peak | at most 1.6 | V | 1.633 | 1.866 (ff_0c) | missed (stretch) | schematic |
+| vcb_peak | at most 4.8 | V | 0.8023 | 1.031 (ff_0c) | met (stretch) | schematic |
 | combiner_loss | at most 3 | dB | 2.362 | 2.59 (ss_85c) | met | schematic |
 | op1db_high | at least 8 | dBm | | | not measured | |
 | op1db_low | at least 2 | dBm | | | not measured | |
@@ -39,7 +39,7 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | psat | at least 12.5 | dBm | | | not measured (stretch) | |
 | tail_trim | at most 6 | % | 1.967 | 3.062 (ff_85c) | met | schematic |
 | tail_trim_mismatch | at most 6 | % | 10.82 | 10.82 (tt sample 7) | missed | schematic |
-| untrimmed | reported | % | -0.009 | -22.03 (ss_85c) | reported (stretch) | schematic |
+| untrimmed | reported | % | -0.008 | -22.03 (ss_85c) | reported (stretch) | schematic |
 | pdc | at most 450 | mW | 445.3 | 445.3 (tt temp=0) | met | schematic |
 | startup | at most 5 | us | 0 | 0.03143 (ss_0c) | met | schematic |
 | logic_bench | at most 0 |  | | | not measured | |
@@ -48,19 +48,19 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | flow_hold | at least 0 | ns | | | not measured | |
 | flow_route | at most 0 |  | | | not measured | |
 
-The trimmed tail error meets 6% at every corner without mismatch (3.1% at worst), but 27 of the 160 values of the 20 mismatch samples miss it. The single mirror device of each PA cell and of the replica is the cause (see the notes on mirror density and replica mismatch). The DC power, taken at the supply pins, meets 450 mW by 4.7 mW at 0 C, after the replica was cut to a quarter of a PA cell. mu is 1.09 at every corner, at the low end of the sweep, where the amplifier has no gain and mu reduces to 1/|S22|.
+The trimmed tail error meets 6% at every corner without mismatch (3.1% at worst), but 27 of the 160 values of the 20 mismatch samples miss it. The single mirror device of each PA cell and of the replica is the cause (see the notes on mirror density and replica mismatch). The DC power, taken at the supply pins, meets 450 mW by 4.7 mW at 0 C, after the replica was cut to a quarter of a PA cell. The branch bench loads the PA with the combiner itself, so branch_op1db and the peak junction voltages are taken into the port impedance of each corner (85 ohm with wcs passives, 137 ohm with bcs). The higher port impedance at the fast corners drives the PA cascode to 1.87 V at ff_0c, against the 1.6 V of the stretch row vce_peak. mu is 1.09 at every corner, at the low end of the sweep, where the amplifier has no gain and mu reduces to 1/|S22|.
 
 Time of one run of each bench on one ngspice thread, read from the file times of each run in that CI run, with every core busy:
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 285 to 399 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| branch | 88 to 114 s | 10 |
-| sparam | 28 to 53 s | 10 |
-| startup | 13 to 16 s | 5 |
+| system | 409 to 638 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| branch | 114 to 176 s | 10 |
+| sparam | 40 to 91 s | 10 |
+| startup | 21 to 27 s | 5 |
 | combiner | about 1 s | 5, and 5 more for the planted fault |
 
-The whole `.ci/run` took 24 minutes on 8 cores in that CI run, 1,423 s of it in the specification checks.
+The whole `.ci/run` took 34 minutes on 8 cores in that CI run, 1,994 s of it in the specification checks, over the 30 minutes that CI aims at. The host's speed varies between runs: the CI run of commit 078d5b8, with a longer system timeline, took 24 minutes, and the same sparam deck took 28 to 53 s a run there against 40 to 91 s here. The overrun stands on the pending list (ci_time).
 
 ## Pins
 
