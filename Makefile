@@ -48,9 +48,10 @@ pending:
 crossed: all
 	rm -rf build/crossed && mkdir -p build/crossed
 	printf '%s\n' $(CROSSED) | xargs -P $(CROSSED_JOBS) -I@ $(MAKE) --no-print-directory crossed-one CROSS=@
-	grep -h -E '^(row |[a-z]+ [a-z0-9_]+( [a-z]+=[0-9.]+)*:|[a-z]+ exit )' \
+	set -o pipefail; grep -h -E '^(row |[a-z]+ [a-z0-9_]+( [a-z]+=[0-9.]+)*:|[a-z]+ exit )' \
 	  $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log)) \
 	  | tee build/crossed/summary.txt
+	@! grep -l -E 'gave no value|not measured' build/crossed/*/*.log || { echo "make crossed: the logs above hold runs without a value"; exit 1; }
 
 # The corner's own temperature keeps sim from adding the 0 and 85 C runs of the typical-only pdc row
 crossed-one: CROSS_TEMP = $(if $(findstring _85c,$(CROSS)),85,0)

@@ -152,5 +152,6 @@ cases below.
      - The branch bench now loads the PA with the combiner itself. Inputs 2
        to 4 copy the branch output, so input 1 presents the port impedance
        of the corner (85 ohm with wcs passives, 137 ohm with bcs) at the tone
-       and its harmonics. branch_op1db falls to 5.35 dBm at ss_85c.
+       and its harmonics. branch_op1db falls to 5.35 dBm at ss_85c (CI run
+       of c080e54).
      - row branch_op1db; combiner bench zport_re_ohm and zport_im_ohm

@@ -52,4 +52,4 @@ The trim holds the tails within 4.6% at every crossed corner (ff_0c_lv is the wo
 
 DC power exceeds 450 mW at the high supply (up to 474 mW at ff_0c_pwcs). The specification holds DC power at the typical corner only, so this is printed and gates nothing.
 
-With the combiner as its load, the branch still meets 5 dBm everywhere, with its least margin at ss_85c (5.35 dBm), where wcs passives bring the port down to 85 ohm. The same load costs headroom with bcs passives: at 137 ohm the PA cascode swings to a peak collector-emitter voltage of 1.87 V at ff_0c and 1.81 V at ss_0c_pbcs_hv, against the 1.6 V of the stretch row vce_peak. With wcs passives it stays under 1.6 V. The row gates nothing and stays on the pending list with these figures. Centring the combiner's port impedance over the cap_cmim corners would bring both ends in.
+With the combiner as its load, the branch still meets 5 dBm everywhere, with its least margin at ss_85c (5.35 dBm), where wcs passives bring the port down to 85 ohm. The same load costs headroom with bcs passives: at 137 ohm the PA cascode swings to a peak collector-emitter voltage of 1.87 V at ff_0c, 1.83 V at ff_0c_lv and 1.81 V at ss_0c_pbcs_hv, against the 1.6 V of the stretch row vce_peak. With wcs passives the peak is 1.62 V at worst (ss_0c_hv). The row gates nothing and stays on the pending list with these figures. Centring the combiner's port impedance over the cap_cmim corners is the likely fix for both ends; it has not been tried.

@@ -31,9 +31,9 @@ DC current per branch from vcc is 28.7 mA for the PA cell (tail, mirror input an
 
 ## Compression bench
 
-The branch bench drives the branch from two 50 ohm halves and loads it with the combiner itself. The combiner's inputs 2 to 4 are driven by controlled sources that copy the branch output, so input 1, which the PA feeds, shows the port impedance of the corner with all four inputs in phase, at the tone and at its harmonics. The PA's DC feed runs through that winding as in the whole amplifier. The available power steps from -32 to +1 dBm in 1 dB steps of 25 cycles at 83.5 GHz. meas/compression.py takes the complex fundamentals of the differential output voltage and current from a DFT over the last 10 cycles of each step, and the delivered power as half the real part of their product. The gain is referred to the first step. The peak junction voltages are the largest collector-emitter and collector-base voltages of any device, at its terminals, during the first step whose gain has dropped by 1 dB. A run takes about 100 s.
+The branch bench drives the branch from two 50 ohm halves and loads it with the combiner itself. The combiner's inputs 2 to 4 are driven by controlled sources that copy the branch output, so input 1, which the PA feeds, shows the port impedance of the corner with all four inputs in phase, at the tone and at its harmonics. The PA's DC feed runs through that winding as in the whole amplifier. The available power steps from -32 to +1 dBm in 1 dB steps of 25 cycles at 83.5 GHz. meas/compression.py takes the complex fundamentals of the differential output voltage and current from a DFT over the last 10 cycles of each step, and the delivered power as half the real part of their product. The gain is referred to the first step. The peak junction voltages are the largest collector-emitter and collector-base voltages of any device, at its terminals, during the first step whose gain has dropped by 1 dB. A run took 114 to 176 s in the CI run of c080e54.
 
-The figures below are from `signoff sim` runs of commit 7fa49ac, high range (tt alone, the others through `make crossed` with the locked corners added).
+The figures below are from the CI run of c080e54, high range, read from each corner's post.log.
 
 | corner | op1db (dBm) | gain (dB) | p3db (dBm) | psat (dBm) | vce peak (V) | vcb peak (V) | cascode base (V) |
 |---|---|---|---|---|---|---|---|
