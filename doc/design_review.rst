@@ -155,3 +155,87 @@ cases below.
        and its harmonics. branch_op1db falls to 5.35 dBm at ss_85c (CI run
        of c080e54).
      - row branch_op1db; combiner bench zport_re_ohm and zport_im_ohm
+
+The first whole circuit was then read against its own netlists, notes and
+waveforms, and the plan was revised. A reader who had no part in the plan
+worked the revised plan by hand and with a few operating points, and added the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Each PA cell and the replica mirror through one npn13G2 at the
+       pair's density, about 1.6 mA, near the unit's knee. A 10% area
+       draw there moves VBE by 7.7 mV, and the worst of 160 tail values
+       over 20 samples was 10.8%.
+     - serious
+     - Every PA mirror is eight unit devices at 1/8 of the pair's density,
+       each with its own rsil emitter resistor, and the replica is half a
+       cell built the same way. The low range takes a fixed PMOS ratio of
+       the high-range ibias.
+     - row tail_trim_mismatch; the DC mismatch run at tt, ss_85c and
+       ff_85c in both ranges (make trim-mismatch, doc/trim_mismatch.md)
+   * - The search uses the DAC from end to end: code 15 at ss_85c and 1 at
+       ff_0c. Any replica mismatch at ss_85c leaves the tails short with
+       trim_done high.
+     - serious
+     - The bias core's spread is narrowed until every locked corner ends
+       between codes 1 and 14.
+     - own row trim_window on the system bench's trim_code; make crossed
+   * - A half-size replica costs 14 mW, and the first circuit had 4.7 mW
+       to spare. Smaller drivers would cost compression at ss_85c.
+     - serious
+     - The replica's ibias and the comparator's bias flow only while the
+       controller's enable is high (trim_start high, trim_done low).
+     - row pdc at tt, 0 and 85 C; the system bench's pdc_search_mw and
+       pdc_idle_mw
+   * - With a two-stage synchroniser on cmp and three clocks a bit, each
+       bit is judged on the code before it, and the search ends at code 8
+       at tt.
+     - serious
+     - cmp is sampled two clocks after the trial bit is set and the bit is
+       decided two clocks later, four clocks a bit.
+     - the system bench's trim_code against the DC search; the logic bench
+       (pending key logic_bench)
+   * - With N = 8 and a low-range ratio exact at tt, the low-range tail
+       keeps a systematic offset of about +3% at ss_85c and -3% at ff_85c,
+       which adds to the mismatch at those corners.
+     - serious
+     - N is chosen from the DC mismatch runs at tt, ss_85c and ff_85c in
+       both ranges.
+     - the DC mismatch run (doc/trim_mismatch.md), row tail_trim at every
+       corner
+   * - The system bench makes 27 of the CI runs, and 80% of its time points
+       sit at clock edges. Fewer clocks alone leave CI near 30 minutes and
+       near the limit on a 2-core machine.
+     - serious
+     - A shorter hold, the search started at ready, the bench clock stopped
+       after trim_done, shorter quiet windows, and the peak-voltage rows
+       run with the branch once a corner.
+     - CPU time of each bench and of the whole CI run, recorded in the
+       README
+   * - One cascode divider shared by the four cells would be a virtual
+       ground for modes in which the cells' common modes oppose each other.
+     - serious if chosen
+     - Every cell keeps its own divider. A kick on one cell's cascode base
+       alone, and anti-phase kicks between branches, show the damping.
+     - kick bench at every corner in both ranges, own rows
+   * - Switching back to the high range pulls each PA tail down to about
+       7 mA for about 150 ns while the parked PMOS halves reconnect.
+     - minor
+     - None needed for the rows, because the range is changed between
+       bursts. The settling time is stated in the datasheet.
+     - the system bench's waveforms at tt; the datasheet (pending key
+       datasheet)
+   * - At saturation the PA cascode sees 2.2 V collector to emitter at tt,
+       above BVCEO, and nothing in the specification limits the drive.
+     - minor
+     - The datasheet states the peak against input power at ff_0c, the
+       cascode base impedance that makes it tolerable, and the largest
+       input power for a stated peak.
+     - stretch row vce_peak; the datasheet (pending key datasheet)
