@@ -59,15 +59,25 @@ xcb15 outn casc cen gnd npn13G2 Nx=1
 xcb16 outn casc cen gnd npn13G2 Nx=1
 
 * bias mirror
-* One unit device at the density of the pair keeps the tail at 16 x ibias in both ranges.
-* A group of N devices at 1/N of that density leaves a fixed Vt ln N between the two sides,
-* which does not halve with the current. With N = 32 the low-range tail came out 18% below
-* half of the high-range tail.
-* The price is mismatch: 10% x sqrt(1 + 1/16) x 26 mV / (V + 26 mV) with V = 0.25 V in the
-* high range and 0.125 V in the low range, 0.97% and 1.8% at one sigma (2.9% and 5.3% at 3 sigma).
-* 167 ohm, 16 x the tail plus the ballast and base-feed drops
-xmir1 ibias ibias mire gnd npn13G2 Nx=1
-xrmir mire gnd gnd rsil w=2u l=47u
+* 8 unit devices at 1/8 of the pair's density, each with its own emitter resistor that
+* absorbs the Vt ln 8 between the two sides. About 0.2 mA a unit and 0.36 V across each
+* resistor. The length is a placeholder until the ratio is settled.
+xmir1 ibias ibias mire1 gnd npn13G2 Nx=1
+xmir2 ibias ibias mire2 gnd npn13G2 Nx=1
+xmir3 ibias ibias mire3 gnd npn13G2 Nx=1
+xmir4 ibias ibias mire4 gnd npn13G2 Nx=1
+xmir5 ibias ibias mire5 gnd npn13G2 Nx=1
+xmir6 ibias ibias mire6 gnd npn13G2 Nx=1
+xmir7 ibias ibias mire7 gnd npn13G2 Nx=1
+xmir8 ibias ibias mire8 gnd npn13G2 Nx=1
+xrmir1 mire1 gnd gnd rsil w=2u l=500u
+xrmir2 mire2 gnd gnd rsil w=2u l=500u
+xrmir3 mire3 gnd gnd rsil w=2u l=500u
+xrmir4 mire4 gnd gnd rsil w=2u l=500u
+xrmir5 mire5 gnd gnd rsil w=2u l=500u
+xrmir6 mire6 gnd gnd rsil w=2u l=500u
+xrmir7 mire7 gnd gnd rsil w=2u l=500u
+xrmir8 mire8 gnd gnd rsil w=2u l=500u
 
 * base feed, 400 ohm to the bypassed mirror node
 xrbasep ibias inp gnd rppd w=1u l=1.35u
@@ -91,13 +101,4 @@ xrcdamp cascdiv cascd gnd rppd w=1u l=4u
 xccasc cascd gnd cap_cmim w=25.8u l=25.8u
 xrcfeed cascdiv casc gnd rppd w=2u l=1.4u
 
-* estimated wire loads
-cwinp inp gnd 3f
-cwinn inn gnd 3f
-cwcep cep gnd 3f
-cwcen cen gnd 3f
-cwoutp outp gnd 5f
-cwoutn outn gnd 5f
-cwtail tail gnd 3f
-cwcasc casc gnd 3f
 .ends pa_core
