@@ -10,11 +10,17 @@ CROSSED := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*c[a-z_]*\)"$$/\1/p' corners
 CROSSED_BENCHES := combiner startup sparam branch system
 CROSSED_JOBS ?= 6
 
-.PHONY: all cosim sim test check pending clean crossed crossed-one
+.PHONY: all cosim layout sim test check pending clean crossed crossed-one
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
+
+layout: build/gds/pa_core.gds
+
+build/gds/pa_core.gds: layout/pa_core.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py -rd output=$@
 
 # vlnggen names its output after the first .v file and works in the current folder
 $(COSIM): $(RTL)
