@@ -89,6 +89,10 @@ def label(name, metal, x, y):
     top.shapes(pin).insert(db.DText(name, x, y))
 
 
+def net_label(name, metal, x, y):
+    top.shapes(layout.layer(LAYER[metal][0], 25)).insert(db.DText(name, x, y))
+
+
 def place(cell, x, y, mirrored=False):
     trans = db.DTrans(db.DTrans.M90 if mirrored else db.DTrans.R0, db.DVector(x, y))
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
@@ -138,6 +142,13 @@ for index, role in enumerate(HALF):
     slots.append((x, role, 1))
     slots.append((-x, role, -1))
 
+# inner nets named as in the schematic, so the benches can probe them
+net_name = {}
+count = {"p": 0, "n": len(HALF) - HALF.count("m"), "m": 0}
+for x, role, side in sorted(slots):
+    count[role] += 1
+    net_name[x] = ("mire" if role == "m" else "ep") + str(count[role])
+
 
 def local(x, side, dx1, y1, dx2, y2):
     return x + side * dx1, y1, x + side * dx2, y2
@@ -168,6 +179,7 @@ for x, role, side in slots:
         rect("Metal1", *local(x, side, -1.9, -1.26, -0.975, -1.02))
         base_pickup(x, side, 0.0, "ibias")
         stack("Metal2", "Metal4", x - 0.8, -0.65, x + 0.8, 0.65)
+        net_label(net_name[x], "Metal4", x, -15.0)
         mirror_units.append((x, side))
         continue
 
@@ -181,6 +193,7 @@ for x, role, side in slots:
     rect("Metal1", x - 0.925, 1.01, x + 0.925, 1.9)
     stack("Metal1", "Metal2", x - 0.9, 1.4, x + 0.9, 1.9)
     rect("Metal2", x - 0.6, 1.4, x + 0.6, CASCODE_Y)
+    net_label(net_name[x], "Metal2", x, -7.0)
     lane = "cep" if role == "p" else "cen"
     stack("Metal2", "Metal3", x - 0.6, LANE[lane][0], x + 0.6, LANE[lane][1])
 
