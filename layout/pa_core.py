@@ -18,25 +18,27 @@ CASCODE_CAP = 25.8
 # floorplan (um)
 PITCH = 6.7                  # npn13G2 cells abut
 HALF = ["p", "n", "p", "n", "p", "n", "p", "n", "m", "m", "m", "m"]
-CASCODE_Y = 10.0
+CASCODE_Y = 15.0
 ROW_EDGE = len(HALF) * PITCH
 FRAME_EDGE = 129.0
 SEGMENT_PITCH = 3.0
 MIRROR_RES_PITCH = 16.0
 
-# lanes on Metal3 (bottom, top)
+# lanes (bottom, top), on Metal3 but the outputs on TopMetal1
+# Lanes run the whole row side by side, so they are 3 um apart: at 0.5 um the extracted
+# coupling was 16 fF between inp and inn and 19 fF between cen and casc.
 LANE = {
-    "inp": (-3.1, -2.1), "inn": (-4.6, -3.6), "ibias": (-6.1, -5.1),
-    "cep": (3.0, 4.0), "cen": (4.5, 5.5), "casc": (6.0, 7.0),
-    "outp": (14.5, 17.0), "outn": (18.0, 20.5),
+    "inp": (-3.1, -2.1), "inn": (-7.1, -6.1), "ibias": (-11.1, -10.1),
+    "cep": (3.0, 4.0), "cen": (7.0, 8.0), "casc": (11.0, 12.0),
+    "outp": (21.0, 24.0), "outn": (28.0, 31.0),
 }
-BALLAST_Y = -8.5
-TAIL_BAND = (-11.0, -8.57)
-TAIL_RES_Y = -24.2
-JOG_Y = [-33.0, -31.0, -29.0, -27.0]   # inner to outer mirror unit
+BALLAST_Y = -14.0
+TAIL_BAND = (BALLAST_Y - 2.5, BALLAST_Y - 0.07)
+TAIL_RES_Y = TAIL_BAND[0] - 0.5 - TAIL_L - 0.33
+JOG_Y = [TAIL_RES_Y - 3.0 - step for step in (6.0, 4.0, 2.0, 0.0)]   # inner to outer mirror unit
 MIRROR_RES_Y = min(JOG_Y) - 2.5 - MIRROR_L / MIRROR_SEGMENTS - 0.33
 GROUND_BOTTOM = (MIRROR_RES_Y - 3.7, MIRROR_RES_Y - 1.7)
-GROUND_TOP = (22.0, 24.0)
+GROUND_TOP = (39.0, 41.0)
 
 LAYER = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
@@ -165,8 +167,9 @@ def base_pickup(x, side, y, lane):
 def collector_up(x, y, lane):
     rect("Metal1", x - 0.925, y + 1.01, x + 0.925, y + 1.9)
     stack("Metal1", "Metal2", x - 0.9, y + 1.4, x + 0.9, y + 1.9)
-    rect("Metal2", x - 0.6, y + 1.4, x + 0.6, LANE[lane][1])
-    stack("Metal2", "Metal3", x - 0.6, LANE[lane][0], x + 0.6, LANE[lane][1])
+    rect("Metal2", x - 0.6, y + 1.4, x + 0.6, sum(LANE[lane]) / 2)
+    middle = sum(LANE[lane]) / 2
+    stack("Metal2", "TopMetal1", x - 0.63, middle - 0.63, x + 0.63, middle + 0.63)
 
 
 mirror_units = []
@@ -179,7 +182,7 @@ for x, role, side in slots:
         rect("Metal1", *local(x, side, -1.9, -1.26, -0.975, -1.02))
         base_pickup(x, side, 0.0, "ibias")
         stack("Metal2", "Metal4", x - 0.8, -0.65, x + 0.8, 0.65)
-        net_label(net_name[x], "Metal4", x, -15.0)
+        net_label(net_name[x], "Metal4", x, BALLAST_Y)
         mirror_units.append((x, side))
         continue
 
@@ -193,7 +196,7 @@ for x, role, side in slots:
     rect("Metal1", x - 0.925, 1.01, x + 0.925, 1.9)
     stack("Metal1", "Metal2", x - 0.9, 1.4, x + 0.9, 1.9)
     rect("Metal2", x - 0.6, 1.4, x + 0.6, CASCODE_Y)
-    net_label(net_name[x], "Metal2", x, -7.0)
+    net_label(net_name[x], "Metal2", x, BALLAST_Y + 2.0)
     lane = "cep" if role == "p" else "cen"
     stack("Metal2", "Metal3", x - 0.6, LANE[lane][0], x + 0.6, LANE[lane][1])
 
@@ -203,8 +206,10 @@ for x, role, side in slots:
     collector_up(x, CASCODE_Y, "outp" if role == "p" else "outn")
 
 # lanes
-for name in ["inp", "inn", "cep", "cen", "outp", "outn"]:
+for name in ["inp", "inn", "cep", "cen"]:
     rect("Metal3", -ROW_EDGE - 5.6, LANE[name][0], ROW_EDGE + 5.6, LANE[name][1])
+for name in ["outp", "outn"]:
+    rect("TopMetal1", -ROW_EDGE - 5.6, LANE[name][0], ROW_EDGE, LANE[name][1])
 rect("Metal3", -94.0, LANE["ibias"][0], ROW_EDGE + 5.6, LANE["ibias"][1])
 rect("Metal3", -ROW_EDGE, LANE["casc"][0], 90.0, LANE["casc"][1])
 
@@ -239,56 +244,55 @@ for x, side in mirror_units:
     rect("Metal1", first - 0.98, GROUND_BOTTOM[1] - 0.1, first + 0.98, mirror_bottom[1])
 
 # base feed from ibias, one at each end of the lanes
+base_feed_y = LANE["ibias"][0] + 0.6
 for side, lane in [(1, "inp"), (-1, "inn")]:
     x = -side * (ROW_EDGE + 3.6)
-    place(base_feed, x - BASE_FEED_W / 2, -5.5)
-    bottom, upper = rppd_heads(-5.5, BASE_FEED_L)
-    stack("Metal1", "Metal3", x - 0.48, -6.05, x + 0.48, bottom[1])
-    if lane == "inp":
-        rect("Metal1", x - 0.48, upper[0], x + 0.48, LANE["inp"][1] - 0.1)
-        stack("Metal1", "Metal3", x - 0.48, LANE["inp"][0] + 0.1, x + 0.48, LANE["inp"][1] - 0.1)
-    else:
-        stack("Metal1", "Metal3", x - 0.48, upper[0], x + 0.48, LANE["inn"][1] - 0.02)
+    place(base_feed, x - BASE_FEED_W / 2, base_feed_y)
+    bottom, upper = rppd_heads(base_feed_y, BASE_FEED_L)
+    stack("Metal1", "Metal3", x - 0.48, LANE["ibias"][0] + 0.05, x + 0.48, bottom[1])
+    rect("Metal1", x - 0.48, upper[0], x + 0.48, LANE[lane][1] - 0.1)
+    stack("Metal1", "Metal3", x - 0.48, LANE[lane][0] + 0.1, x + 0.48, LANE[lane][1] - 0.1)
 
 # bias bypass: top plate (ibias) reached through TopMetal1 from the ibias lane
 cap_x = -FRAME_EDGE + 6.0
 cap_y = -18.5
 place(bias_cap, cap_x, cap_y)
-rect("TopMetal1", cap_x + BIAS_CAP - 1.0, -6.8, -92.0, -4.4)
+rect("TopMetal1", cap_x + BIAS_CAP - 1.0, LANE["ibias"][0] - 0.7, -92.0, LANE["ibias"][1] + 0.7)
 stack("Metal3", "TopMetal1", -94.0, LANE["ibias"][0], -92.5, LANE["ibias"][1])
 rect("Metal5", -FRAME_EDGE, cap_y - 0.6, cap_x, cap_y + 4.0)
 
-# cascode bias: divider, feed, damping and bypass at the right end
+# cascode bias: divider, feed, damping and bypass at the right end, level with the casc lane
 column = ROW_EDGE + 7.6
-place(feed, column, 4.8)
-feed_bottom, feed_top = rppd_heads(4.8, FEED_L)
+base = LANE["casc"][0] - 6.0
+place(feed, column, base + 4.8)
+feed_bottom, feed_top = rppd_heads(base + 4.8, FEED_L)
 rect("Metal1", column + 0.02, feed_top[0], column + FEED_W - 0.02, LANE["casc"][1])
 stack("Metal1", "Metal3", column + 0.02, LANE["casc"][0] + 0.4, column + FEED_W - 0.02, LANE["casc"][1])
 
-place(divider_bottom, column, -16.0)
-divider_low, divider_high = rppd_heads(-16.0, DIVIDER_BOTTOM_L)
-rect("Metal1", column + 0.02, -0.2, column + DIVIDER_TOP_W - 0.02, feed_bottom[1])
+place(divider_bottom, column, base - 16.0)
+divider_low, divider_high = rppd_heads(base - 16.0, DIVIDER_BOTTOM_L)
+rect("Metal1", column + 0.02, base - 0.2, column + DIVIDER_TOP_W - 0.02, feed_bottom[1])
 rect("Metal1", column + 0.02, divider_low[0] - 0.47, FRAME_EDGE, divider_low[1])
 
 top_x = column + 4.5
-place(divider_top, top_x, 1.5)
-top_low, top_high = rppd_heads(1.5, DIVIDER_TOP_L)
+place(divider_top, top_x, base + 1.5)
+top_low, top_high = rppd_heads(base + 1.5, DIVIDER_TOP_L)
 rect("Metal1", column + 1.9, top_low[0], top_x + 0.1, top_low[1])
-rect("Metal1", top_x + 0.02, top_high[0], top_x + DIVIDER_TOP_W - 0.02, 5.0)
-stack("Metal1", "Metal3", top_x + 0.02, top_high[1], top_x + DIVIDER_TOP_W - 0.02, 5.0)
+rect("Metal1", top_x + 0.02, top_high[0], top_x + DIVIDER_TOP_W - 0.02, base + 5.0)
+stack("Metal1", "Metal3", top_x + 0.02, top_high[1], top_x + DIVIDER_TOP_W - 0.02, base + 5.0)
 
-place(damping, top_x, -6.0)
-damping_low, damping_high = rppd_heads(-6.0, DAMPING_L)
-rect("Metal1", top_x + 0.02, damping_high[0], top_x + DAMPING_W - 0.02, 0.2)
-rect("Metal1", column + 1.9, -0.2, top_x + DAMPING_W - 0.02, 0.2)
-rect("Metal1", top_x + 0.02, -7.3, top_x + DAMPING_W - 0.02, damping_low[1])
-stack("Metal1", "Metal5", top_x + 0.02, -7.3, top_x + DAMPING_W - 0.02, -6.5)
+place(damping, top_x, base - 6.0)
+damping_low, damping_high = rppd_heads(base - 6.0, DAMPING_L)
+rect("Metal1", top_x + 0.02, damping_high[0], top_x + DAMPING_W - 0.02, base + 0.2)
+rect("Metal1", column + 1.9, base - 0.2, top_x + DAMPING_W - 0.02, base + 0.2)
+rect("Metal1", top_x + 0.02, base - 7.3, top_x + DAMPING_W - 0.02, damping_low[1])
+stack("Metal1", "Metal5", top_x + 0.02, base - 7.3, top_x + DAMPING_W - 0.02, base - 6.5)
 cascode_cap_x = FRAME_EDGE - 6.0 - CASCODE_CAP
-place(cascode_cap, cascode_cap_x, -18.9)
-rect("Metal5", top_x - 0.3, -7.6, top_x + 1.3, -6.2)
-cuts("TopVia1", top_x - 0.3, -7.6, top_x + 1.3, -6.2)
-rect("TopMetal1", top_x - 0.7, -8.0, cascode_cap_x + 1.0, -5.8)
-rect("Metal5", cascode_cap_x + CASCODE_CAP, -19.5, FRAME_EDGE, -15.0)
+place(cascode_cap, cascode_cap_x, base - 18.9)
+rect("Metal5", top_x - 0.3, base - 7.6, top_x + 1.3, base - 6.2)
+cuts("TopVia1", top_x - 0.3, base - 7.6, top_x + 1.3, base - 6.2)
+rect("TopMetal1", top_x - 0.7, base - 8.0, cascode_cap_x + 1.0, base - 5.8)
+rect("Metal5", cascode_cap_x + CASCODE_CAP, base - 19.5, FRAME_EDGE, base - 15.0)
 
 # ground frame with substrate ties
 tie = pcell("ptap1")
@@ -297,10 +301,10 @@ for sign in (1, -1):
     stack("Metal1", "Metal5", x1, GROUND_BOTTOM[0], x2, GROUND_TOP[1])
     for step in range(int((GROUND_TOP[1] - GROUND_BOTTOM[0]) // 4.0)):
         place(tie, min(x1, x2) + 1.1, GROUND_BOTTOM[0] + 0.6 + 4.0 * step)
+rect("Metal3", -FRAME_EDGE, GROUND_BOTTOM[0], FRAME_EDGE, GROUND_BOTTOM[1])
+stack("Metal1", "Metal3", -FRAME_EDGE + 3.5, GROUND_BOTTOM[0], FRAME_EDGE - 3.5, GROUND_BOTTOM[1])
 for y1, y2 in (GROUND_BOTTOM, GROUND_TOP):
     rect("Metal1", -FRAME_EDGE, y1, FRAME_EDGE, y2)
-    rect("Metal3", -FRAME_EDGE, y1, FRAME_EDGE, y2)
-    stack("Metal1", "Metal3", -FRAME_EDGE + 3.5, y1, FRAME_EDGE - 3.5, y2)
     for step in range(int((2 * FRAME_EDGE - 8.0) // 4.0)):
         place(tie, -FRAME_EDGE + 4.0 + 4.0 * step, (y1 + y2) / 2 - 0.39)
 
@@ -308,9 +312,9 @@ for y1, y2 in (GROUND_BOTTOM, GROUND_TOP):
 label("inp", "Metal3", -ROW_EDGE - 3.0, sum(LANE["inp"]) / 2)
 label("inn", "Metal3", -ROW_EDGE - 3.0, sum(LANE["inn"]) / 2)
 label("ibias", "Metal3", -ROW_EDGE - 6.0, sum(LANE["ibias"]) / 2)
-label("outp", "Metal3", -ROW_EDGE - 3.0, sum(LANE["outp"]) / 2)
-label("outn", "Metal3", -ROW_EDGE - 3.0, sum(LANE["outn"]) / 2)
-label("vcc", "Metal3", top_x + DIVIDER_TOP_W / 2, 4.5)
+label("outp", "TopMetal1", -ROW_EDGE - 3.0, sum(LANE["outp"]) / 2)
+label("outn", "TopMetal1", -ROW_EDGE - 3.0, sum(LANE["outn"]) / 2)
+label("vcc", "Metal3", top_x + DIVIDER_TOP_W / 2, base + 4.5)
 label("gnd", "Metal3", 0.0, sum(GROUND_BOTTOM) / 2)
 
 os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
