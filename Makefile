@@ -10,7 +10,7 @@ CROSSED := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*c[a-z_]*\)"$$/\1/p' corners
 CROSSED_BENCHES := combiner startup sparam branch system
 CROSSED_JOBS ?= 6
 
-.PHONY: all cosim layout sim test check pending clean crossed crossed-one
+.PHONY: all cosim layout layout-png sim test check pending clean crossed crossed-one
 
 all: cosim layout
 
@@ -21,6 +21,10 @@ layout: build/gds/pa_core.gds
 build/gds/pa_core.gds: layout/pa_core.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py -rd output=$@
+
+# picture of the drawn cell, committed under doc/
+layout-png: build/gds/pa_core.gds
+	$(PYTHON_EXE) doc/layout_png.py $< doc/pa_core_layout.png
 
 # vlnggen names its output after the first .v file and works in the current folder
 $(COSIM): $(RTL)
