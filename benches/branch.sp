@@ -53,7 +53,7 @@ rrfout rfout 0 50
 + v(xbr.drvoutn) v(xbr.xdrv.cep) v(xbr.xdrv.cen) v(xbr.xdrv.casc) v(xbr.xdrv.mire) v(xbr.xdrv.ep1)
 + v(xbr.xdrv.ep2) v(xbr.xdrv.ep3) v(xbr.xdrv.ep4) v(xbr.xdrv.ep5) v(xbr.xdrv.ep6) v(xbr.xdrv.ep7)
 + v(xbr.xdrv.ep8) v(xbr.painp) v(xbr.painn) v(xbr.paoutp) v(xbr.paoutn) v(xbr.xpa.cep)
-+ v(xbr.xpa.cen) v(xbr.xpa.casc) v(xbr.xpa.mire) v(xbr.xpa.ep1) v(xbr.xpa.ep2) v(xbr.xpa.ep3)
++ v(xbr.xpa.cen) v(xbr.xpa.casc) v(xbr.xpa.mire1) v(xbr.xpa.ep1) v(xbr.xpa.ep2) v(xbr.xpa.ep3)
 + v(xbr.xpa.ep4) v(xbr.xpa.ep5) v(xbr.xpa.ep6) v(xbr.xpa.ep7) v(xbr.xpa.ep8) v(xbr.xpa.ep9)
 + v(xbr.xpa.ep10) v(xbr.xpa.ep11) v(xbr.xpa.ep12) v(xbr.xpa.ep13) v(xbr.xpa.ep14) v(xbr.xpa.ep15)
 + v(xbr.xpa.ep16)
@@ -88,7 +88,7 @@ foreach k 5 6 7 8
   let vcemax = (vcemax + vce + abs(vcemax - vce))/2
 end
 * PA cell
-let vce = v(ibpa) - v(xbr.xpa.mire)
+let vce = v(ibpa) - v(xbr.xpa.mire1)
 let vcemax = (vcemax + vce + abs(vcemax - vce))/2
 let vce = v(xbr.paoutp) - v(xbr.xpa.cep)
 let vcemax = (vcemax + vce + abs(vcemax - vce))/2
