@@ -19,7 +19,7 @@ cosim: $(COSIM)
 # vlnggen names its output after the first .v file and works in the current folder
 $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd build/cosim && ngspice -- vlnggen --x-initial-edge $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 sim: all

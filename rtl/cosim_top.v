@@ -1,8 +1,8 @@
 // The cosim wrapper of ngspice reorders ports, so the controller is seen
 // through one input vector and one output vector.
 module cosim_top (
-  input  logic [3:0] din,   // {ready, cmp, trim_start, clk}
-  output logic [4:0] dout   // {done, code[3:0]}
+  input  logic [4:0] din,   // {por_n, ready, cmp, trim_start, clk}
+  output logic [5:0] dout   // {enable, done, code[3:0]}
 );
 
   trim_sar controller (
@@ -10,8 +10,10 @@ module cosim_top (
     .trim_start (din[1]),
     .cmp        (din[2]),
     .ready      (din[3]),
+    .por_n      (din[4]),
     .code       (dout[3:0]),
-    .done       (dout[4])
+    .done       (dout[4]),
+    .enable     (dout[5])
   );
 
 endmodule

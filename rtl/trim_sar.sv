@@ -1,15 +1,19 @@
-// Successive-approximation trim of the PA bias. The code sits at 6 while
-// trim_start or the synchronised ready flag is low, and for 16 clocks after
-// ready rises. Then one search runs from the MSB, three clocks a bit: set the
-// trial bit, let the bias settle, sample cmp and clear the bit if the replica
-// runs high. done rises after the LSB and the code holds until a reset.
-module trim_sar (
+// Successive-approximation trim of the PA bias. The controller sits at code 6 while
+// por_n, trim_start or ready is low, and holds it for a few clocks after they rise so the
+// replica and comparator, switched on by enable, can settle. The search then runs from the
+// MSB at four clocks a bit, deciding each bit on a cmp sampled two clocks after the bit was
+// set, and done holds the result until trim_start or ready falls.
+module trim_sar #(
+  parameter int HoldClocks = 4
+) (
   input  logic       clk,
+  input  logic       por_n,
   input  logic       trim_start,
   input  logic       ready,
   input  logic       cmp,
   output logic [3:0] code,
-  output logic       done
+  output logic       done,
+  output logic       enable
 );
 
   localparam logic [3:0] NominalCode = 4'd6;
@@ -17,69 +21,76 @@ module trim_sar (
   typedef enum logic [1:0] {Hold, Search, Finished} state_t;
 
   // Input synchronisers
-  logic [1:0] ready_sync;
   logic [1:0] start_sync;
+  logic [1:0] ready_sync;
+  logic [1:0] cmp_sync;
 
-  always_ff @(posedge clk) begin
-    ready_sync <= {ready_sync[0], ready};
-    start_sync <= {start_sync[0], trim_start};
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      start_sync <= '0;
+      ready_sync <= '0;
+      cmp_sync   <= '0;
+    end else begin
+      start_sync <= {start_sync[0], trim_start};
+      ready_sync <= {ready_sync[0], ready};
+      cmp_sync   <= {cmp_sync[0], cmp};
+    end
   end
 
-  logic reset;
-  assign reset = !(ready_sync[1] && start_sync[1]);
+  logic run;
+  assign run = start_sync[1] && ready_sync[1];
 
-  // Search state
+  // Search
+  // count[3:2] walks the bits from the MSB and count[1:0] the four clocks of each. The bit
+  // is decided when count[1:0] is 3, on the edge that sets the next trial bit. By then
+  // cmp_sync[1] holds the cmp that the first stage sampled two clocks after the trial bit was set.
   state_t     state;
-  logic [3:0] wait_count;
+  logic [3:0] count;
   logic [1:0] bit_index;
-  logic [1:0] phase;
 
-  always_ff @(posedge clk) begin
-    if (reset) begin
-      state      <= Hold;
-      wait_count <= '0;
-      bit_index  <= 2'd3;
-      phase      <= '0;
-      code       <= NominalCode;
-      done       <= 1'b0;
+  assign bit_index = 2'd3 - count[3:2];
+
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      state <= Hold;
+      count <= '0;
+      code  <= NominalCode;
+      done  <= 1'b0;
+    end else if (!run) begin
+      state <= Hold;
+      count <= '0;
+      code  <= NominalCode;
+      done  <= 1'b0;
     end else begin
       unique case (state)
         Hold: begin
-          wait_count <= wait_count + 4'd1;
-          if (wait_count == 4'd15) begin
-            state     <= Search;
-            bit_index <= 2'd3;
-            phase     <= '0;
-            code      <= '0;
+          count <= count + 4'd1;
+          if (count == 4'(HoldClocks - 1)) begin
+            state <= Search;
+            count <= '0;
+            code  <= 4'b1000;
           end
         end
 
         Search: begin
-          unique case (phase)
-            2'd0: begin
-              code[bit_index] <= 1'b1;
-              phase <= 2'd1;
+          count <= count + 4'd1;
+          if (count[1:0] == 2'd3) begin
+            if (cmp_sync[1]) code[bit_index] <= 1'b0;
+            if (bit_index == 2'd0) begin
+              state <= Finished;
+              done  <= 1'b1;
+            end else begin
+              code[bit_index - 2'd1] <= 1'b1;
             end
-            2'd1: phase <= 2'd2;
-            default: begin
-              if (cmp) code[bit_index] <= 1'b0;
-              phase <= 2'd0;
-              if (bit_index == 2'd0) begin
-                state <= Finished;
-                done  <= 1'b1;
-              end else begin
-                bit_index <= bit_index - 2'd1;
-              end
-            end
-          endcase
+          end
         end
 
-        default: begin
-          state <= Finished;
-          done  <= 1'b1;
-        end
+        default: ;
       endcase
     end
   end
+
+  // Replica and comparator power
+  assign enable = start_sync[1] && !done;
 
 endmodule

@@ -1,7 +1,7 @@
 * Whole amplifier: splitter, four branches, combiner, bias and trim interface
 .include $ROOT/cells/levels/branch.sp
 
-.subckt eband_pa rfin rfout vcc vdig gnd iref code0 code1 code2 code3 range ready cmp
+.subckt eband_pa rfin rfout vcc vdig gnd iref code0 code1 code2 code3 range ready cmp enable
 
 * Signal path
 xsplit rfin s1p s1n s2p s2n s3p s3n s4p s4n gnd splitter
