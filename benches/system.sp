@@ -8,9 +8,9 @@
 .param atone=0.02
 
 * Supplies through their source resistance
-vvcc vcc_src 0 pwl(0 0 1u {vdd})
+vvcc vcc_src 0 pwl(0 0 0.3u {vdd})
 rvcc vcc_src vcc 0.1
-vvdig vdig_src 0 pwl(0 0 0.2u 0 1.2u {vdig})
+vvdig vdig_src 0 pwl(0 0 0.2u {vdig})
 rvdig vdig_src vdig 1
 
 * Reference current with its source resistance
@@ -18,21 +18,24 @@ iiref 0 iref 50u
 rirefp iref 0 100meg
 
 * Logic pins, 1 ns edges through series resistors
-vclk clk_src 0 pulse(0 {vdig} 0 1n 1n 49n 100n)
+* The clock runs only from just before trim_start until the search is over, because its
+* edges cost most of the run's time points. The power-on reset sets code 6 without it.
+* 24 pulses cover 2 synchroniser clocks, 4 of hold, 16 of search and 2 spare.
+vclk clk_src 0 pulse(0 {vdig} 1u 1n 1n 49n 100n 24)
 rclk clk_src clk 100
-vstart start_src 0 pwl(0 0 1.5u 0 1.501u {vdig})
+vstart start_src 0 pwl(0 0 0.95u 0 0.951u {vdig})
 rstart start_src trim_start 1k
-* high range, low from 4.9 to 5.3 us, high again for the tone
-vrange range_src 0 pwl(0 {vdig} 4.9u {vdig} 4.901u 0 5.3u 0 5.301u {vdig})
+* high range, low from 3.45 to 3.75 us, high again for the tone
+vrange range_src 0 pwl(0 {vdig} 3.45u {vdig} 3.451u 0 3.75u 0 3.751u {vdig})
 rrange range_src range 1k
 
-* RF ports: 50 ohm source and load, the tone from 5.6 us
-vrf rf_src 0 dc 0 sin(0 {atone} {ftone} 5.6u)
+* RF ports: 50 ohm source and load, the tone from 4.05 us
+vrf rf_src 0 dc 0 sin(0 {atone} {ftone} 4.05u)
 rsrc rf_src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp eband_pa
-xlogic clk trim_start ready cmp code0 code1 code2 code3 done vdig 0 trim_logic
+xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable eband_pa
+xlogic clk trim_start ready cmp code0 code1 code2 code3 done enable vdig 0 trim_logic
 
 * ngspice drops trtol to 1 once XSPICE devices are present, which took the run from
 * minutes to hours. The analog part needs no tighter control than its own default.
@@ -40,7 +43,7 @@ xlogic clk trim_start ready cmp code0 code1 code2 code3 done vdig 0 trim_logic
 
 .control
 set num_threads=1
-save v(vcc) v(vdig) v(vcc_src) v(vdig_src) v(rfout) v(rf_src) v(done) v(ready)
+save v(vcc) v(vdig) v(vcc_src) v(vdig_src) v(rfout) v(rf_src) v(done) v(ready) v(enable) v(clk)
 save v(code0) v(code1) v(code2) v(code3) i(vvcc) i(vvdig)
 save @q.xdut.xbr1.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce8.qnpn13g2[ie]
 save @q.xdut.xbr1.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce16.qnpn13g2[ie]
@@ -51,7 +54,7 @@ save @q.xdut.xbr3.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce10.qnpn13g2[ie] @q.x
 save @q.xdut.xbr4.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce8.qnpn13g2[ie]
 save @q.xdut.xbr4.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce16.qnpn13g2[ie]
 * A 5 ns step ceiling halves the points between clock edges; at 10 ns the run stopped during the supply ramp
-tran 5n 5.60032u
+tran 5n 4.05032u
 
 let itail1 = -(@q.xdut.xbr1.xpa.xce1.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce2.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce3.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce4.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce5.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce6.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce7.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce8.qnpn13g2[ie])
 let itail1 = itail1 - (@q.xdut.xbr1.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce10.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce11.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce12.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce13.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce14.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce15.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce16.qnpn13g2[ie])
@@ -64,35 +67,42 @@ let itail4 = itail4 - (@q.xdut.xbr4.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr4.xpa.xce
 let code = (v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)) / v(vdig)
 
 * Untrimmed: code 6 while trim_start is low
-meas tran iu1 avg itail1 from=1.3u to=1.5u
-meas tran iu2 avg itail2 from=1.3u to=1.5u
-meas tran iu3 avg itail3 from=1.3u to=1.5u
-meas tran iu4 avg itail4 from=1.3u to=1.5u
-meas tran code_untrimmed find code at=1.5u
+meas tran iu1 avg itail1 from=0.75u to=0.95u
+meas tran iu2 avg itail2 from=0.75u to=0.95u
+meas tran iu3 avg itail3 from=0.75u to=0.95u
+meas tran iu4 avg itail4 from=0.75u to=0.95u
+meas tran code_untrimmed find code at=0.95u
 
-* Trimmed, high range
-meas tran ih1 avg itail1 from=4.7u to=4.9u
-meas tran ih2 avg itail2 from=4.7u to=4.9u
-meas tran ih3 avg itail3 from=4.7u to=4.9u
-meas tran ih4 avg itail4 from=4.7u to=4.9u
-meas tran trim_code find code at=4.9u
-meas tran done_high find v(done) at=4.7u
-meas tran vdig_high find v(vdig) at=4.7u
-
-* DC power into both supply pins, high range after trim
+* DC power into both supply pins
 * Taken at the pins, so the loss in the bench's source resistance is not counted.
 let psupply = -(v(vcc) * i(vvcc) + v(vdig) * i(vvdig))
-meas tran psupply_avg avg psupply from=4.7u to=4.9u
+meas tran psupply_idle avg psupply from=0.75u to=0.95u
+
+* Trimmed, high range
+meas tran ih1 avg itail1 from=3.3u to=3.45u
+meas tran ih2 avg itail2 from=3.3u to=3.45u
+meas tran ih3 avg itail3 from=3.3u to=3.45u
+meas tran ih4 avg itail4 from=3.3u to=3.45u
+meas tran trim_code find code at=3.45u
+meas tran done_high find v(done) at=3.3u
+meas tran vdig_high find v(vdig) at=3.3u
+meas tran psupply_avg avg psupply from=3.3u to=3.45u
+
+* During the search, from enable to trim_done
+let threshold = vdig_high / 2
+meas tran search_start when v(enable)=$&threshold rise=1
+meas tran search_end when v(done)=$&threshold rise=1
+meas tran psupply_search avg psupply from=$&search_start to=$&search_end
 
 * Trimmed, low range
-meas tran il1 avg itail1 from=5.1u to=5.3u
-meas tran il2 avg itail2 from=5.1u to=5.3u
-meas tran il3 avg itail3 from=5.1u to=5.3u
-meas tran il4 avg itail4 from=5.1u to=5.3u
+meas tran il1 avg itail1 from=3.6u to=3.75u
+meas tran il2 avg itail2 from=3.6u to=3.75u
+meas tran il3 avg itail3 from=3.6u to=3.75u
+meas tran il4 avg itail4 from=3.6u to=3.75u
 
 * Gain over the last ten cycles of the tone, high range
-meas tran vout_pp pp v(rfout) from=5.6002u to=5.60031976u
-meas tran done_tone find v(done) at=5.6u
+meas tran vout_pp pp v(rfout) from=4.0502u to=4.05031976u
+meas tran done_tone find v(done) at=4.05u
 
 echo "untrimmed 1 $&iu1" > tails.dat
 echo "untrimmed 2 $&iu2" >> tails.dat
@@ -100,11 +110,15 @@ echo "untrimmed 3 $&iu3" >> tails.dat
 echo "untrimmed 4 $&iu4" >> tails.dat
 echo "code_untrimmed = $&code_untrimmed"
 echo "trim_code = $&trim_code"
+let pidle = psupply_idle * 1000
+echo "pdc_idle_mw = $&pidle"
 
 * Trimmed figures only once trim_done has risen
 if done_high > vdig_high / 2
   let pdc = psupply_avg * 1000
   echo "pdc_mw = $&pdc"
+  let psearch = psupply_search * 1000
+  echo "pdc_search_mw = $&psearch"
   echo "high 1 $&ih1" >> tails.dat
   echo "high 2 $&ih2" >> tails.dat
   echo "high 3 $&ih3" >> tails.dat
@@ -114,7 +128,7 @@ if done_high > vdig_high / 2
   echo "low 3 $&il3" >> tails.dat
   echo "low 4 $&il4" >> tails.dat
 else
-  echo "trim_done still low at 4.7 us"
+  echo "trim_done still low at 3.3 us"
 end
 if done_tone > vdig_high / 2
   let gain = 20 * log10(vout_pp / 0.02)
