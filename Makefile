@@ -10,7 +10,7 @@ CROSSED := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*c[a-z_]*\)"$$/\1/p' corners
 CROSSED_BENCHES := combiner startup sparam branch system
 CROSSED_JOBS ?= 6
 
-.PHONY: all cosim sim test check pending clean crossed crossed-one
+.PHONY: all cosim sim test check pending clean crossed crossed-one power-up slow-ramp
 
 all: cosim
 
@@ -22,8 +22,18 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice -- vlnggen --x-initial-edge $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
+# The system bench runs once: no mismatch samples, and at tt only 27 C of the pdc row's temperatures
+SIM_ARGS = $(if $(filter system,$(BENCH)),--samples 0 $(if $(filter tt,$(CORNER)),--at temp=27))
+SYSTEM_RUN = build/signoff/eband_pa.sim.system/spec/system
+
 sim: all
-	signoff sim signoff/eband_pa.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/eband_pa.toml $(BENCH) --corner $(CORNER) $(SIM_ARGS)
+	@if [ $(BENCH) = system ]; then \
+	  run=$$(ls -d $(SYSTEM_RUN)/$(CORNER)*/ | head -n 1); \
+	  echo "== system at $(CORNER)"; \
+	  grep -E '^(code_untrimmed|trim_code|pdc_idle_mw|pdc_search_mw|pdc_mw|gain_db) = ' $$run/run.log; \
+	  awk '{ printf "%-9s cell %s  %6.2f mA\n", $$1, $$2, $$3 * 1000 }' $$run/tails.dat; \
+	fi
 
 test:
 	mkdir -p build
@@ -64,6 +74,13 @@ crossed-one:
 	  signoff sim corners/crossed.toml $$bench --corner $(CROSS) --samples 0 $$at > ../$$bench.log 2>&1; \
 	  echo "$$bench exit $$? at $(CROSS)" >> ../$$bench.log; \
 	done
+
+# Recorded system runs at tt, outside CI (benches/recorded.toml); each takes tens of minutes
+power-up: all
+	set -o pipefail; signoff sim benches/recorded.toml power_up --corner tt | tee build/power_up.log
+
+slow-ramp: all
+	set -o pipefail; signoff sim benches/recorded.toml slow_ramp --corner tt | tee build/slow_ramp.log
 
 clean:
 	rm -rf build

@@ -20,26 +20,35 @@ rirefp iref 0 100meg
 * Logic pins, 1 ns edges through series resistors
 * The clock runs only from just before trim_start until the search is over, because its
 * edges cost most of the run's time points. The power-on reset sets code 6 without it.
-* 24 pulses cover 2 synchroniser clocks, 4 of hold, 16 of search and 2 spare.
-vclk clk_src 0 pulse(0 {vdig} 1u 1n 1n 49n 100n 24)
+* 23 pulses cover 2 synchroniser clocks, 4 of hold, 16 of search and 1 spare.
+vclk clk_src 0 pulse(0 {vdig} 1u 1n 1n 49n 100n 23)
 rclk clk_src clk 100
 vstart start_src 0 pwl(0 0 0.95u 0 0.951u {vdig})
 rstart start_src trim_start 1k
-* high range, low from 3.45 to 3.75 us, high again for the tone
-vrange range_src 0 pwl(0 {vdig} 3.45u {vdig} 3.451u 0 3.75u 0 3.751u {vdig})
+* high range, low from 3.4 to 3.7 us, high again for the tone
+vrange range_src 0 pwl(0 {vdig} 3.4u {vdig} 3.401u 0 3.7u 0 3.701u {vdig})
 rrange range_src range 1k
 
-* RF ports: 50 ohm source and load, the tone from 4.05 us
-vrf rf_src 0 dc 0 sin(0 {atone} {ftone} 4.05u)
+* RF ports: 50 ohm source and load, the tone from 4 us
+vrf rf_src 0 dc 0 sin(0 {atone} {ftone} 4u)
 rsrc rf_src rfin 50
 rload rfout 0 50
+
+* Time marks for the step control
+* The tick keeps the step at 5 ns during power-up, where a 10 ns ceiling once stopped the run.
+* The mark makes the tone start from steps as short as before, after the 20 ns steps of the quiet windows.
+vtick tick 0 pulse(0 1 0 5n 5n 0 10n 50)
+rtick tick 0 1k
+vmark mark 0 pwl(0 0 3.99u 0 3.99999u 0 4u 1)
+rmark mark 0 1k
 
 xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable eband_pa
 xlogic clk trim_start ready cmp code0 code1 code2 code3 done enable vdig 0 trim_logic
 
 * ngspice drops trtol to 1 once XSPICE devices are present, which took the run from
 * minutes to hours. The analog part needs no tighter control than its own default.
-.options method=gear reltol=1e-4 xtrtol=7
+* KLU factors the 7,300 equations faster than the default solver, and the deck runs no .noise.
+.options method=gear reltol=1e-4 xtrtol=7 klu
 
 .control
 set num_threads=1
@@ -53,8 +62,7 @@ save @q.xdut.xbr3.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce2.qnpn13g2[ie] @q.xd
 save @q.xdut.xbr3.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr3.xpa.xce16.qnpn13g2[ie]
 save @q.xdut.xbr4.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce8.qnpn13g2[ie]
 save @q.xdut.xbr4.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr4.xpa.xce16.qnpn13g2[ie]
-* A 5 ns step ceiling halves the points between clock edges; at 10 ns the run stopped during the supply ramp
-tran 5n 4.05032u
+tran 5n 4.00032u 0 20n
 
 let itail1 = -(@q.xdut.xbr1.xpa.xce1.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce2.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce3.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce4.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce5.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce6.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce7.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce8.qnpn13g2[ie])
 let itail1 = itail1 - (@q.xdut.xbr1.xpa.xce9.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce10.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce11.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce12.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce13.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce14.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce15.qnpn13g2[ie] + @q.xdut.xbr1.xpa.xce16.qnpn13g2[ie])
@@ -79,14 +87,14 @@ let psupply = -(v(vcc) * i(vvcc) + v(vdig) * i(vvdig))
 meas tran psupply_idle avg psupply from=0.75u to=0.95u
 
 * Trimmed, high range
-meas tran ih1 avg itail1 from=3.3u to=3.45u
-meas tran ih2 avg itail2 from=3.3u to=3.45u
-meas tran ih3 avg itail3 from=3.3u to=3.45u
-meas tran ih4 avg itail4 from=3.3u to=3.45u
-meas tran trim_code find code at=3.45u
-meas tran done_high find v(done) at=3.3u
-meas tran vdig_high find v(vdig) at=3.3u
-meas tran psupply_avg avg psupply from=3.3u to=3.45u
+meas tran ih1 avg itail1 from=3.25u to=3.4u
+meas tran ih2 avg itail2 from=3.25u to=3.4u
+meas tran ih3 avg itail3 from=3.25u to=3.4u
+meas tran ih4 avg itail4 from=3.25u to=3.4u
+meas tran trim_code find code at=3.4u
+meas tran done_high find v(done) at=3.25u
+meas tran vdig_high find v(vdig) at=3.25u
+meas tran psupply_avg avg psupply from=3.25u to=3.4u
 
 * During the search, from enable to trim_done
 let threshold = vdig_high / 2
@@ -95,14 +103,14 @@ meas tran search_end when v(done)=$&threshold rise=1
 meas tran psupply_search avg psupply from=$&search_start to=$&search_end
 
 * Trimmed, low range
-meas tran il1 avg itail1 from=3.6u to=3.75u
-meas tran il2 avg itail2 from=3.6u to=3.75u
-meas tran il3 avg itail3 from=3.6u to=3.75u
-meas tran il4 avg itail4 from=3.6u to=3.75u
+meas tran il1 avg itail1 from=3.55u to=3.7u
+meas tran il2 avg itail2 from=3.55u to=3.7u
+meas tran il3 avg itail3 from=3.55u to=3.7u
+meas tran il4 avg itail4 from=3.55u to=3.7u
 
 * Gain over the last ten cycles of the tone, high range
-meas tran vout_pp pp v(rfout) from=4.0502u to=4.05031976u
-meas tran done_tone find v(done) at=4.05u
+meas tran vout_pp pp v(rfout) from=4.0002u to=4.00031976u
+meas tran done_tone find v(done) at=4u
 
 echo "untrimmed 1 $&iu1" > tails.dat
 echo "untrimmed 2 $&iu2" >> tails.dat
@@ -128,7 +136,7 @@ if done_high > vdig_high / 2
   echo "low 3 $&il3" >> tails.dat
   echo "low 4 $&il4" >> tails.dat
 else
-  echo "trim_done still low at 3.3 us"
+  echo "trim_done still low at 3.25 us"
 end
 if done_tone > vdig_high / 2
   let gain = 20 * log10(vout_pp / 0.02)
