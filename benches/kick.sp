@@ -39,7 +39,7 @@ ikh4 xdut.p4p xdut.p4n pulse(0 1m 600p 3p 3p 10p 1)
 * Bias core: 20 uA for 2 ns into the node that carries its compensation cap, in a run of its own
 ikbias 0 xdut.xbias.na pulse(0 20u 30n 0.5n 0.5n 2n 1)
 
-* KLU ran about a third faster but stopped with "timestep too small" at ss_85c in the low range
+* KLU saved about a quarter of the CPU time but stopped with "timestep too small" at ss_85c in the low range
 .options method=gear reltol=1e-4
 
 .control
