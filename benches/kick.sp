@@ -39,8 +39,9 @@ ikh4 xdut.p4p xdut.p4n pulse(0 1m 600p 3p 3p 10p 1)
 * Bias core: 20 uA for 2 ns into the node that carries its compensation cap, in a run of its own
 ikbias 0 xdut.xbias.na pulse(0 20u 30n 0.5n 0.5n 2n 1)
 
-* KLU saved about a quarter of the CPU time but stopped with "timestep too small" at ss_85c in the low range
-.options method=gear reltol=1e-4
+* Trapezoidal integration adds no damping of its own to a ring-down. With gear the RF run
+* also stopped at ss_85c in the low range, at the T4 kick.
+.options method=trap reltol=1e-4 klu
 
 .control
 set num_threads=1
