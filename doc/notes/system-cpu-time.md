@@ -11,4 +11,4 @@ Two changes to the step control closed the gap. The deck now uses KLU, and the s
 | c9142b3 | 291.8 s | 100% |
 | 47475b0 | 160.4 s | 55.0% |
 
-The margin is nil, and the host's speed varies: an earlier pair on the same host gave 154 against 249 s (62%) for a scratch version with KLU but the 5 ns ceiling. KLU also stopped the kick bench once (see the note on the kick bench's solver), so a stop of the system bench at a corner or mismatch sample that we have not run is possible. It ran at tt and at ss_85c at 0 and 85 C.
+The margin is nil, and the host's speed varies: an earlier pair on the same host gave 154 against 249 s (62%) for a scratch version with KLU but the 5 ns ceiling. With KLU and the 20 ns ceiling the deck has run at tt and at ss_85c (0 and 85 C), where it gave code 15 and gain_db 15.089 as in the CI run of c080e54. The other corners and the mismatch samples have not been run with it yet.
