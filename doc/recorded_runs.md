@@ -1,0 +1,37 @@
+# Recorded power-up runs
+
+Two system-level runs check the power-up cases that the system bench does not cover. Both are too long for CI, so they are make targets whose results are recorded here. They use benches/recorded.toml, which adds the two decks to the project's configuration with no rows, so `signoff run` never starts them. Both run at tt with the trim logic through d_cosim and the power-on reset on vdig, and with the analog cells of today, in which enable is not yet wired to the replica and the comparator.
+
+## vdig late (`make power-up`)
+
+vcc rises to 2.5 V by 0.3 us and vdig only from 1.0 to 1.2 us. trim_start is tied to vdig through 1 kohm, range is high, and the clock runs at 10 MHz from 0.1 us to the end at 9 us. From 5.0 to 5.3 us vdig dips to 0.5 V, below the reset level of about 0.9 V.
+
+Run: `make power-up` at commit f950399 (deck benches/power_up.sp), 374 s of CPU.
+
+| event | time | result |
+|---|---|---|
+| por_n released | 1.59 us | 0.44 us after vdig passes 0.9 V |
+| first trim_done | 3.70 us | code 6 |
+| por_n pulled low by the dip | 5.02 us | code back to 6, trim_done low |
+| por_n released again | 5.75 us | 0.43 us after vdig is back |
+| second trim_done | 7.90 us | code 6 |
+| end of run | 9 us | trim_done high, code 6 |
+
+enable rose exactly twice, so each power-up ran one search, and both ended at code 6, the code that the system bench finds at tt. Ready was already high when vdig came up, so each search ended about 2.1 us after por_n rose: two clocks of synchroniser, four of hold and sixteen of search.
+
+Note that the bridges between d_cosim and the transistor buffers keep their nominal 1.2 V levels while vdig dips, so the buffer outputs are not exact during the dip. The done output showed a spike to 0.61 V at 5.12 us, with its supply at 0.5 V, when the reset reached the controller.
+
+## Slow vcc ramp (`make slow-ramp`)
+
+vcc ramps from 0 to 2.5 V over 1 ms, vdig is up by 0.2 us, and trim_start and range are tied to vdig. A clock over the whole millisecond would cost some 20,000 edges, so it runs at 10 MHz from 0.8 ms (vcc at 2.0 V, below the ready trip) for 500 cycles. Every rise of ready over the whole ramp is counted, so a search that a glitch would start earlier shows up as a second ready rise.
+
+Run: `make slow-ramp` at commit f950399 (deck benches/slow_ramp.sp), 26 min of CPU.
+
+| event | time | vcc | result |
+|---|---|---|---|
+| ready rises | 0.119 us | 0.3 mV | a glitch while vdig comes up, low again at 0.162 us |
+| ready rises | 0.8315 ms | 2.06 V | the bias core's vcc detector trips |
+| trim_done rises | 0.8337 ms | 2.07 V | one search, code 7 |
+| end of run | 1.01 ms | 2.5 V | code 7, cell 1 tail 26.74 mA (+2.9%) |
+
+The search runs once and ends while vcc is still at 2.07 V, 0.3 V under its lowest specified value. It chooses code 7 there, where the system bench finds code 6 at 2.5 V, so the tail ends one LSB high (+2.9% in cell 1, inside the 6% limit). The 43 ns ready glitch at the start comes from the bias block's ready output, whose pull-up on vdig works before vcc exists. It falls inside the power-on reset, which holds the controller until about 0.45 us after vdig passes 0.9 V, so the controller cannot see it whether or not a clock runs. A vdig that rose more slowly than the por delay would let it through to the synchroniser, where it would leave the controller out of reset for a clock or two, still at code 6 because the hold lasts four clocks.
