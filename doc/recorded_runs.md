@@ -34,4 +34,4 @@ Run: `make slow-ramp` at commit f950399 (deck benches/slow_ramp.sp), 26 min of C
 | trim_done rises | 0.8337 ms | 2.07 V | one search, code 7 |
 | end of run | 1.01 ms | 2.5 V | code 7, cell 1 tail 26.74 mA (+2.9%) |
 
-The search runs once and ends while vcc is still at 2.07 V, 0.3 V under its lowest specified value. It chooses code 7 there, where the system bench finds code 6 at 2.5 V, so the tail ends one LSB high (+2.9% in cell 1, inside the 6% limit). The 43 ns ready glitch at the start comes from the bias block's ready output, whose pull-up on vdig works before vcc exists. It falls inside the power-on reset, which holds the controller until about 0.45 us after vdig passes 0.9 V, so the controller cannot see it whether or not a clock runs. A vdig that rose more slowly than the por delay would let it through to the synchroniser, where it would leave the controller out of reset for a clock or two, still at code 6 because the hold lasts four clocks.
+The search runs once and ends while vcc is still at 2.07 V, 0.3 V under its lowest specified value. It chooses code 7 there, where the system bench finds code 6 at 2.5 V, so the tail ends one LSB high (+2.9% in cell 1, inside the 6% limit). The 43 ns ready glitch at the start comes from the bias block's ready output, whose pull-up on vdig works before vcc exists. It falls inside the power-on reset, which holds the controller until about 0.45 us after vdig passes 0.9 V, so the controller cannot see it whether or not a clock runs. Other vdig ramps were not run.
