@@ -9,7 +9,7 @@ vvdig vdig 0 {vdig}
 iiref 0 iref 50u
 rirefp iref 0 1meg
 
-* Code and range pins, driven as the controller's output buffers drive them
+* Code, range and enable pins, driven as the controller's output buffers drive them
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
@@ -18,13 +18,15 @@ xb0 code0 c0 vdig 0 sg13g2_buf_2
 xb1 code1 c1 vdig 0 sg13g2_buf_2
 xb2 code2 c2 vdig 0 sg13g2_buf_2
 xb3 code3 c3 vdig 0 sg13g2_buf_2
+ven en_src 0 0
+xben enable en_src vdig 0 sg13g2_buf_2
 vrange range 0 {hirange*vdig}
 
 * 50 ohm ports
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp eband_pa
+xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable eband_pa
 
 .options method=gear reltol=1e-4
 
@@ -38,6 +40,7 @@ let high = v(vdig)
 set high = "$&high"
 set code = 0
 set weight = 8
+alter ven dc = $high
 foreach bit 3 2 1 0
   alter vc$bit dc = $high
   op
@@ -53,6 +56,8 @@ foreach bit 3 2 1 0
 end
 echo "trim_code = $code"
 
+* Replica and comparator off for the amplifier's own figures, as after a search
+alter ven dc = 0
 op
 sp lin 399 1e9 200e9
 set wr_singlescale

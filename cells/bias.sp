@@ -26,14 +26,17 @@
 * at ss_85c and 1.4% low at ff_0c once the two are matched at tt.
 * The replica is a quarter of a PA cell, not a half, so that the DC power fits.
 
-* Every npn here runs self-heating off (selft=0). None dissipates more than 50 uW,
-* under 0.6 K, and the kit's thermal node turns NaN when they start from zero current.
+* Every npn here has its thermal resistance scaled down by a million (selft=1e-6), so none
+* heats. None dissipates more than 50 uW, under 0.6 K, and the kit's thermal node turned NaN
+* when they started from zero current with the full rth. selft=0 is not used: in ngspice 45
+* an npn with rth = 0 takes the temperature of the last self-heating npn evaluated, which
+* moved the core current by 3% when the replica was switched off.
 
 * self-biased VBE/rppd core, 25 uA a branch
 xmc1 na nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u ; 0.35 V overdrive at 25 uA
 xmc2 nc nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
-xqc1 na nb gnd gnd npn13G2 Nx=1 selft=0
-xqc2 nc na nb gnd npn13G2 Nx=1 selft=0
+xqc1 na nb gnd gnd npn13G2 Nx=1 selft=1e-6
+xqc2 nc na nb gnd npn13G2 Nx=1 selft=1e-6
 xrc1 nb gnd gnd rppd w=0.5u l=56.3u ; 29.6k, 25 uA from one VBE
 xcc na gnd cap_cmim w=12u l=12u ; loop compensation
 
@@ -54,7 +57,7 @@ xrrc rc gnd gnd rppd w=0.5u l=380u
 xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 xrd1 vcc nv gnd rppd w=0.5u l=240u
 xrd2 nv gnd gnd rppd w=0.5u l=160u ; divider sets the trip point
-xqv nw nv ne gnd npn13G2 Nx=1 selft=0
+xqv nw nv ne gnd npn13G2 Nx=1 selft=1e-6
 xre1 ne ne2 gnd rppd w=0.5u l=23u
 xre2 ne2 gnd gnd rppd w=0.5u l=15u
 xcnw nw vcc cap_cmim w=18u l=18u ; to vcc, so vok starts low on a fast ramp, and it slows the regenerative edge
@@ -71,129 +74,129 @@ xmyn ready ny gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.
 cwready ready gnd 20f ; wire to the trim logic
 
 * DAC reference, 8 units of 6.35 uA with beta helper
-xqr1 nr nd er1 gnd npn13G2 Nx=1 selft=0
+xqr1 nr nd er1 gnd npn13G2 Nx=1 selft=1e-6
 xrr1 er1 gnd gnd rppd w=0.5u l=91.2u ; 0.3 V at 6.35 uA
-xqr2 nr nd er2 gnd npn13G2 Nx=1 selft=0
+xqr2 nr nd er2 gnd npn13G2 Nx=1 selft=1e-6
 xrr2 er2 gnd gnd rppd w=0.5u l=91.2u
-xqr3 nr nd er3 gnd npn13G2 Nx=1 selft=0
+xqr3 nr nd er3 gnd npn13G2 Nx=1 selft=1e-6
 xrr3 er3 gnd gnd rppd w=0.5u l=91.2u
-xqr4 nr nd er4 gnd npn13G2 Nx=1 selft=0
+xqr4 nr nd er4 gnd npn13G2 Nx=1 selft=1e-6
 xrr4 er4 gnd gnd rppd w=0.5u l=91.2u
-xqr5 nr nd er5 gnd npn13G2 Nx=1 selft=0
+xqr5 nr nd er5 gnd npn13G2 Nx=1 selft=1e-6
 xrr5 er5 gnd gnd rppd w=0.5u l=91.2u
-xqr6 nr nd er6 gnd npn13G2 Nx=1 selft=0
+xqr6 nr nd er6 gnd npn13G2 Nx=1 selft=1e-6
 xrr6 er6 gnd gnd rppd w=0.5u l=91.2u
-xqr7 nr nd er7 gnd npn13G2 Nx=1 selft=0
+xqr7 nr nd er7 gnd npn13G2 Nx=1 selft=1e-6
 xrr7 er7 gnd gnd rppd w=0.5u l=91.2u
-xqr8 nr nd er8 gnd npn13G2 Nx=1 selft=0
+xqr8 nr nd er8 gnd npn13G2 Nx=1 selft=1e-6
 xrr8 er8 gnd gnd rppd w=0.5u l=91.2u
-xqf vcc nr nd gnd npn13G2 Nx=1 selft=0
+xqf vcc nr nd gnd npn13G2 Nx=1 selft=1e-6
 xrf nd gnd gnd rppd w=0.5u l=96u ; 20 uA for the helper
 xcnr nr gnd cap_cmim w=8u l=8u
 cwnd nd gnd 100f ; base line along the DAC
 
 * DAC fixed part, 26 units
-xqa1 dacout nd ea1 gnd npn13G2 Nx=1 selft=0
+xqa1 dacout nd ea1 gnd npn13G2 Nx=1 selft=1e-6
 xra1 ea1 gnd gnd rppd w=0.5u l=91.2u
-xqa2 dacout nd ea2 gnd npn13G2 Nx=1 selft=0
+xqa2 dacout nd ea2 gnd npn13G2 Nx=1 selft=1e-6
 xra2 ea2 gnd gnd rppd w=0.5u l=91.2u
-xqa3 dacout nd ea3 gnd npn13G2 Nx=1 selft=0
+xqa3 dacout nd ea3 gnd npn13G2 Nx=1 selft=1e-6
 xra3 ea3 gnd gnd rppd w=0.5u l=91.2u
-xqa4 dacout nd ea4 gnd npn13G2 Nx=1 selft=0
+xqa4 dacout nd ea4 gnd npn13G2 Nx=1 selft=1e-6
 xra4 ea4 gnd gnd rppd w=0.5u l=91.2u
-xqa5 dacout nd ea5 gnd npn13G2 Nx=1 selft=0
+xqa5 dacout nd ea5 gnd npn13G2 Nx=1 selft=1e-6
 xra5 ea5 gnd gnd rppd w=0.5u l=91.2u
-xqa6 dacout nd ea6 gnd npn13G2 Nx=1 selft=0
+xqa6 dacout nd ea6 gnd npn13G2 Nx=1 selft=1e-6
 xra6 ea6 gnd gnd rppd w=0.5u l=91.2u
-xqa7 dacout nd ea7 gnd npn13G2 Nx=1 selft=0
+xqa7 dacout nd ea7 gnd npn13G2 Nx=1 selft=1e-6
 xra7 ea7 gnd gnd rppd w=0.5u l=91.2u
-xqa8 dacout nd ea8 gnd npn13G2 Nx=1 selft=0
+xqa8 dacout nd ea8 gnd npn13G2 Nx=1 selft=1e-6
 xra8 ea8 gnd gnd rppd w=0.5u l=91.2u
-xqa9 dacout nd ea9 gnd npn13G2 Nx=1 selft=0
+xqa9 dacout nd ea9 gnd npn13G2 Nx=1 selft=1e-6
 xra9 ea9 gnd gnd rppd w=0.5u l=91.2u
-xqa10 dacout nd ea10 gnd npn13G2 Nx=1 selft=0
+xqa10 dacout nd ea10 gnd npn13G2 Nx=1 selft=1e-6
 xra10 ea10 gnd gnd rppd w=0.5u l=91.2u
-xqa11 dacout nd ea11 gnd npn13G2 Nx=1 selft=0
+xqa11 dacout nd ea11 gnd npn13G2 Nx=1 selft=1e-6
 xra11 ea11 gnd gnd rppd w=0.5u l=91.2u
-xqa12 dacout nd ea12 gnd npn13G2 Nx=1 selft=0
+xqa12 dacout nd ea12 gnd npn13G2 Nx=1 selft=1e-6
 xra12 ea12 gnd gnd rppd w=0.5u l=91.2u
-xqa13 dacout nd ea13 gnd npn13G2 Nx=1 selft=0
+xqa13 dacout nd ea13 gnd npn13G2 Nx=1 selft=1e-6
 xra13 ea13 gnd gnd rppd w=0.5u l=91.2u
-xqa14 dacout nd ea14 gnd npn13G2 Nx=1 selft=0
+xqa14 dacout nd ea14 gnd npn13G2 Nx=1 selft=1e-6
 xra14 ea14 gnd gnd rppd w=0.5u l=91.2u
-xqa15 dacout nd ea15 gnd npn13G2 Nx=1 selft=0
+xqa15 dacout nd ea15 gnd npn13G2 Nx=1 selft=1e-6
 xra15 ea15 gnd gnd rppd w=0.5u l=91.2u
-xqa16 dacout nd ea16 gnd npn13G2 Nx=1 selft=0
+xqa16 dacout nd ea16 gnd npn13G2 Nx=1 selft=1e-6
 xra16 ea16 gnd gnd rppd w=0.5u l=91.2u
-xqa17 dacout nd ea17 gnd npn13G2 Nx=1 selft=0
+xqa17 dacout nd ea17 gnd npn13G2 Nx=1 selft=1e-6
 xra17 ea17 gnd gnd rppd w=0.5u l=91.2u
-xqa18 dacout nd ea18 gnd npn13G2 Nx=1 selft=0
+xqa18 dacout nd ea18 gnd npn13G2 Nx=1 selft=1e-6
 xra18 ea18 gnd gnd rppd w=0.5u l=91.2u
-xqa19 dacout nd ea19 gnd npn13G2 Nx=1 selft=0
+xqa19 dacout nd ea19 gnd npn13G2 Nx=1 selft=1e-6
 xra19 ea19 gnd gnd rppd w=0.5u l=91.2u
-xqa20 dacout nd ea20 gnd npn13G2 Nx=1 selft=0
+xqa20 dacout nd ea20 gnd npn13G2 Nx=1 selft=1e-6
 xra20 ea20 gnd gnd rppd w=0.5u l=91.2u
-xqa21 dacout nd ea21 gnd npn13G2 Nx=1 selft=0
+xqa21 dacout nd ea21 gnd npn13G2 Nx=1 selft=1e-6
 xra21 ea21 gnd gnd rppd w=0.5u l=91.2u
-xqa22 dacout nd ea22 gnd npn13G2 Nx=1 selft=0
+xqa22 dacout nd ea22 gnd npn13G2 Nx=1 selft=1e-6
 xra22 ea22 gnd gnd rppd w=0.5u l=91.2u
-xqa23 dacout nd ea23 gnd npn13G2 Nx=1 selft=0
+xqa23 dacout nd ea23 gnd npn13G2 Nx=1 selft=1e-6
 xra23 ea23 gnd gnd rppd w=0.5u l=91.2u
-xqa24 dacout nd ea24 gnd npn13G2 Nx=1 selft=0
+xqa24 dacout nd ea24 gnd npn13G2 Nx=1 selft=1e-6
 xra24 ea24 gnd gnd rppd w=0.5u l=91.2u
-xqa25 dacout nd ea25 gnd npn13G2 Nx=1 selft=0
+xqa25 dacout nd ea25 gnd npn13G2 Nx=1 selft=1e-6
 xra25 ea25 gnd gnd rppd w=0.5u l=91.2u
-xqa26 dacout nd ea26 gnd npn13G2 Nx=1 selft=0
+xqa26 dacout nd ea26 gnd npn13G2 Nx=1 selft=1e-6
 xra26 ea26 gnd gnd rppd w=0.5u l=91.2u
 
 * DAC coded legs, one switch a unit
 * code0
-xqb0_1 dacout nd eb0_1 gnd npn13G2 Nx=1 selft=0
+xqb0_1 dacout nd eb0_1 gnd npn13G2 Nx=1 selft=1e-6
 xrb0_1 eb0_1 sb0_1 gnd rppd w=0.5u l=91.2u
 xsb0_1 sb0_1 code0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u ; under 5 mV drop
 * code1
-xqb1_1 dacout nd eb1_1 gnd npn13G2 Nx=1 selft=0
+xqb1_1 dacout nd eb1_1 gnd npn13G2 Nx=1 selft=1e-6
 xrb1_1 eb1_1 sb1_1 gnd rppd w=0.5u l=91.2u
 xsb1_1 sb1_1 code1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb1_2 dacout nd eb1_2 gnd npn13G2 Nx=1 selft=0
+xqb1_2 dacout nd eb1_2 gnd npn13G2 Nx=1 selft=1e-6
 xrb1_2 eb1_2 sb1_2 gnd rppd w=0.5u l=91.2u
 xsb1_2 sb1_2 code1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
 * code2
-xqb2_1 dacout nd eb2_1 gnd npn13G2 Nx=1 selft=0
+xqb2_1 dacout nd eb2_1 gnd npn13G2 Nx=1 selft=1e-6
 xrb2_1 eb2_1 sb2_1 gnd rppd w=0.5u l=91.2u
 xsb2_1 sb2_1 code2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb2_2 dacout nd eb2_2 gnd npn13G2 Nx=1 selft=0
+xqb2_2 dacout nd eb2_2 gnd npn13G2 Nx=1 selft=1e-6
 xrb2_2 eb2_2 sb2_2 gnd rppd w=0.5u l=91.2u
 xsb2_2 sb2_2 code2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb2_3 dacout nd eb2_3 gnd npn13G2 Nx=1 selft=0
+xqb2_3 dacout nd eb2_3 gnd npn13G2 Nx=1 selft=1e-6
 xrb2_3 eb2_3 sb2_3 gnd rppd w=0.5u l=91.2u
 xsb2_3 sb2_3 code2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb2_4 dacout nd eb2_4 gnd npn13G2 Nx=1 selft=0
+xqb2_4 dacout nd eb2_4 gnd npn13G2 Nx=1 selft=1e-6
 xrb2_4 eb2_4 sb2_4 gnd rppd w=0.5u l=91.2u
 xsb2_4 sb2_4 code2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
 * code3
-xqb3_1 dacout nd eb3_1 gnd npn13G2 Nx=1 selft=0
+xqb3_1 dacout nd eb3_1 gnd npn13G2 Nx=1 selft=1e-6
 xrb3_1 eb3_1 sb3_1 gnd rppd w=0.5u l=91.2u
 xsb3_1 sb3_1 code3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb3_2 dacout nd eb3_2 gnd npn13G2 Nx=1 selft=0
+xqb3_2 dacout nd eb3_2 gnd npn13G2 Nx=1 selft=1e-6
 xrb3_2 eb3_2 sb3_2 gnd rppd w=0.5u l=91.2u
 xsb3_2 sb3_2 code3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb3_3 dacout nd eb3_3 gnd npn13G2 Nx=1 selft=0
+xqb3_3 dacout nd eb3_3 gnd npn13G2 Nx=1 selft=1e-6
 xrb3_3 eb3_3 sb3_3 gnd rppd w=0.5u l=91.2u
 xsb3_3 sb3_3 code3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb3_4 dacout nd eb3_4 gnd npn13G2 Nx=1 selft=0
+xqb3_4 dacout nd eb3_4 gnd npn13G2 Nx=1 selft=1e-6
 xrb3_4 eb3_4 sb3_4 gnd rppd w=0.5u l=91.2u
 xsb3_4 sb3_4 code3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb3_5 dacout nd eb3_5 gnd npn13G2 Nx=1 selft=0
+xqb3_5 dacout nd eb3_5 gnd npn13G2 Nx=1 selft=1e-6
 xrb3_5 eb3_5 sb3_5 gnd rppd w=0.5u l=91.2u
 xsb3_5 sb3_5 code3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb3_6 dacout nd eb3_6 gnd npn13G2 Nx=1 selft=0
+xqb3_6 dacout nd eb3_6 gnd npn13G2 Nx=1 selft=1e-6
 xrb3_6 eb3_6 sb3_6 gnd rppd w=0.5u l=91.2u
 xsb3_6 sb3_6 code3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb3_7 dacout nd eb3_7 gnd npn13G2 Nx=1 selft=0
+xqb3_7 dacout nd eb3_7 gnd npn13G2 Nx=1 selft=1e-6
 xrb3_7 eb3_7 sb3_7 gnd rppd w=0.5u l=91.2u
 xsb3_7 sb3_7 code3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
-xqb3_8 dacout nd eb3_8 gnd npn13G2 Nx=1 selft=0
+xqb3_8 dacout nd eb3_8 gnd npn13G2 Nx=1 selft=1e-6
 xrb3_8 eb3_8 sb3_8 gnd rppd w=0.5u l=91.2u
 xsb3_8 sb3_8 code3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
 cwcode code0 gnd 10f
@@ -202,7 +205,7 @@ cwcode2 code2 gnd 10f
 cwcode3 code3 gnd 10f
 
 * half-unit leg for the comparator threshold
-xqh co nd eh gnd npn13G2 Nx=1 selft=0
+xqh co nd eh gnd npn13G2 Nx=1 selft=1e-6
 xrh eh gnd gnd rppd w=0.5u l=193u ; 2.1 units of resistance give half the current
 
 * distribution diode, one unit of 203 uA at code 6
@@ -210,99 +213,184 @@ xrdd vcc sdd gnd rppd w=4u l=22.5u
 xmdd dacout dacout sdd vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u ; 0.35 V overdrive, 0.5 mV sigma
 cwdac dacout gnd 300f ; gate line across the distribution
 
-* ipa1: four units always, four more in the high range
-xrpa1a1 vcc spa1a1 gnd rppd w=4u l=22.5u
-xmpa1a1 ipa1 dacout spa1a1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa1a2 vcc spa1a2 gnd rppd w=4u l=22.5u
-xmpa1a2 ipa1 dacout spa1a2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa1a3 vcc spa1a3 gnd rppd w=4u l=22.5u
-xmpa1a3 ipa1 dacout spa1a3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa1a4 vcc spa1a4 gnd rppd w=4u l=22.5u
-xmpa1a4 ipa1 dacout spa1a4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa1b1 vcc spa1b1 gnd rppd w=4u l=22.5u
-xmpa1b1 ipa1 gb spa1b1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa1b2 vcc spa1b2 gnd rppd w=4u l=22.5u
-xmpa1b2 ipa1 gb spa1b2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa1b3 vcc spa1b3 gnd rppd w=4u l=22.5u
-xmpa1b3 ipa1 gb spa1b3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa1b4 vcc spa1b4 gnd rppd w=4u l=22.5u
-xmpa1b4 ipa1 gb spa1b4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+* Every PA output and irep is built from one unit of 90.3 uA at code 6 (4/9 of the diode,
+* its rppd 9/4). A PA output has 18 units in the high range and 10 in the low range, as the
+* mirror's fixed VBE offset leaves the low-range tail at half only with 0.557 of the ibias.
+* ipa1: ten units always, eight more in the high range
+xrpa1a1 vcc spa1a1 gnd rppd w=4u l=50.8u
+xmpa1a1 ipa1 dacout spa1a1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a2 vcc spa1a2 gnd rppd w=4u l=50.8u
+xmpa1a2 ipa1 dacout spa1a2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a3 vcc spa1a3 gnd rppd w=4u l=50.8u
+xmpa1a3 ipa1 dacout spa1a3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a4 vcc spa1a4 gnd rppd w=4u l=50.8u
+xmpa1a4 ipa1 dacout spa1a4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a5 vcc spa1a5 gnd rppd w=4u l=50.8u
+xmpa1a5 ipa1 dacout spa1a5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a6 vcc spa1a6 gnd rppd w=4u l=50.8u
+xmpa1a6 ipa1 dacout spa1a6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a7 vcc spa1a7 gnd rppd w=4u l=50.8u
+xmpa1a7 ipa1 dacout spa1a7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a8 vcc spa1a8 gnd rppd w=4u l=50.8u
+xmpa1a8 ipa1 dacout spa1a8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a9 vcc spa1a9 gnd rppd w=4u l=50.8u
+xmpa1a9 ipa1 dacout spa1a9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1a10 vcc spa1a10 gnd rppd w=4u l=50.8u
+xmpa1a10 ipa1 dacout spa1a10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b1 vcc spa1b1 gnd rppd w=4u l=50.8u
+xmpa1b1 ipa1 gb spa1b1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b2 vcc spa1b2 gnd rppd w=4u l=50.8u
+xmpa1b2 ipa1 gb spa1b2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b3 vcc spa1b3 gnd rppd w=4u l=50.8u
+xmpa1b3 ipa1 gb spa1b3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b4 vcc spa1b4 gnd rppd w=4u l=50.8u
+xmpa1b4 ipa1 gb spa1b4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b5 vcc spa1b5 gnd rppd w=4u l=50.8u
+xmpa1b5 ipa1 gb spa1b5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b6 vcc spa1b6 gnd rppd w=4u l=50.8u
+xmpa1b6 ipa1 gb spa1b6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b7 vcc spa1b7 gnd rppd w=4u l=50.8u
+xmpa1b7 ipa1 gb spa1b7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b8 vcc spa1b8 gnd rppd w=4u l=50.8u
+xmpa1b8 ipa1 gb spa1b8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwpa1 ipa1 gnd 50f
 
-* ipa2: four units always, four more in the high range
-xrpa2a1 vcc spa2a1 gnd rppd w=4u l=22.5u
-xmpa2a1 ipa2 dacout spa2a1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa2a2 vcc spa2a2 gnd rppd w=4u l=22.5u
-xmpa2a2 ipa2 dacout spa2a2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa2a3 vcc spa2a3 gnd rppd w=4u l=22.5u
-xmpa2a3 ipa2 dacout spa2a3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa2a4 vcc spa2a4 gnd rppd w=4u l=22.5u
-xmpa2a4 ipa2 dacout spa2a4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa2b1 vcc spa2b1 gnd rppd w=4u l=22.5u
-xmpa2b1 ipa2 gb spa2b1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa2b2 vcc spa2b2 gnd rppd w=4u l=22.5u
-xmpa2b2 ipa2 gb spa2b2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa2b3 vcc spa2b3 gnd rppd w=4u l=22.5u
-xmpa2b3 ipa2 gb spa2b3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa2b4 vcc spa2b4 gnd rppd w=4u l=22.5u
-xmpa2b4 ipa2 gb spa2b4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+* ipa2: ten units always, eight more in the high range
+xrpa2a1 vcc spa2a1 gnd rppd w=4u l=50.8u
+xmpa2a1 ipa2 dacout spa2a1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a2 vcc spa2a2 gnd rppd w=4u l=50.8u
+xmpa2a2 ipa2 dacout spa2a2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a3 vcc spa2a3 gnd rppd w=4u l=50.8u
+xmpa2a3 ipa2 dacout spa2a3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a4 vcc spa2a4 gnd rppd w=4u l=50.8u
+xmpa2a4 ipa2 dacout spa2a4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a5 vcc spa2a5 gnd rppd w=4u l=50.8u
+xmpa2a5 ipa2 dacout spa2a5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a6 vcc spa2a6 gnd rppd w=4u l=50.8u
+xmpa2a6 ipa2 dacout spa2a6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a7 vcc spa2a7 gnd rppd w=4u l=50.8u
+xmpa2a7 ipa2 dacout spa2a7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a8 vcc spa2a8 gnd rppd w=4u l=50.8u
+xmpa2a8 ipa2 dacout spa2a8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a9 vcc spa2a9 gnd rppd w=4u l=50.8u
+xmpa2a9 ipa2 dacout spa2a9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2a10 vcc spa2a10 gnd rppd w=4u l=50.8u
+xmpa2a10 ipa2 dacout spa2a10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b1 vcc spa2b1 gnd rppd w=4u l=50.8u
+xmpa2b1 ipa2 gb spa2b1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b2 vcc spa2b2 gnd rppd w=4u l=50.8u
+xmpa2b2 ipa2 gb spa2b2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b3 vcc spa2b3 gnd rppd w=4u l=50.8u
+xmpa2b3 ipa2 gb spa2b3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b4 vcc spa2b4 gnd rppd w=4u l=50.8u
+xmpa2b4 ipa2 gb spa2b4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b5 vcc spa2b5 gnd rppd w=4u l=50.8u
+xmpa2b5 ipa2 gb spa2b5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b6 vcc spa2b6 gnd rppd w=4u l=50.8u
+xmpa2b6 ipa2 gb spa2b6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b7 vcc spa2b7 gnd rppd w=4u l=50.8u
+xmpa2b7 ipa2 gb spa2b7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b8 vcc spa2b8 gnd rppd w=4u l=50.8u
+xmpa2b8 ipa2 gb spa2b8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwpa2 ipa2 gnd 50f
 
-* ipa3: four units always, four more in the high range
-xrpa3a1 vcc spa3a1 gnd rppd w=4u l=22.5u
-xmpa3a1 ipa3 dacout spa3a1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa3a2 vcc spa3a2 gnd rppd w=4u l=22.5u
-xmpa3a2 ipa3 dacout spa3a2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa3a3 vcc spa3a3 gnd rppd w=4u l=22.5u
-xmpa3a3 ipa3 dacout spa3a3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa3a4 vcc spa3a4 gnd rppd w=4u l=22.5u
-xmpa3a4 ipa3 dacout spa3a4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa3b1 vcc spa3b1 gnd rppd w=4u l=22.5u
-xmpa3b1 ipa3 gb spa3b1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa3b2 vcc spa3b2 gnd rppd w=4u l=22.5u
-xmpa3b2 ipa3 gb spa3b2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa3b3 vcc spa3b3 gnd rppd w=4u l=22.5u
-xmpa3b3 ipa3 gb spa3b3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa3b4 vcc spa3b4 gnd rppd w=4u l=22.5u
-xmpa3b4 ipa3 gb spa3b4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+* ipa3: ten units always, eight more in the high range
+xrpa3a1 vcc spa3a1 gnd rppd w=4u l=50.8u
+xmpa3a1 ipa3 dacout spa3a1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a2 vcc spa3a2 gnd rppd w=4u l=50.8u
+xmpa3a2 ipa3 dacout spa3a2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a3 vcc spa3a3 gnd rppd w=4u l=50.8u
+xmpa3a3 ipa3 dacout spa3a3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a4 vcc spa3a4 gnd rppd w=4u l=50.8u
+xmpa3a4 ipa3 dacout spa3a4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a5 vcc spa3a5 gnd rppd w=4u l=50.8u
+xmpa3a5 ipa3 dacout spa3a5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a6 vcc spa3a6 gnd rppd w=4u l=50.8u
+xmpa3a6 ipa3 dacout spa3a6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a7 vcc spa3a7 gnd rppd w=4u l=50.8u
+xmpa3a7 ipa3 dacout spa3a7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a8 vcc spa3a8 gnd rppd w=4u l=50.8u
+xmpa3a8 ipa3 dacout spa3a8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a9 vcc spa3a9 gnd rppd w=4u l=50.8u
+xmpa3a9 ipa3 dacout spa3a9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3a10 vcc spa3a10 gnd rppd w=4u l=50.8u
+xmpa3a10 ipa3 dacout spa3a10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b1 vcc spa3b1 gnd rppd w=4u l=50.8u
+xmpa3b1 ipa3 gb spa3b1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b2 vcc spa3b2 gnd rppd w=4u l=50.8u
+xmpa3b2 ipa3 gb spa3b2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b3 vcc spa3b3 gnd rppd w=4u l=50.8u
+xmpa3b3 ipa3 gb spa3b3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b4 vcc spa3b4 gnd rppd w=4u l=50.8u
+xmpa3b4 ipa3 gb spa3b4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b5 vcc spa3b5 gnd rppd w=4u l=50.8u
+xmpa3b5 ipa3 gb spa3b5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b6 vcc spa3b6 gnd rppd w=4u l=50.8u
+xmpa3b6 ipa3 gb spa3b6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b7 vcc spa3b7 gnd rppd w=4u l=50.8u
+xmpa3b7 ipa3 gb spa3b7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b8 vcc spa3b8 gnd rppd w=4u l=50.8u
+xmpa3b8 ipa3 gb spa3b8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwpa3 ipa3 gnd 50f
 
-* ipa4: four units always, four more in the high range
-xrpa4a1 vcc spa4a1 gnd rppd w=4u l=22.5u
-xmpa4a1 ipa4 dacout spa4a1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa4a2 vcc spa4a2 gnd rppd w=4u l=22.5u
-xmpa4a2 ipa4 dacout spa4a2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa4a3 vcc spa4a3 gnd rppd w=4u l=22.5u
-xmpa4a3 ipa4 dacout spa4a3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa4a4 vcc spa4a4 gnd rppd w=4u l=22.5u
-xmpa4a4 ipa4 dacout spa4a4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa4b1 vcc spa4b1 gnd rppd w=4u l=22.5u
-xmpa4b1 ipa4 gb spa4b1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa4b2 vcc spa4b2 gnd rppd w=4u l=22.5u
-xmpa4b2 ipa4 gb spa4b2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa4b3 vcc spa4b3 gnd rppd w=4u l=22.5u
-xmpa4b3 ipa4 gb spa4b3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrpa4b4 vcc spa4b4 gnd rppd w=4u l=22.5u
-xmpa4b4 ipa4 gb spa4b4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+* ipa4: ten units always, eight more in the high range
+xrpa4a1 vcc spa4a1 gnd rppd w=4u l=50.8u
+xmpa4a1 ipa4 dacout spa4a1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a2 vcc spa4a2 gnd rppd w=4u l=50.8u
+xmpa4a2 ipa4 dacout spa4a2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a3 vcc spa4a3 gnd rppd w=4u l=50.8u
+xmpa4a3 ipa4 dacout spa4a3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a4 vcc spa4a4 gnd rppd w=4u l=50.8u
+xmpa4a4 ipa4 dacout spa4a4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a5 vcc spa4a5 gnd rppd w=4u l=50.8u
+xmpa4a5 ipa4 dacout spa4a5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a6 vcc spa4a6 gnd rppd w=4u l=50.8u
+xmpa4a6 ipa4 dacout spa4a6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a7 vcc spa4a7 gnd rppd w=4u l=50.8u
+xmpa4a7 ipa4 dacout spa4a7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a8 vcc spa4a8 gnd rppd w=4u l=50.8u
+xmpa4a8 ipa4 dacout spa4a8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a9 vcc spa4a9 gnd rppd w=4u l=50.8u
+xmpa4a9 ipa4 dacout spa4a9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4a10 vcc spa4a10 gnd rppd w=4u l=50.8u
+xmpa4a10 ipa4 dacout spa4a10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b1 vcc spa4b1 gnd rppd w=4u l=50.8u
+xmpa4b1 ipa4 gb spa4b1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b2 vcc spa4b2 gnd rppd w=4u l=50.8u
+xmpa4b2 ipa4 gb spa4b2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b3 vcc spa4b3 gnd rppd w=4u l=50.8u
+xmpa4b3 ipa4 gb spa4b3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b4 vcc spa4b4 gnd rppd w=4u l=50.8u
+xmpa4b4 ipa4 gb spa4b4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b5 vcc spa4b5 gnd rppd w=4u l=50.8u
+xmpa4b5 ipa4 gb spa4b5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b6 vcc spa4b6 gnd rppd w=4u l=50.8u
+xmpa4b6 ipa4 gb spa4b6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b7 vcc spa4b7 gnd rppd w=4u l=50.8u
+xmpa4b7 ipa4 gb spa4b7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b8 vcc spa4b8 gnd rppd w=4u l=50.8u
+xmpa4b8 ipa4 gb spa4b8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwpa4 ipa4 gnd 50f
 
-* irep, eight units like a PA output in the high range
-xrrep1 vcc srep1 gnd rppd w=4u l=22.5u
-xmrep1 irep dacout srep1 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrrep2 vcc srep2 gnd rppd w=4u l=22.5u
-xmrep2 irep dacout srep2 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrrep3 vcc srep3 gnd rppd w=4u l=22.5u
-xmrep3 irep dacout srep3 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrrep4 vcc srep4 gnd rppd w=4u l=22.5u
-xmrep4 irep dacout srep4 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrrep5 vcc srep5 gnd rppd w=4u l=22.5u
-xmrep5 irep dacout srep5 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrrep6 vcc srep6 gnd rppd w=4u l=22.5u
-xmrep6 irep dacout srep6 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrrep7 vcc srep7 gnd rppd w=4u l=22.5u
-xmrep7 irep dacout srep7 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
-xrrep8 vcc srep8 gnd rppd w=4u l=22.5u
-xmrep8 irep dacout srep8 vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u
+* irep, nine units, half a PA output in the high range
+xrrep1 vcc srep1 gnd rppd w=4u l=50.8u
+xmrep1 irep dacout srep1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrrep2 vcc srep2 gnd rppd w=4u l=50.8u
+xmrep2 irep dacout srep2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrrep3 vcc srep3 gnd rppd w=4u l=50.8u
+xmrep3 irep dacout srep3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrrep4 vcc srep4 gnd rppd w=4u l=50.8u
+xmrep4 irep dacout srep4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrrep5 vcc srep5 gnd rppd w=4u l=50.8u
+xmrep5 irep dacout srep5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrrep6 vcc srep6 gnd rppd w=4u l=50.8u
+xmrep6 irep dacout srep6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrrep7 vcc srep7 gnd rppd w=4u l=50.8u
+xmrep7 irep dacout srep7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrrep8 vcc srep8 gnd rppd w=4u l=50.8u
+xmrep8 irep dacout srep8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrrep9 vcc srep9 gnd rppd w=4u l=50.8u
+xmrep9 irep dacout srep9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwrep irep gnd 50f
 
 * idrv1
@@ -361,181 +449,187 @@ xtgp dacout rhb gb vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=
 xgbu gb rh vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; parks gb at vcc in the low range
 cwgb gb gnd 150f
 
-* target mirror of iref, 16 in and 65 out at 3.125 uA
-xqti1 iref tb eti1 gnd npn13G2 Nx=1 selft=0
+* target mirror of iref, 16 in and 67 out at 3.125 uA
+* The outputs run 3.7% below the inputs at tt, so 67 rather than 65 put the threshold
+* at the half-cell target plus half an LSB.
+xqti1 iref tb eti1 gnd npn13G2 Nx=1 selft=1e-6
 xrti1 eti1 gnd gnd rppd w=0.5u l=249u ; 0.4 V at 3.125 uA
-xqti2 iref tb eti2 gnd npn13G2 Nx=1 selft=0
+xqti2 iref tb eti2 gnd npn13G2 Nx=1 selft=1e-6
 xrti2 eti2 gnd gnd rppd w=0.5u l=249u
-xqti3 iref tb eti3 gnd npn13G2 Nx=1 selft=0
+xqti3 iref tb eti3 gnd npn13G2 Nx=1 selft=1e-6
 xrti3 eti3 gnd gnd rppd w=0.5u l=249u
-xqti4 iref tb eti4 gnd npn13G2 Nx=1 selft=0
+xqti4 iref tb eti4 gnd npn13G2 Nx=1 selft=1e-6
 xrti4 eti4 gnd gnd rppd w=0.5u l=249u
-xqti5 iref tb eti5 gnd npn13G2 Nx=1 selft=0
+xqti5 iref tb eti5 gnd npn13G2 Nx=1 selft=1e-6
 xrti5 eti5 gnd gnd rppd w=0.5u l=249u
-xqti6 iref tb eti6 gnd npn13G2 Nx=1 selft=0
+xqti6 iref tb eti6 gnd npn13G2 Nx=1 selft=1e-6
 xrti6 eti6 gnd gnd rppd w=0.5u l=249u
-xqti7 iref tb eti7 gnd npn13G2 Nx=1 selft=0
+xqti7 iref tb eti7 gnd npn13G2 Nx=1 selft=1e-6
 xrti7 eti7 gnd gnd rppd w=0.5u l=249u
-xqti8 iref tb eti8 gnd npn13G2 Nx=1 selft=0
+xqti8 iref tb eti8 gnd npn13G2 Nx=1 selft=1e-6
 xrti8 eti8 gnd gnd rppd w=0.5u l=249u
-xqti9 iref tb eti9 gnd npn13G2 Nx=1 selft=0
+xqti9 iref tb eti9 gnd npn13G2 Nx=1 selft=1e-6
 xrti9 eti9 gnd gnd rppd w=0.5u l=249u
-xqti10 iref tb eti10 gnd npn13G2 Nx=1 selft=0
+xqti10 iref tb eti10 gnd npn13G2 Nx=1 selft=1e-6
 xrti10 eti10 gnd gnd rppd w=0.5u l=249u
-xqti11 iref tb eti11 gnd npn13G2 Nx=1 selft=0
+xqti11 iref tb eti11 gnd npn13G2 Nx=1 selft=1e-6
 xrti11 eti11 gnd gnd rppd w=0.5u l=249u
-xqti12 iref tb eti12 gnd npn13G2 Nx=1 selft=0
+xqti12 iref tb eti12 gnd npn13G2 Nx=1 selft=1e-6
 xrti12 eti12 gnd gnd rppd w=0.5u l=249u
-xqti13 iref tb eti13 gnd npn13G2 Nx=1 selft=0
+xqti13 iref tb eti13 gnd npn13G2 Nx=1 selft=1e-6
 xrti13 eti13 gnd gnd rppd w=0.5u l=249u
-xqti14 iref tb eti14 gnd npn13G2 Nx=1 selft=0
+xqti14 iref tb eti14 gnd npn13G2 Nx=1 selft=1e-6
 xrti14 eti14 gnd gnd rppd w=0.5u l=249u
-xqti15 iref tb eti15 gnd npn13G2 Nx=1 selft=0
+xqti15 iref tb eti15 gnd npn13G2 Nx=1 selft=1e-6
 xrti15 eti15 gnd gnd rppd w=0.5u l=249u
-xqti16 iref tb eti16 gnd npn13G2 Nx=1 selft=0
+xqti16 iref tb eti16 gnd npn13G2 Nx=1 selft=1e-6
 xrti16 eti16 gnd gnd rppd w=0.5u l=249u
-xqtf vcc iref tb gnd npn13G2 Nx=1 selft=0
+xqtf vcc iref tb gnd npn13G2 Nx=1 selft=1e-6
 xrtf tb gnd gnd rppd w=0.5u l=104u ; 10 uA for the helper
 xciref iref gnd cap_cmim w=10u l=10u
-xqto1 co tb eto1 gnd npn13G2 Nx=1 selft=0
+xqto1 co tb eto1 gnd npn13G2 Nx=1 selft=1e-6
 xrto1 eto1 gnd gnd rppd w=0.5u l=249u
-xqto2 co tb eto2 gnd npn13G2 Nx=1 selft=0
+xqto2 co tb eto2 gnd npn13G2 Nx=1 selft=1e-6
 xrto2 eto2 gnd gnd rppd w=0.5u l=249u
-xqto3 co tb eto3 gnd npn13G2 Nx=1 selft=0
+xqto3 co tb eto3 gnd npn13G2 Nx=1 selft=1e-6
 xrto3 eto3 gnd gnd rppd w=0.5u l=249u
-xqto4 co tb eto4 gnd npn13G2 Nx=1 selft=0
+xqto4 co tb eto4 gnd npn13G2 Nx=1 selft=1e-6
 xrto4 eto4 gnd gnd rppd w=0.5u l=249u
-xqto5 co tb eto5 gnd npn13G2 Nx=1 selft=0
+xqto5 co tb eto5 gnd npn13G2 Nx=1 selft=1e-6
 xrto5 eto5 gnd gnd rppd w=0.5u l=249u
-xqto6 co tb eto6 gnd npn13G2 Nx=1 selft=0
+xqto6 co tb eto6 gnd npn13G2 Nx=1 selft=1e-6
 xrto6 eto6 gnd gnd rppd w=0.5u l=249u
-xqto7 co tb eto7 gnd npn13G2 Nx=1 selft=0
+xqto7 co tb eto7 gnd npn13G2 Nx=1 selft=1e-6
 xrto7 eto7 gnd gnd rppd w=0.5u l=249u
-xqto8 co tb eto8 gnd npn13G2 Nx=1 selft=0
+xqto8 co tb eto8 gnd npn13G2 Nx=1 selft=1e-6
 xrto8 eto8 gnd gnd rppd w=0.5u l=249u
-xqto9 co tb eto9 gnd npn13G2 Nx=1 selft=0
+xqto9 co tb eto9 gnd npn13G2 Nx=1 selft=1e-6
 xrto9 eto9 gnd gnd rppd w=0.5u l=249u
-xqto10 co tb eto10 gnd npn13G2 Nx=1 selft=0
+xqto10 co tb eto10 gnd npn13G2 Nx=1 selft=1e-6
 xrto10 eto10 gnd gnd rppd w=0.5u l=249u
-xqto11 co tb eto11 gnd npn13G2 Nx=1 selft=0
+xqto11 co tb eto11 gnd npn13G2 Nx=1 selft=1e-6
 xrto11 eto11 gnd gnd rppd w=0.5u l=249u
-xqto12 co tb eto12 gnd npn13G2 Nx=1 selft=0
+xqto12 co tb eto12 gnd npn13G2 Nx=1 selft=1e-6
 xrto12 eto12 gnd gnd rppd w=0.5u l=249u
-xqto13 co tb eto13 gnd npn13G2 Nx=1 selft=0
+xqto13 co tb eto13 gnd npn13G2 Nx=1 selft=1e-6
 xrto13 eto13 gnd gnd rppd w=0.5u l=249u
-xqto14 co tb eto14 gnd npn13G2 Nx=1 selft=0
+xqto14 co tb eto14 gnd npn13G2 Nx=1 selft=1e-6
 xrto14 eto14 gnd gnd rppd w=0.5u l=249u
-xqto15 co tb eto15 gnd npn13G2 Nx=1 selft=0
+xqto15 co tb eto15 gnd npn13G2 Nx=1 selft=1e-6
 xrto15 eto15 gnd gnd rppd w=0.5u l=249u
-xqto16 co tb eto16 gnd npn13G2 Nx=1 selft=0
+xqto16 co tb eto16 gnd npn13G2 Nx=1 selft=1e-6
 xrto16 eto16 gnd gnd rppd w=0.5u l=249u
-xqto17 co tb eto17 gnd npn13G2 Nx=1 selft=0
+xqto17 co tb eto17 gnd npn13G2 Nx=1 selft=1e-6
 xrto17 eto17 gnd gnd rppd w=0.5u l=249u
-xqto18 co tb eto18 gnd npn13G2 Nx=1 selft=0
+xqto18 co tb eto18 gnd npn13G2 Nx=1 selft=1e-6
 xrto18 eto18 gnd gnd rppd w=0.5u l=249u
-xqto19 co tb eto19 gnd npn13G2 Nx=1 selft=0
+xqto19 co tb eto19 gnd npn13G2 Nx=1 selft=1e-6
 xrto19 eto19 gnd gnd rppd w=0.5u l=249u
-xqto20 co tb eto20 gnd npn13G2 Nx=1 selft=0
+xqto20 co tb eto20 gnd npn13G2 Nx=1 selft=1e-6
 xrto20 eto20 gnd gnd rppd w=0.5u l=249u
-xqto21 co tb eto21 gnd npn13G2 Nx=1 selft=0
+xqto21 co tb eto21 gnd npn13G2 Nx=1 selft=1e-6
 xrto21 eto21 gnd gnd rppd w=0.5u l=249u
-xqto22 co tb eto22 gnd npn13G2 Nx=1 selft=0
+xqto22 co tb eto22 gnd npn13G2 Nx=1 selft=1e-6
 xrto22 eto22 gnd gnd rppd w=0.5u l=249u
-xqto23 co tb eto23 gnd npn13G2 Nx=1 selft=0
+xqto23 co tb eto23 gnd npn13G2 Nx=1 selft=1e-6
 xrto23 eto23 gnd gnd rppd w=0.5u l=249u
-xqto24 co tb eto24 gnd npn13G2 Nx=1 selft=0
+xqto24 co tb eto24 gnd npn13G2 Nx=1 selft=1e-6
 xrto24 eto24 gnd gnd rppd w=0.5u l=249u
-xqto25 co tb eto25 gnd npn13G2 Nx=1 selft=0
+xqto25 co tb eto25 gnd npn13G2 Nx=1 selft=1e-6
 xrto25 eto25 gnd gnd rppd w=0.5u l=249u
-xqto26 co tb eto26 gnd npn13G2 Nx=1 selft=0
+xqto26 co tb eto26 gnd npn13G2 Nx=1 selft=1e-6
 xrto26 eto26 gnd gnd rppd w=0.5u l=249u
-xqto27 co tb eto27 gnd npn13G2 Nx=1 selft=0
+xqto27 co tb eto27 gnd npn13G2 Nx=1 selft=1e-6
 xrto27 eto27 gnd gnd rppd w=0.5u l=249u
-xqto28 co tb eto28 gnd npn13G2 Nx=1 selft=0
+xqto28 co tb eto28 gnd npn13G2 Nx=1 selft=1e-6
 xrto28 eto28 gnd gnd rppd w=0.5u l=249u
-xqto29 co tb eto29 gnd npn13G2 Nx=1 selft=0
+xqto29 co tb eto29 gnd npn13G2 Nx=1 selft=1e-6
 xrto29 eto29 gnd gnd rppd w=0.5u l=249u
-xqto30 co tb eto30 gnd npn13G2 Nx=1 selft=0
+xqto30 co tb eto30 gnd npn13G2 Nx=1 selft=1e-6
 xrto30 eto30 gnd gnd rppd w=0.5u l=249u
-xqto31 co tb eto31 gnd npn13G2 Nx=1 selft=0
+xqto31 co tb eto31 gnd npn13G2 Nx=1 selft=1e-6
 xrto31 eto31 gnd gnd rppd w=0.5u l=249u
-xqto32 co tb eto32 gnd npn13G2 Nx=1 selft=0
+xqto32 co tb eto32 gnd npn13G2 Nx=1 selft=1e-6
 xrto32 eto32 gnd gnd rppd w=0.5u l=249u
-xqto33 co tb eto33 gnd npn13G2 Nx=1 selft=0
+xqto33 co tb eto33 gnd npn13G2 Nx=1 selft=1e-6
 xrto33 eto33 gnd gnd rppd w=0.5u l=249u
-xqto34 co tb eto34 gnd npn13G2 Nx=1 selft=0
+xqto34 co tb eto34 gnd npn13G2 Nx=1 selft=1e-6
 xrto34 eto34 gnd gnd rppd w=0.5u l=249u
-xqto35 co tb eto35 gnd npn13G2 Nx=1 selft=0
+xqto35 co tb eto35 gnd npn13G2 Nx=1 selft=1e-6
 xrto35 eto35 gnd gnd rppd w=0.5u l=249u
-xqto36 co tb eto36 gnd npn13G2 Nx=1 selft=0
+xqto36 co tb eto36 gnd npn13G2 Nx=1 selft=1e-6
 xrto36 eto36 gnd gnd rppd w=0.5u l=249u
-xqto37 co tb eto37 gnd npn13G2 Nx=1 selft=0
+xqto37 co tb eto37 gnd npn13G2 Nx=1 selft=1e-6
 xrto37 eto37 gnd gnd rppd w=0.5u l=249u
-xqto38 co tb eto38 gnd npn13G2 Nx=1 selft=0
+xqto38 co tb eto38 gnd npn13G2 Nx=1 selft=1e-6
 xrto38 eto38 gnd gnd rppd w=0.5u l=249u
-xqto39 co tb eto39 gnd npn13G2 Nx=1 selft=0
+xqto39 co tb eto39 gnd npn13G2 Nx=1 selft=1e-6
 xrto39 eto39 gnd gnd rppd w=0.5u l=249u
-xqto40 co tb eto40 gnd npn13G2 Nx=1 selft=0
+xqto40 co tb eto40 gnd npn13G2 Nx=1 selft=1e-6
 xrto40 eto40 gnd gnd rppd w=0.5u l=249u
-xqto41 co tb eto41 gnd npn13G2 Nx=1 selft=0
+xqto41 co tb eto41 gnd npn13G2 Nx=1 selft=1e-6
 xrto41 eto41 gnd gnd rppd w=0.5u l=249u
-xqto42 co tb eto42 gnd npn13G2 Nx=1 selft=0
+xqto42 co tb eto42 gnd npn13G2 Nx=1 selft=1e-6
 xrto42 eto42 gnd gnd rppd w=0.5u l=249u
-xqto43 co tb eto43 gnd npn13G2 Nx=1 selft=0
+xqto43 co tb eto43 gnd npn13G2 Nx=1 selft=1e-6
 xrto43 eto43 gnd gnd rppd w=0.5u l=249u
-xqto44 co tb eto44 gnd npn13G2 Nx=1 selft=0
+xqto44 co tb eto44 gnd npn13G2 Nx=1 selft=1e-6
 xrto44 eto44 gnd gnd rppd w=0.5u l=249u
-xqto45 co tb eto45 gnd npn13G2 Nx=1 selft=0
+xqto45 co tb eto45 gnd npn13G2 Nx=1 selft=1e-6
 xrto45 eto45 gnd gnd rppd w=0.5u l=249u
-xqto46 co tb eto46 gnd npn13G2 Nx=1 selft=0
+xqto46 co tb eto46 gnd npn13G2 Nx=1 selft=1e-6
 xrto46 eto46 gnd gnd rppd w=0.5u l=249u
-xqto47 co tb eto47 gnd npn13G2 Nx=1 selft=0
+xqto47 co tb eto47 gnd npn13G2 Nx=1 selft=1e-6
 xrto47 eto47 gnd gnd rppd w=0.5u l=249u
-xqto48 co tb eto48 gnd npn13G2 Nx=1 selft=0
+xqto48 co tb eto48 gnd npn13G2 Nx=1 selft=1e-6
 xrto48 eto48 gnd gnd rppd w=0.5u l=249u
-xqto49 co tb eto49 gnd npn13G2 Nx=1 selft=0
+xqto49 co tb eto49 gnd npn13G2 Nx=1 selft=1e-6
 xrto49 eto49 gnd gnd rppd w=0.5u l=249u
-xqto50 co tb eto50 gnd npn13G2 Nx=1 selft=0
+xqto50 co tb eto50 gnd npn13G2 Nx=1 selft=1e-6
 xrto50 eto50 gnd gnd rppd w=0.5u l=249u
-xqto51 co tb eto51 gnd npn13G2 Nx=1 selft=0
+xqto51 co tb eto51 gnd npn13G2 Nx=1 selft=1e-6
 xrto51 eto51 gnd gnd rppd w=0.5u l=249u
-xqto52 co tb eto52 gnd npn13G2 Nx=1 selft=0
+xqto52 co tb eto52 gnd npn13G2 Nx=1 selft=1e-6
 xrto52 eto52 gnd gnd rppd w=0.5u l=249u
-xqto53 co tb eto53 gnd npn13G2 Nx=1 selft=0
+xqto53 co tb eto53 gnd npn13G2 Nx=1 selft=1e-6
 xrto53 eto53 gnd gnd rppd w=0.5u l=249u
-xqto54 co tb eto54 gnd npn13G2 Nx=1 selft=0
+xqto54 co tb eto54 gnd npn13G2 Nx=1 selft=1e-6
 xrto54 eto54 gnd gnd rppd w=0.5u l=249u
-xqto55 co tb eto55 gnd npn13G2 Nx=1 selft=0
+xqto55 co tb eto55 gnd npn13G2 Nx=1 selft=1e-6
 xrto55 eto55 gnd gnd rppd w=0.5u l=249u
-xqto56 co tb eto56 gnd npn13G2 Nx=1 selft=0
+xqto56 co tb eto56 gnd npn13G2 Nx=1 selft=1e-6
 xrto56 eto56 gnd gnd rppd w=0.5u l=249u
-xqto57 co tb eto57 gnd npn13G2 Nx=1 selft=0
+xqto57 co tb eto57 gnd npn13G2 Nx=1 selft=1e-6
 xrto57 eto57 gnd gnd rppd w=0.5u l=249u
-xqto58 co tb eto58 gnd npn13G2 Nx=1 selft=0
+xqto58 co tb eto58 gnd npn13G2 Nx=1 selft=1e-6
 xrto58 eto58 gnd gnd rppd w=0.5u l=249u
-xqto59 co tb eto59 gnd npn13G2 Nx=1 selft=0
+xqto59 co tb eto59 gnd npn13G2 Nx=1 selft=1e-6
 xrto59 eto59 gnd gnd rppd w=0.5u l=249u
-xqto60 co tb eto60 gnd npn13G2 Nx=1 selft=0
+xqto60 co tb eto60 gnd npn13G2 Nx=1 selft=1e-6
 xrto60 eto60 gnd gnd rppd w=0.5u l=249u
-xqto61 co tb eto61 gnd npn13G2 Nx=1 selft=0
+xqto61 co tb eto61 gnd npn13G2 Nx=1 selft=1e-6
 xrto61 eto61 gnd gnd rppd w=0.5u l=249u
-xqto62 co tb eto62 gnd npn13G2 Nx=1 selft=0
+xqto62 co tb eto62 gnd npn13G2 Nx=1 selft=1e-6
 xrto62 eto62 gnd gnd rppd w=0.5u l=249u
-xqto63 co tb eto63 gnd npn13G2 Nx=1 selft=0
+xqto63 co tb eto63 gnd npn13G2 Nx=1 selft=1e-6
 xrto63 eto63 gnd gnd rppd w=0.5u l=249u
-xqto64 co tb eto64 gnd npn13G2 Nx=1 selft=0
+xqto64 co tb eto64 gnd npn13G2 Nx=1 selft=1e-6
 xrto64 eto64 gnd gnd rppd w=0.5u l=249u
-xqto65 co tb eto65 gnd npn13G2 Nx=1 selft=0
+xqto65 co tb eto65 gnd npn13G2 Nx=1 selft=1e-6
 xrto65 eto65 gnd gnd rppd w=0.5u l=249u
-xqtco1 itgt nvb co gnd npn13G2 Nx=1 selft=0 ; cascode against BVCEO at the high supply
-xqtco2 itgt nvb co gnd npn13G2 Nx=1 selft=0
-xqtco3 itgt nvb co gnd npn13G2 Nx=1 selft=0
-xqtco4 itgt nvb co gnd npn13G2 Nx=1 selft=0
+xqto66 co tb eto66 gnd npn13G2 Nx=1 selft=1e-6
+xrto66 eto66 gnd gnd rppd w=0.5u l=249u
+xqto67 co tb eto67 gnd npn13G2 Nx=1 selft=1e-6
+xrto67 eto67 gnd gnd rppd w=0.5u l=249u
+xqtco1 itgt nvb co gnd npn13G2 Nx=1 selft=1e-6 ; cascode against BVCEO at the high supply
+xqtco2 itgt nvb co gnd npn13G2 Nx=1 selft=1e-6
+xqtco3 itgt nvb co gnd npn13G2 Nx=1 selft=1e-6
+xqtco4 itgt nvb co gnd npn13G2 Nx=1 selft=1e-6
 cwtgt itgt gnd 50f
 
 * cascode base, two VBE plus 0.4 V
-xqvb1 nvb nvb nvb1 gnd npn13G2 Nx=1 selft=0
-xqvb2 nvb1 nvb1 nvb2 gnd npn13G2 Nx=1 selft=0
+xqvb1 nvb nvb nvb1 gnd npn13G2 Nx=1 selft=1e-6
+xqvb2 nvb1 nvb1 nvb2 gnd npn13G2 Nx=1 selft=1e-6
 xrvb nvb2 gnd gnd rppd w=0.5u l=180u
 xcvb nvb gnd cap_cmim w=10u l=10u
 

@@ -1,8 +1,18 @@
-* replica against target current comparator
-.subckt comparator irep itgt cmp vcc vdig gnd
+* replica against target current comparator, with the enable level shifter
+.subckt comparator irep itgt cmp enable en enb vcc vdig gnd
 
-* sense resistors, 32 units against one
-xrs1 vcc irep gnd rppd w=4u l=37.1u ; 0.5 V at 6.5 mA
+* enable to vcc level, en high while a search can run
+xeni enableb enable vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
+xenn enableb enable gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.54u ps=1.54u
+xlsa enb enable gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; wide, as enable drives the gate with 1.08 V at least
+xlsb en enableb gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xlsc enb en vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xlsd en enb vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+cwen en gnd 100f ; route to the replica's switches
+cwenb enb gnd 100f
+
+* sense resistors, 64 units against one
+xrs1 vcc irep gnd rppd w=4u l=37.1u ; 0.5 V at 13 mA
 xrs2 vcc irep gnd rppd w=4u l=37.1u
 xrs3 vcc irep gnd rppd w=4u l=37.1u
 xrs4 vcc irep gnd rppd w=4u l=37.1u
@@ -34,10 +44,44 @@ xrs29 vcc irep gnd rppd w=4u l=37.1u
 xrs30 vcc irep gnd rppd w=4u l=37.1u
 xrs31 vcc irep gnd rppd w=4u l=37.1u
 xrs32 vcc irep gnd rppd w=4u l=37.1u
+xrs33 vcc irep gnd rppd w=4u l=37.1u
+xrs34 vcc irep gnd rppd w=4u l=37.1u
+xrs35 vcc irep gnd rppd w=4u l=37.1u
+xrs36 vcc irep gnd rppd w=4u l=37.1u
+xrs37 vcc irep gnd rppd w=4u l=37.1u
+xrs38 vcc irep gnd rppd w=4u l=37.1u
+xrs39 vcc irep gnd rppd w=4u l=37.1u
+xrs40 vcc irep gnd rppd w=4u l=37.1u
+xrs41 vcc irep gnd rppd w=4u l=37.1u
+xrs42 vcc irep gnd rppd w=4u l=37.1u
+xrs43 vcc irep gnd rppd w=4u l=37.1u
+xrs44 vcc irep gnd rppd w=4u l=37.1u
+xrs45 vcc irep gnd rppd w=4u l=37.1u
+xrs46 vcc irep gnd rppd w=4u l=37.1u
+xrs47 vcc irep gnd rppd w=4u l=37.1u
+xrs48 vcc irep gnd rppd w=4u l=37.1u
+xrs49 vcc irep gnd rppd w=4u l=37.1u
+xrs50 vcc irep gnd rppd w=4u l=37.1u
+xrs51 vcc irep gnd rppd w=4u l=37.1u
+xrs52 vcc irep gnd rppd w=4u l=37.1u
+xrs53 vcc irep gnd rppd w=4u l=37.1u
+xrs54 vcc irep gnd rppd w=4u l=37.1u
+xrs55 vcc irep gnd rppd w=4u l=37.1u
+xrs56 vcc irep gnd rppd w=4u l=37.1u
+xrs57 vcc irep gnd rppd w=4u l=37.1u
+xrs58 vcc irep gnd rppd w=4u l=37.1u
+xrs59 vcc irep gnd rppd w=4u l=37.1u
+xrs60 vcc irep gnd rppd w=4u l=37.1u
+xrs61 vcc irep gnd rppd w=4u l=37.1u
+xrs62 vcc irep gnd rppd w=4u l=37.1u
+xrs63 vcc irep gnd rppd w=4u l=37.1u
+xrs64 vcc irep gnd rppd w=4u l=37.1u
 xrt vcc itgt gnd rppd w=4u l=37.1u
 
-* bias
-xrbias vcc nbias gnd rppd w=0.5u l=31u
+* bias, cut while en is low
+xrbias vcc nbs gnd rppd w=0.5u l=31u
+xmbs nbs en nbias gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmbo nbias enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmb nbias nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmt tail nbias gnd gnd sg13_hv_nmos w=16u l=2u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
@@ -50,6 +94,9 @@ xm4 o1b o1a vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
 * second stage
 xm5 o2 o1b vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
 xm6 o2 nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
+
+* o2 is held low while off, so cmp rests low instead of floating
+xmoo o2 enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * level shift to vdig
 * The PMOS source sits at vdig, so a high o2 turns it off even with 2.5 V on its gate.

@@ -58,16 +58,27 @@ xcb14 outn casc cen gnd npn13G2 Nx=1
 xcb15 outn casc cen gnd npn13G2 Nx=1
 xcb16 outn casc cen gnd npn13G2 Nx=1
 
-* bias mirror
-* One unit device at the density of the pair keeps the tail at 16 x ibias in both ranges.
-* A group of N devices at 1/N of that density leaves a fixed Vt ln N between the two sides,
-* which does not halve with the current. With N = 32 the low-range tail came out 18% below
-* half of the high-range tail.
-* The price is mismatch: 10% x sqrt(1 + 1/16) x 26 mV / (V + 26 mV) with V = 0.25 V in the
-* high range and 0.125 V in the low range, 0.97% and 1.8% at one sigma (2.9% and 5.3% at 3 sigma).
-* 167 ohm, 16 x the tail plus the ballast and base-feed drops
-xmir1 ibias ibias mire gnd npn13G2 Nx=1
-xrmir mire gnd gnd rsil w=2u l=47u
+* bias mirror, 8 units at 1/8 of the pair's density
+* A single unit at the pair's 1.625 mA sits near its knee, where a 10% area draw moves VBE
+* by 7.7 mV. Eight units at 0.2 mA move 3.2 mV each and average over eight draws.
+* Each unit carries its own resistor, which takes up the 107 mV that the mirror sits below
+* the pair (Vt ln 8 and the pair's high injection) on top of the 0.25 V tail drop.
+xmir1 ibias ibias mire1 gnd npn13G2 Nx=1
+xmir2 ibias ibias mire2 gnd npn13G2 Nx=1
+xmir3 ibias ibias mire3 gnd npn13G2 Nx=1
+xmir4 ibias ibias mire4 gnd npn13G2 Nx=1
+xmir5 ibias ibias mire5 gnd npn13G2 Nx=1
+xmir6 ibias ibias mire6 gnd npn13G2 Nx=1
+xmir7 ibias ibias mire7 gnd npn13G2 Nx=1
+xmir8 ibias ibias mire8 gnd npn13G2 Nx=1
+xrmir1 mire1 gnd gnd rsil w=2u l=522.5u ; 1.83 kohm, 26.0 mA tail at 1.625 mA (tt)
+xrmir2 mire2 gnd gnd rsil w=2u l=522.5u
+xrmir3 mire3 gnd gnd rsil w=2u l=522.5u
+xrmir4 mire4 gnd gnd rsil w=2u l=522.5u
+xrmir5 mire5 gnd gnd rsil w=2u l=522.5u
+xrmir6 mire6 gnd gnd rsil w=2u l=522.5u
+xrmir7 mire7 gnd gnd rsil w=2u l=522.5u
+xrmir8 mire8 gnd gnd rsil w=2u l=522.5u
 
 * base feed, 400 ohm to the bypassed mirror node
 xrbasep ibias inp gnd rppd w=1u l=1.35u

@@ -1,7 +1,7 @@
 * Whole amplifier: splitter, four branches, combiner, bias and trim interface
 .include $ROOT/cells/levels/branch.sp
 
-.subckt eband_pa rfin rfout vcc vdig gnd iref code0 code1 code2 code3 range ready cmp
+.subckt eband_pa rfin rfout vcc vdig gnd iref code0 code1 code2 code3 range ready cmp enable
 
 * Signal path
 xsplit rfin s1p s1n s2p s2n s3p s3n s4p s4n gnd splitter
@@ -13,8 +13,9 @@ xcomb p1p p1n p2p p2n p3p p3n p4p p4n rfout vcc gnd combiner
 
 * Bias and trim loop
 xbias iref code0 code1 code2 code3 range_buf ready ipa1 ipa2 ipa3 ipa4 idrv1 idrv2 idrv3 idrv4 irep itgt vcc vdig gnd bias
-xrep irep repout vcc gnd replica
-xcmp repout itgt cmp vcc vdig gnd comparator
+* The replica and the comparator draw current only while enable is high
+xrep irep repout en enb vcc gnd replica
+xcmp repout itgt cmp enable en enb vcc vdig gnd comparator
 
 * Range pin buffer on vdig
 xbufr range_buf range vdig gnd sg13g2_buf_2

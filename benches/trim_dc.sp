@@ -1,0 +1,151 @@
+* trim_dc: bias, replica, comparator and four PA cells at their operating points, the trim search in DC steps
+
+* Supplies and reference
+vvcc vcc 0 {vdd}
+vvdig vdig 0 {vdig}
+iiref 0 iref 50u
+rirefp iref 0 1meg
+
+* Code, range and enable pins, driven as the controller's output buffers drive them
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vrange rng 0 {vdig}
+venable en_src 0 {vdig}
+xb0 code0 c0 vdig 0 sg13g2_buf_2
+xb1 code1 c1 vdig 0 sg13g2_buf_2
+xb2 code2 c2 vdig 0 sg13g2_buf_2
+xb3 code3 c3 vdig 0 sg13g2_buf_2
+xbr range rng vdig 0 sg13g2_buf_2
+xbe enable en_src vdig 0 sg13g2_buf_2
+
+* Bias, replica and comparator as in the whole amplifier
+xbias iref code0 code1 code2 code3 range ready ipa1 ipa2 ipa3 ipa4 idrv1 idrv2 idrv3 idrv4 irep itgt vcc vdig 0 bias
+xrep irep repout en enb vcc 0 replica
+xcmp repout itgt cmp enable en enb vcc vdig 0 comparator
+
+* PA cells, collectors fed through the 5.7 ohm of pa_match's coils
+xpa1 in1p in1n out1p out1n ipa1 vcc 0 pa_core
+xpa2 in2p in2n out2p out2n ipa2 vcc 0 pa_core
+xpa3 in3p in3n out3p out3n ipa3 vcc 0 pa_core
+xpa4 in4p in4n out4p out4n ipa4 vcc 0 pa_core
+rf1p vcc out1p 5.7
+rf1n vcc out1n 5.7
+rf2p vcc out2p 5.7
+rf2n vcc out2n 5.7
+rf3p vcc out3p 5.7
+rf3n vcc out3n 5.7
+rf4p vcc out4p 5.7
+rf4n vcc out4n 5.7
+
+* Driver mirrors stand in as resistors, at about their 1.1 V
+rd1 idrv1 0 1.5k
+rd2 idrv2 0 1.5k
+rd3 idrv3 0 1.5k
+rd4 idrv4 0 1.5k
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+
+op
+let high = v(vdig)
+set high = "$&high"
+
+* Untrimmed, code 6
+alter vc1 dc = $high
+alter vc2 dc = $high
+op
+set cells = ( 1 2 3 4 )
+set units = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 )
+let worst = 0
+foreach k $cells
+  let t = 0
+  foreach j $units
+    let t = t - @q.xpa{$k}.xce{$j}.qnpn13g2[ie]
+  end
+  let e = 100 * (t - 26e-3) / 26e-3
+  if abs(e) > abs(worst)
+    let worst = e
+  end
+end
+echo "untrimmed_error_pct = $&worst"
+alter vc1 dc = 0
+alter vc2 dc = 0
+
+* Search from the MSB, one operating point a bit
+set code = 0
+set weight = 8
+foreach bit 3 2 1 0
+  alter vc$bit dc = $high
+  op
+  let level = v(cmp)
+  if level > $high / 2
+    alter vc$bit dc = 0
+  else
+    let sum = $code + $weight
+    set code = "$&sum"
+  end
+  let half = $weight / 2
+  set weight = "$&half"
+end
+echo "trim_code = $code"
+
+* Replica at the final code, against half a cell's 26 mA
+op
+let r = 0
+foreach j 1 2 3 4 5 6 7 8
+  let r = r - @q.xrep.xce{$j}.qnpn13g2[ie]
+end
+let rep = 100 * (r - 13e-3) / 13e-3
+echo "replica_error_pct = $&rep"
+let pon = -v(vcc) * i(vvcc) * 1000
+set pon = "$&pon"
+echo "pvcc_enabled_mw = $pon"
+
+* Enable low from here on, as after the search
+alter venable dc = 0
+op
+let poff = -v(vcc) * i(vvcc) * 1000
+echo "pvcc_disabled_mw = $&poff"
+let saving = $pon - poff
+echo "enable_saving_mw = $&saving"
+
+* Trimmed tails, high range
+let sum = 0
+foreach k $cells
+  let t = 0
+  foreach j $units
+    let t = t - @q.xpa{$k}.xce{$j}.qnpn13g2[ie]
+  end
+  let e = 100 * (t - 26e-3) / 26e-3
+  let sum = sum + e
+  let a = abs(e)
+  echo "tail_error_pct = $&a"
+  echo "cell $k high $&t A, $&e %"
+end
+let mean = sum / 4
+echo "high_mean_error_pct = $&mean"
+
+* Trimmed tails, low range
+alter vrange dc = 0
+op
+let sum = 0
+foreach k $cells
+  let t = 0
+  foreach j $units
+    let t = t - @q.xpa{$k}.xce{$j}.qnpn13g2[ie]
+  end
+  let e = 100 * (t - 13e-3) / 13e-3
+  let sum = sum + e
+  let a = abs(e)
+  echo "tail_error_pct = $&a"
+  echo "cell $k low $&t A, $&e %"
+end
+let mean = sum / 4
+echo "low_mean_error_pct = $&mean"
+.endc
+.end
