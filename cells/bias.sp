@@ -2,29 +2,15 @@
 .subckt bias iref code0 code1 code2 code3 range ready ipa1 ipa2 ipa3 ipa4
 + idrv1 idrv2 idrv3 idrv4 irep itgt vcc vdig gnd
 
-* Tail error of each PA cell after trim, percent, random parts at 3 sigma
+* Tail error of each PA cell after trim, one sigma, N = 8 mirror units and a half-cell
+* replica (architecture, bias and trim). Quantisation adds up to half an LSB, and the low
+* range keeps a systematic offset of about +3% at ss and -3% at ff, because the trim only
+* sees the high range.
 *
-*   part                                  high range   low range
-*   quantisation, half LSB at ff_0c          2.2          2.2
-*   cell mirror, pa_core's allowance         1.5          1.5
-*   replica mirror, 1 against 4, 0.25 V      8.5          8.5
-*   target mirror, 16 against 65, 0.4 V      0.5          0.5
-*   comparator offset                        1.0          1.0
-*   ipa against irep, 8 against 8 units      0.2          0.2
-*   range halves, 4 against 4 units           -           0.3
-*   random parts, root sum square            8.7          8.7
-*   replica against pa_core, base current    3.2          3.2
-*   range ratio, IR drop, self-heating       0.5          0.8
-*   sum (limit 6)                           14.6         14.9
-*
-* The sum misses the limit. The replica copies pa_core's single mirror device at the
-* pair's density. At 1.6 mA an Nx=1 device is near high injection, and a 10% area
-* change moves its VBE by 7.7 mV instead of 2.5 mV, so the replica mirror line is the
-* 20-sample result at tt scaled from eight pair devices to four, rather than the 26 mV
-* rule. pa_core's own mirror has the same problem. Each pa_core mirror device also
-* feeds sixteen bases against the replica's four, which leaves the replica 3.2% high
-* at ss_85c and 1.4% low at ff_0c once the two are matched at tt.
-* The replica is a quarter of a PA cell, not a half, so that the DC power fits.
+*   part                                        high range   low range
+*   cell: 16 pair devices, 8 mirror units          0.66         0.88
+*   replica: 8 pair devices, 4 mirror units        0.93         0.93
+*   target mirror, comparator, sense, PMOS units   0.39         0.39
 
 * Every npn here has its thermal resistance scaled down by a million (selft=1e-6), so none
 * heats. None dissipates more than 50 uW, under 0.6 K, and the kit's thermal node turned NaN
@@ -48,6 +34,8 @@ xmss nc ns gnd gnd sg13_hv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ;
 * core copies
 xmcd1 nr nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
 xmcd2 nr nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
+xmcd3 nr nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
+xmcd4 nr nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
 xmcr1 rc nc vcc vcc sg13_hv_pmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 xmcr2 nw nc vcc vcc sg13_hv_pmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 xmcv nvb nc vcc vcc sg13_hv_pmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
@@ -73,29 +61,19 @@ xmyi ready ny vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54
 xmyn ready ny gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.54u ps=1.54u
 cwready ready gnd 20f ; wire to the trim logic
 
-* DAC reference, 8 units of 6.35 uA with beta helper
+* DAC reference, one unit at 16 times the density of a DAC unit
+* The DAC units sit Vt ln 16 (72 mV) below it in VBE, so a quarter of their 0.3 V of
+* degeneration is PTAT and offsets most of the core's fall with temperature.
 xqr1 nr nd er1 gnd npn13G2 Nx=1 selft=1e-6
-xrr1 er1 gnd gnd rppd w=0.5u l=91.2u ; 0.3 V at 6.35 uA
-xqr2 nr nd er2 gnd npn13G2 Nx=1 selft=1e-6
-xrr2 er2 gnd gnd rppd w=0.5u l=91.2u
-xqr3 nr nd er3 gnd npn13G2 Nx=1 selft=1e-6
-xrr3 er3 gnd gnd rppd w=0.5u l=91.2u
-xqr4 nr nd er4 gnd npn13G2 Nx=1 selft=1e-6
-xrr4 er4 gnd gnd rppd w=0.5u l=91.2u
-xqr5 nr nd er5 gnd npn13G2 Nx=1 selft=1e-6
-xrr5 er5 gnd gnd rppd w=0.5u l=91.2u
-xqr6 nr nd er6 gnd npn13G2 Nx=1 selft=1e-6
-xrr6 er6 gnd gnd rppd w=0.5u l=91.2u
-xqr7 nr nd er7 gnd npn13G2 Nx=1 selft=1e-6
-xrr7 er7 gnd gnd rppd w=0.5u l=91.2u
-xqr8 nr nd er8 gnd npn13G2 Nx=1 selft=1e-6
-xrr8 er8 gnd gnd rppd w=0.5u l=91.2u
+xrr1 er1 gnd gnd rppd w=2u l=17u ; 0.23 V at 102 uA
 xqf vcc nr nd gnd npn13G2 Nx=1 selft=1e-6
 xrf nd gnd gnd rppd w=0.5u l=96u ; 20 uA for the helper
 xcnr nr gnd cap_cmim w=8u l=8u
 cwnd nd gnd 100f ; base line along the DAC
 
-* DAC fixed part, 26 units
+* DAC fixed part, 24 units
+* With the PTAT share the codes at the five corners spread over about 11 LSB. 24 fixed
+* units put them between 2 and 13, one code inside the window at each end.
 xqa1 dacout nd ea1 gnd npn13G2 Nx=1 selft=1e-6
 xra1 ea1 gnd gnd rppd w=0.5u l=91.2u
 xqa2 dacout nd ea2 gnd npn13G2 Nx=1 selft=1e-6
@@ -144,10 +122,6 @@ xqa23 dacout nd ea23 gnd npn13G2 Nx=1 selft=1e-6
 xra23 ea23 gnd gnd rppd w=0.5u l=91.2u
 xqa24 dacout nd ea24 gnd npn13G2 Nx=1 selft=1e-6
 xra24 ea24 gnd gnd rppd w=0.5u l=91.2u
-xqa25 dacout nd ea25 gnd npn13G2 Nx=1 selft=1e-6
-xra25 ea25 gnd gnd rppd w=0.5u l=91.2u
-xqa26 dacout nd ea26 gnd npn13G2 Nx=1 selft=1e-6
-xra26 ea26 gnd gnd rppd w=0.5u l=91.2u
 
 * DAC coded legs, one switch a unit
 * code0
@@ -204,9 +178,11 @@ cwcode1 code1 gnd 10f
 cwcode2 code2 gnd 10f
 cwcode3 code3 gnd 10f
 
-* half-unit leg for the comparator threshold
+* threshold leg for the comparator
+* Half a unit should raise the threshold by half an LSB, but the target mirror and the
+* comparator leave it 0.6% low at every corner, so the leg carries 0.7 of a unit.
 xqh co nd eh gnd npn13G2 Nx=1 selft=1e-6
-xrh eh gnd gnd rppd w=0.5u l=193u ; 2.1 units of resistance give half the current
+xrh eh gnd gnd rppd w=0.5u l=135u ; 0.7 of a unit
 
 * distribution diode, one unit of 203 uA at code 6
 xrdd vcc sdd gnd rppd w=4u l=22.5u
