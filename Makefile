@@ -10,7 +10,10 @@ CROSSED := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*c[a-z_]*\)"$$/\1/p' corners
 CROSSED_BENCHES := combiner startup sparam branch system
 CROSSED_JOBS ?= 6
 
-.PHONY: all cosim sim test check pending clean crossed crossed-one
+TRIM_CORNERS := tt ss_85c ff_85c
+TRIM_JOBS ?= 2
+
+.PHONY: all cosim sim test check pending clean crossed crossed-one trim-mismatch
 
 all: cosim
 
@@ -64,6 +67,26 @@ crossed-one:
 	  signoff sim corners/crossed.toml $$bench --corner $(CROSS) --samples 0 $$at > ../$$bench.log 2>&1; \
 	  echo "$$bench exit $$? at $(CROSS)" >> ../$$bench.log; \
 	done
+
+# DC trim search with 20 mismatch samples at each corner, and one run without mismatch for the
+# low range's systematic offset (low-range mean error less high-range mean error)
+trim-mismatch:
+	rm -rf build/trim_mismatch && mkdir -p build/trim_mismatch
+	@status=0; for corner in $(TRIM_CORNERS); do \
+	  signoff sim corners/trim_mismatch.toml trimdc --corner $$corner -j $(TRIM_JOBS) \
+	    --out build/trim_mismatch/$$corner > build/trim_mismatch/$$corner.log 2>&1 || status=1; \
+	  signoff sim corners/trim_mismatch.toml trimdc --corner $$corner --samples 0 \
+	    --out build/trim_mismatch/$${corner}_nominal > build/trim_mismatch/$${corner}_nominal.log 2>&1 || status=1; \
+	done; \
+	for corner in $(TRIM_CORNERS); do \
+	  grep -h '^row trim_dc_mismatch' build/trim_mismatch/$$corner.log || { echo "$$corner: no row value"; status=1; }; \
+	  sed -n 's/^trimdc [a-z0-9_]*: .*trim_code=\([0-9]*\).*high_mean_error_pct=\([-0-9.e]*\), low_mean_error_pct=\([-0-9.e]*\).*/\1 \2 \3/p' \
+	    build/trim_mismatch/$${corner}_nominal.log | awk -v corner=$$corner \
+	    '{ printf "%s without mismatch: code %d, high %+.2f%%, low %+.2f%%, low-range offset %+.2f%%\n", corner, $$1, $$2, $$3, $$3 - $$2; found = 1 } \
+	     END { if (!found) { print corner ": no run without mismatch"; exit 1 } }' || status=1; \
+	done > build/trim_mismatch/summary.txt; \
+	cat build/trim_mismatch/summary.txt; \
+	! grep -q -E 'no row value|no run without|missed' build/trim_mismatch/summary.txt && exit $$status
 
 clean:
 	rm -rf build
