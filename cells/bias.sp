@@ -65,15 +65,15 @@ cwready ready gnd 20f ; wire to the trim logic
 * The DAC units sit Vt ln 16 (72 mV) below it in VBE, so a quarter of their 0.3 V of
 * degeneration is PTAT and offsets most of the core's fall with temperature.
 xqr1 nr nd er1 gnd npn13G2 Nx=1 selft=1e-6
-xrr1 er1 gnd gnd rppd w=2u l=17u ; 0.23 V at 102 uA
+xrr1 er1 gnd gnd rppd w=2u l=17.4u ; 0.235 V at 102 uA, for code 6 at tt
 xqf vcc nr nd gnd npn13G2 Nx=1 selft=1e-6
 xrf nd gnd gnd rppd w=0.5u l=96u ; 20 uA for the helper
 xcnr nr gnd cap_cmim w=8u l=8u
 cwnd nd gnd 100f ; base line along the DAC
 
 * DAC fixed part, 24 units
-* With the PTAT share the codes at the five corners spread over about 11 LSB. 24 fixed
-* units put them between 2 and 13, one code inside the window at each end.
+* With the PTAT share the codes at the five corners spread over about 10 LSB. 24 fixed
+* units put them between 2 and 12, inside the window with a code to spare at each end.
 xqa1 dacout nd ea1 gnd npn13G2 Nx=1 selft=1e-6
 xra1 ea1 gnd gnd rppd w=0.5u l=91.2u
 xqa2 dacout nd ea2 gnd npn13G2 Nx=1 selft=1e-6
