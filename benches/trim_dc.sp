@@ -4,7 +4,7 @@
 vvcc vcc 0 {vdd}
 vvdig vdig 0 {vdig}
 iiref 0 iref 50u
-rirefp iref 0 1meg
+rirefp iref 0 100meg
 
 * Code, range and enable pins, driven as the controller's output buffers drive them
 vc0 c0 0 0

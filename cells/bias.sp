@@ -178,11 +178,9 @@ cwcode1 code1 gnd 10f
 cwcode2 code2 gnd 10f
 cwcode3 code3 gnd 10f
 
-* threshold leg for the comparator
-* Half a unit should raise the threshold by half an LSB, but the target mirror and the
-* comparator leave it 0.6% low at every corner, so the leg carries 0.7 of a unit.
+* half-unit leg for the comparator threshold
 xqh co nd eh gnd npn13G2 Nx=1 selft=1e-6
-xrh eh gnd gnd rppd w=0.5u l=135u ; 0.7 of a unit
+xrh eh gnd gnd rppd w=0.5u l=193u ; 2.1 units of resistance give half the current
 
 * distribution diode, one unit of 203 uA at code 6
 xrdd vcc sdd gnd rppd w=4u l=22.5u
@@ -425,9 +423,7 @@ xtgp dacout rhb gb vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=
 xgbu gb rh vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; parks gb at vcc in the low range
 cwgb gb gnd 150f
 
-* target mirror of iref, 16 in and 67 out at 3.125 uA
-* The outputs run 3.7% below the inputs at tt, so 67 rather than 65 put the threshold
-* at the half-cell target plus half an LSB.
+* target mirror of iref, 16 in and 65 out at 3.125 uA
 xqti1 iref tb eti1 gnd npn13G2 Nx=1 selft=1e-6
 xrti1 eti1 gnd gnd rppd w=0.5u l=249u ; 0.4 V at 3.125 uA
 xqti2 iref tb eti2 gnd npn13G2 Nx=1 selft=1e-6
@@ -593,10 +589,6 @@ xqto64 co tb eto64 gnd npn13G2 Nx=1 selft=1e-6
 xrto64 eto64 gnd gnd rppd w=0.5u l=249u
 xqto65 co tb eto65 gnd npn13G2 Nx=1 selft=1e-6
 xrto65 eto65 gnd gnd rppd w=0.5u l=249u
-xqto66 co tb eto66 gnd npn13G2 Nx=1 selft=1e-6
-xrto66 eto66 gnd gnd rppd w=0.5u l=249u
-xqto67 co tb eto67 gnd npn13G2 Nx=1 selft=1e-6
-xrto67 eto67 gnd gnd rppd w=0.5u l=249u
 xqtco1 itgt nvb co gnd npn13G2 Nx=1 selft=1e-6 ; cascode against BVCEO at the high supply
 xqtco2 itgt nvb co gnd npn13G2 Nx=1 selft=1e-6
 xqtco3 itgt nvb co gnd npn13G2 Nx=1 selft=1e-6
