@@ -15,7 +15,7 @@ signoff sim corners/trim_mismatch.toml trimdc --corner ss_85c --samples 0   # on
 
 ## Results
 
-From `make trim-mismatch` at commit f29deea (schematic). Each corner gives 160 values (4 cells, 2 ranges, 20 samples).
+From `make trim-mismatch` at commit f29deea (schematic). Each corner gives 160 values (4 cells, 2 ranges, 20 samples). Commit d5f09db then took a 1 Mohm leak off the deck's iref pin and the compensation that had been built for it into the target mirror (see the note on the iref leak). The two changes cancel, and the runs without mismatch give the same codes and residuals at all five corners, but the mismatch draws fall on other instances.
 
 | corner | worst of 160 | where | high range worst | low range worst | over 6% | codes | low-range offset without mismatch |
 |---|---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The high range holds 6% at all three corners, and every code stays between 1 and
 
 ## Codes at the five corners
 
-The same deck without mismatch (`signoff sim corners/trim_mismatch.toml trimdc --corner CORNER --samples 0`, commit f29deea) ends at the codes below. Every corner stays between 1 and 14, one code inside the window at ff_0c and two at ss_85c.
+The same deck without mismatch (`signoff sim corners/trim_mismatch.toml trimdc --corner CORNER --samples 0`, commits f29deea and d5f09db, which agree to four digits) ends at the codes below. Every corner stays between 1 and 14, one code inside the window at ff_0c and two at ss_85c.
 
 | corner | code | untrimmed at code 6 | high range after trim | low range after trim |
 |---|---|---|---|---|
@@ -39,4 +39,12 @@ The same deck without mismatch (`signoff sim corners/trim_mismatch.toml trimdc -
 
 ## Power of the replica and comparator
 
-Enable switches the replica's ibias, its cascode divider and the comparator's bias. In the runs without mismatch the vcc power of the deck's blocks fell by 36.1 mW at tt when enable went low (33.9 mW at ss_85c, 38.6 mW at ff_85c), and by 35.7 to 36.5 mW over the 20 samples at tt.
+Enable switches the replica's ibias, its cascode divider and the comparator's bias. The table gives the vcc power of the deck's blocks (bias, replica, comparator and the four PA cells, no drivers) at tt after the search, from the runs without mismatch at commit d5f09db (`--at temp=0` and `--at temp=85` for the two ends).
+
+| temperature | enable high | enable low | saved |
+|---|---|---|---|
+| 0 C | 336.8 mW | 299.9 mW | 36.9 mW |
+| 27 C | 330.8 mW | 294.6 mW | 36.1 mW |
+| 85 C | 336.6 mW | 299.8 mW | 36.8 mW |
+
+At 0 C the deck trims to code 6 with the tails 1.7% high, and at 85 C to code 8 with the tails 1.8% high.
