@@ -15,7 +15,7 @@ signoff sim corners/trim_mismatch.toml trimdc --corner ss_85c --samples 0   # on
 
 ## Results
 
-From `make trim-mismatch` at commit f29deea (schematic). Each corner gives 160 values (4 cells, 2 ranges, 20 samples). Commit d5f09db then took a 1 Mohm leak off the deck's iref pin and the compensation that had been built for it into the target mirror (see the note on the iref leak). The two changes cancel, and the runs without mismatch give the same codes and residuals at all five corners, but the mismatch draws fall on other instances. At tt, `make trim-mismatch` at d5f09db gave 4.00% at worst (sample 8, low range; 3.16% in the high range), none of 160 over 6%, and codes 5 to 7.
+From `make trim-mismatch` at commit f29deea (schematic). Each corner gives 160 values (4 cells, 2 ranges, 20 samples). Commit d5f09db then took a 1 Mohm leak off the deck's iref pin and the compensation that had been built for it into the target mirror (see the note on the iref leak). The two changes cancel, and the runs without mismatch give the same codes and residuals at all five corners, but the mismatch draws fall on other instances. At tt, `make trim-mismatch` at d5f09db gave 4.00% at worst (sample 8, low range; 3.16% in the high range), none of 160 over 6%, and codes 5 to 7. At ss_85c it gave 7.80% at worst (sample 5, low range; 4.06% in the high range), 7 of 160 over 6%, and codes 11 to 13. The run of ff_85c at d5f09db was not finished.
 
 | corner | worst of 160 | where | high range worst | low range worst | over 6% | codes | low-range offset without mismatch |
 |---|---|---|---|---|---|---|---|
