@@ -9,9 +9,9 @@ Every port between blocks is 100 ohm differential. The coils are lumped models w
 | block | input | output |
 |---|---|---|
 | drv_match | 79 pH shunt coil to gnd a side, 31 pH series coil, 0.94 pF DC block | 106 pH collector feed from vcc, 37 fF series cap to the port |
-| pa_match | 48 pH shunt coil to gnd a side, 0.94 pF DC block | 131 pH collector feed from vcc, 4 kohm across the collectors, 0.94 pF DC block |
+| pa_match | 48 pH shunt coil to gnd a side, 0.94 pF DC block | 70 pH collector feed from vcc, 4 kohm across the collectors, 60 pH series coil, 0.94 pF DC block |
 
-The driver's collectors see 200 ohm differential and the 37 fF caps step that down to the 100 ohm port. The PA collectors see the 100 ohm load directly, with the feed coil tuning out their capacitance and the 4 kohm resistor adding damping. The input shunt coils are grounded, so the splitter's floating output loops take their DC level from the driver match, and the base bias comes through rppd from each core's mirror. Both outputs are DC-blocked, so the combiner's centre taps at vcc and the PA collectors at vcc carry no current between them.
+The driver's collectors see 200 ohm differential and the 37 fF caps step that down to the 100 ohm port. The PA match is tuned for the drawn cell, whose output lanes carry 30 to 36 fF each. The series coils and the collector capacitance form a low-pass L section that raises the port impedance at the collectors, and the feed coil tunes out what the section leaves. The rise is largest where the slow corners need it, because the 85 ohm port of the wcs corners is stepped up further than the 137 ohm port of bcs. The 4 kohm resistor adds damping. The input shunt coils are grounded, so the splitter's floating output loops take their DC level from the driver match, and the base bias comes through rppd from each core's mirror. Both outputs are DC-blocked, so the combiner's centre taps at vcc and the PA collectors at vcc carry no current between them.
 
 ## Bias
 
