@@ -58,6 +58,9 @@ rrfout rfout 0 50
 + v(xbr.xpa.ep10) v(xbr.xpa.ep11) v(xbr.xpa.ep12) v(xbr.xpa.ep13) v(xbr.xpa.ep14) v(xbr.xpa.ep15)
 + v(xbr.xpa.ep16)
 
+* KLU, because the extracted PA cell made the run 2.4 times slower on the default solver
+.options klu
+
 .control
 set num_threads=1
 tran 0.25p $&tstop_v 0 0.25p
