@@ -28,8 +28,8 @@ vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable eband_pa
 
-* KLU, because the extracted PA cells made each operating point about three times slower on the default solver
-.options method=gear reltol=1e-4 klu
+* The default solver, because KLU lost the operating point of one trial code at ss_85c
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
