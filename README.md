@@ -1,6 +1,6 @@
 # E-band power amplifier on IHP SG13G2
 
-This is a differential, transformer-combined power amplifier for the transmit path of an 81 to 86 GHz backhaul radio, built at transistor level on IHP SG13G2. A 50 ohm single-ended input is split four ways by transformers, amplified in four identical branches of a cascode driver and a cascode PA cell on npn13G2, and combined again into a 50 ohm single-ended output. The PA tail currents are trimmed at power-up by a 4-bit successive-approximation search that compares a replica cell with a reference current. A range pin halves the PA tails for a low output range.
+This is a differential, transformer-combined power amplifier for the transmit path of an 81 to 86 GHz backhaul radio, built at transistor level on IHP SG13G2. A 50 ohm single-ended input is split four ways by transformers, amplified in four identical branches of a cascode driver and a cascode PA cell on npn13G2, and combined again into a 50 ohm single-ended output. The PA tail currents are trimmed at power-up by a 4-bit successive-approximation search that compares a half-size replica of the PA cell with a reference current. A range pin halves the PA tails for a low output range. The PA cell is drawn (layout/pa_core.py), and every bench that holds one simulates its extracted netlist.
 
 ```
              splitter                  four branches                   combiner
@@ -10,10 +10,11 @@ rfin --[T1 balun]--+--[T2]--+-- drv_match, drv_core, pa_match, pa_core --+--[T4]
                    +--[T3]--+-- drv_match, drv_core, pa_match, pa_core --+--[T5]--+                50 ohm
                             +-- drv_match, drv_core, pa_match, pa_core --+
 
-iref --> bias (core, 4-bit DAC, range halving, distribution, target mirror) --> ipa1..4, idrv1..4
+iref --> bias (core, 4-bit DAC, range ratio, distribution, target mirror) --> ipa1..4, idrv1..4
               |                                   |
               +--> irep --> replica --> comparator --> cmp --> trim controller --> code[3:0], trim_done
-              +--> ready ---------------------------------------^      ^ clk, trim_start
+              +--> ready ---------------------------------------^  ^    ^ clk, trim_start     |
+vdig --> power-on reset --> por_n ---------------------------------+    enable (replica and comparator on)
 ```
 
 The splitter and the combiner are each three single-loop transformer 2-way combiners, resonated with cap_cmim, with L-C and C-L-C sections that absorb the routing inductance. Each block family has a short description under doc/blocks, and each design failure met on the way has a note under doc/notes with its cause and fix.
@@ -73,7 +74,7 @@ The whole `.ci/run` took 34 minutes on 8 cores in that CI run, 1,994 s of it in 
 | gnd | supply | 0 V | common ground |
 | iref | in | 50 uA into the pin | trim target; the pin sits near 1.8 V at tt because of the beta helper of the target mirror |
 | clk | in | vdig logic, 10 MHz | trim clock |
-| trim_start | in | vdig logic | low holds code 6; high runs one search once ready has been high for 16 clocks |
+| trim_start | in | vdig logic | low holds code 6; high runs one search once ready has been high for 4 clocks; may be tied to vdig |
 | range | in | vdig logic | 1 selects the high range, 0 halves the PA tails |
 | trim_done | out | vdig logic | high once the search has finished |
 
@@ -84,9 +85,17 @@ make sim BENCH=system CORNER=tt    # the whole amplifier at the typical corner: 
 make check                         # unit tests, then signoff run on every configuration, then the pending list
 ```
 
-`make` builds the trim controller for ngspice (Verilator through `ngspice vlnggen`) into build/cosim. `make sim` runs one bench at one corner with `signoff sim`, which also runs the mismatch samples and temperatures that the bench's rows ask for at that corner. The test command used by CI is `make check`, through `.ci/run`.
+`make` builds the trim controller for ngspice (Verilator through `ngspice vlnggen`) into build/cosim and draws the PA cell into build/gds/pa_core.gds. `make sim` runs one bench at one corner with `signoff sim`. For the system bench it makes one run (no mismatch samples, 27 C at tt) in a few minutes and ends by printing the final code, the tails in both ranges, the DC power and the gain. For other benches it also runs the mismatch samples and temperatures that the bench's rows ask for at that corner. The test command used by CI is `make check`, through `.ci/run`.
 
-`make crossed` runs every bench once, outside CI, at twelve more corners that cross the supply and the passives against the transistors (corners/crossed.toml). doc/corners.md gives their results.
+These targets run outside CI and their results are recorded:
+
+| target | what it runs | record |
+|---|---|---|
+| `make trim-mismatch` | the DC trim deck with 20 mismatch samples at tt, ss_85c and ff_85c, both ranges | doc/trim_mismatch.md |
+| `make power-up` | the system with vcc first, vdig later, trim_start tied to vdig, and a vdig dip | doc/recorded_runs.md |
+| `make slow-ramp` | the system on a 1 ms vcc ramp with trim_start high | doc/recorded_runs.md |
+| `make crossed` | every bench once at twelve corners that cross the supply and the passives against the transistors (corners/crossed.toml) | doc/corners.md |
+| `make layout-png` | the picture of the drawn PA cell, doc/pa_core_layout.png | |
 
 ## Tools
 
@@ -94,7 +103,9 @@ make check                         # unit tests, then signoff run on every confi
 |---|---|
 | ngspice 45 with d_cosim and vlnggen | every bench |
 | Verilator | the trim controller inside ngspice |
-| IHP SG13G2 PDK under $PDK_ROOT | device models and sg13g2_stdcell SPICE netlists |
+| IHP SG13G2 PDK under $PDK_ROOT | device models, sg13g2_stdcell SPICE netlists, the npn13G2 cell and the PCells of the drawn PA cell |
+| KLayout with its Python module | draws the PA cell (layout/pa_core.py) |
+| Magic and netgen | extraction and LVS of the PA cell, run by signoff |
 | signoff | the project's sign-off: runs the benches at every corner and holds each figure to its limit |
 | python3 with numpy | the measurements in meas/ and their tests |
 | make | the build |
@@ -108,9 +119,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | cells/ | one block a file, hand-written SPICE subcircuits |
 | cells/levels/ | the branch, the whole amplifier and the trim logic wrapper, included by the benches |
 | benches/ | ngspice decks, one for each bench of the configuration |
-| meas/ | measurements run after a deck: compression, S-parameters, tail currents |
+| meas/ | measurements run after a deck: compression, S-parameters, tail currents, kick ring-down |
 | rtl/ | the trim controller in SystemVerilog and its cosimulation wrapper |
-| signoff/ | the configuration, the locked limits and the pending list |
-| corners/ | the crossed corners, run by `make crossed` outside CI |
+| layout/ | the klayout.db script that draws the PA cell |
+| signoff/ | the configurations (the whole amplifier, and the drawn PA cell alone), the locked limits and the pending list |
+| corners/ | the crossed corners and the DC trim mismatch configuration, run outside CI |
 | tests/ | unit tests of meas/ (`python3 tests/run.py`), their cases, and the planted faults |
 | doc/ | block descriptions, the crossed corners, the design review table and the notes on design failures |
