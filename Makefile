@@ -88,12 +88,12 @@ crossed-one:
 	  echo "$$bench exit $$? at $(CROSS)" >> ../$$bench.log; \
 	done
 
-# Recorded system runs at tt, outside CI (benches/recorded.toml); each takes tens of minutes
+# Recorded system runs at tt, outside CI (corners/recorded.toml); each takes tens of minutes
 power-up: all
-	set -o pipefail; signoff sim benches/recorded.toml power_up --corner tt | tee build/power_up.log
+	set -o pipefail; signoff sim corners/recorded.toml power_up --corner tt | tee build/power_up.log
 
 slow-ramp: all
-	set -o pipefail; signoff sim benches/recorded.toml slow_ramp --corner tt | tee build/slow_ramp.log
+	set -o pipefail; signoff sim corners/recorded.toml slow_ramp --corner tt | tee build/slow_ramp.log
 
 # DC trim search with 20 mismatch samples at each corner, and one run without mismatch for the
 # low range's systematic offset (low-range mean error less high-range mean error)

@@ -1,6 +1,6 @@
 # Recorded power-up runs
 
-Two system-level runs check the power-up cases that the system bench does not cover. Both are too long for CI, so they are make targets whose results are recorded here. They use benches/recorded.toml, which adds the two decks to the project's configuration with no rows, so `signoff run` never starts them. Both run at tt with the trim logic through d_cosim and the power-on reset on vdig, and with the analog cells of today, in which enable is not yet wired to the replica and the comparator.
+Two system-level runs check the power-up cases that the system bench does not cover. Both are too long for CI, so they are make targets whose results are recorded here. They use corners/recorded.toml, which adds the two decks to the project's configuration with no rows, so `signoff run` never starts them. Both run at tt with the trim logic through d_cosim and the power-on reset on vdig, and with the analog cells of today, in which enable is not yet wired to the replica and the comparator.
 
 ## vdig late (`make power-up`)
 
