@@ -15,17 +15,19 @@ The driver's collectors see 200 ohm differential and the 37 fF caps step that do
 
 ## Bias
 
-The tail is 16 times ibias in both cores. In the PA cell the mirror is one unit device at the density of the pair, so the ratio holds when the low range halves ibias (16.0 in the high range and 16.3 in the low range at tt). The ibias pin of the PA cell sits between 0.94 and 1.22 V over the corners and both ranges. The driver uses eight mirror devices at 1/16 of the pair's density, since its current never halves. The PA cascode base sits at 0.88 of vcc and the driver's at 0.79.
+The tail is 16 times ibias in both cores, in the PA cell at the high-range ibias. In the PA cell the mirror is eight unit devices at 1/8 of the pair's density, each with its own 1.83 kohm rsil emitter resistor. Those resistors take up the fixed VBE difference of about 107 mV between the mirror and the pair (Vt ln 8 and the pair's high injection) on top of the 0.25 V tail drop. A single mirror device at the pair's density, as in the first circuit, sat near its knee, where an area draw moves VBE more than twice as much, and eight units also average eight draws (see the architecture, section "Bias and trim"). The 107 mV does not halve with the current, so halving ibias would leave the low-range tail short. The bias block therefore gives the low range 10 of the 18 PMOS units of the high range, which is exact at tt only (see the bias description). The driver uses eight mirror devices at 1/16 of the pair's density, since its current never changes with range. The PA cascode base sits at 0.88 of vcc and the driver's at 0.79.
 
-With ibias held at its target, the PA tail at the corners is:
+With ibias held at its target, the driver tail at the corners is:
 
-| corner | high range (mA) | low range (mA) | driver (mA) |
-|---|---|---|---|
-| tt | 26.1 | 13.3 | 12.0 |
-| ss_0c | 25.4 | 13.0 | 11.9 |
-| ss_85c | 24.3 | 12.5 | 11.8 |
-| ff_0c | 26.9 | 13.6 | 11.9 |
-| ff_85c | 26.5 | 13.5 | 12.0 |
+| corner | driver (mA) |
+|---|---|
+| tt | 12.0 |
+| ss_0c | 11.9 |
+| ss_85c | 11.8 |
+| ff_0c | 11.9 |
+| ff_85c | 12.0 |
+
+The PA tail at nominal ibias is the row of the drawn cell's own configuration (see the PA cell layout description), and the trimmed PA tails in both ranges are in the results of the bias description.
 
 DC current per branch from vcc is 28.7 mA for the PA cell (tail, mirror input and 1 mA divider) and 13.3 mA for the driver (0.5 mA divider).
 
