@@ -4,7 +4,7 @@ Every DC current of the amplifier comes from one VBE/rppd core. A 4-bit DAC scal
 
 ## Core and ready
 
-The core is a self-biased VBE/rppd reference. A PMOS mirror forces equal currents into two npn branches, and the emitter of the second branch sits on a 29.6 kohm rppd across one VBE of the first, so each branch runs at about 25 uA. A weak PMOS pull-up and a long NMOS pull the mirror's gate line down while the core is off. The start-up NMOS is cut off once the core's collector node reaches two VBE. Seven PMOS copies leave the core: four full-size ones (102 uA together) feed the DAC reference, and three quarter-size ones feed the ready delay, the vcc detector and the cascode-base stack of the target mirror.
+The core is a self-biased VBE/rppd reference. A PMOS mirror forces equal currents into two npn branches, and the emitter of the second branch sits on a 29.6 kohm rppd across one VBE of the first, so each branch runs at about 25 uA. While the core is off, a weak PMOS pull-up turns on a long NMOS that pulls the mirror's gate line down. Once the core's collector node reaches two VBE, a third NMOS pulls the pull-up's node low and the long NMOS is cut off. Seven PMOS copies leave the core: four full-size ones (102 uA together) feed the DAC reference, and three quarter-size ones feed the ready delay, the vcc detector and the cascode-base stack of the target mirror.
 
 Ready is the AND of two conditions. The first is a core copy in a 380 um rppd with a cmim across it, which rises about 100 ns after the core has started. The second comes from an npn whose base sits on a vcc divider and which trips near 2.1 V, with about 0.15 V of hysteresis from an NMOS across part of its emitter resistor. Two stacked hv NMOS, one for each condition, pull down a weak pull-up on vdig, and an lv inverter on vdig drives the ready pin. The detector's collector node has its filter cap to vcc, not to gnd, so on a fast ramp it starts in the "vcc low" state and its regenerative edge takes about 100 ns (see the notes on the fast ramp and on the ready timestep).
 
@@ -14,7 +14,7 @@ Every npn in the block runs with selft=1e-6. None of them dissipates enough to m
 
 The DAC reference is one npn13G2 fed by the four core copies, over 0.235 V of rppd, with an emitter-follower beta helper driving the DAC's base line. Every DAC unit is one npn13G2 over 0.3 V of rppd and runs at about a sixteenth of the reference's density, so it sits Vt ln 16 (72 mV) lower in VBE. A quarter of each unit's degeneration is therefore PTAT, and that offsets most of the core's fall with temperature (see the note on the trim window).
 
-The DAC output is 24 fixed units plus the coded legs of 1, 2, 4 and 8 units on code0 to code3. Each coded unit has its own lv NMOS switch in its emitter, driven straight from the code pin. The current into the distribution diode is therefore (24 + code)/30 of its nominal 203 uA. Code 6 is nominal, one LSB is 3.3% of the target, and codes 0 and 15 give 0.80 and 1.30 times the current of code 6.
+The DAC output is 24 fixed units plus the coded legs of 1, 2, 4 and 8 units on code0 to code3. Each coded unit has its own lv NMOS switch in its emitter, driven straight from the code pin. The current into the distribution diode is therefore (24 + code)/30 of its current at code 6, which is 203 uA at the target. Code 6 is nominal, one LSB is 3.3% of the target, and codes 0 and 15 give 0.80 and 1.30 times the current of code 6.
 
 A half-unit leg, one npn with 2.1 units of emitter resistance, hangs on the same base line and sinks into the target mirror's output below its cascode. It raises the comparator threshold by half an LSB of the DAC itself, so the residual after the search is centred at every corner.
 
@@ -30,7 +30,7 @@ The DAC output is the diode of the PMOS distribution, an hv PMOS of W = 80 um ov
 
 The range pin (buffered by an sg13g2_buf_2 at the top level) drives an lv inverter on vdig and a cross-coupled hv level shifter on vcc. In the high range an hv transmission gate ties the gate line of the eight switched units of each ipa output to the DAC output. In the low range the gate opens and a PMOS parks that line at vcc.
 
-The low range does not halve ibias. The eight-unit PA mirror sits about 107 mV under the pair in VBE, and that drop does not halve with the current, so half the tail needs 0.557 of the high-range ibias. Ten of eighteen units (0.556) is exact at tt only. The trim only ever sees the high range, because the replica never changes range, so the low range keeps a systematic offset at the slow and fast corners (see the results below and the note on the low range's offset).
+The low range does not halve ibias. The eight-unit PA mirror sits about 107 mV under the pair in VBE, and that drop does not halve with the current, so half the tail needs 0.557 of the high-range ibias. Ten of eighteen units (0.556) give that at tt only. The trim only ever sees the high range, because the replica never changes range, so the low range keeps a systematic offset at the slow and fast corners (see the results below and the note on the low range's offset).
 
 ## Target mirror
 
@@ -38,9 +38,9 @@ iref (50 uA) flows into 16 npn units, each over 0.4 V of rppd, with an emitter-f
 
 ## Replica
 
-The replica is built as pa_core with half of everything that carries current: 4 unit devices a side behind pa_core's 3 ohm ballast, 4 mirror units each with pa_core's own 1.83 kohm rsil emitter resistor, two pa_core tail resistors in series, two pa_core base-feed resistors in series a side, and a cascode-base divider, bypass and feed at half of pa_core's current. Every drop is then the same as in a cell, so the tail per device follows the cells at every corner. Its devices keep their self-heating so that they run at the cells' temperature. The collectors of both sides join at the out pin, which carries 13 mA at the target into the comparator's sense resistors.
+The replica is built as pa_core with half of everything that carries current: 4 unit devices a side behind pa_core's 3 ohm ballast, 4 mirror units each with pa_core's own 1.83 kohm rsil emitter resistor, two pa_core tail resistors in series, two pa_core base-feed resistors in series a side, and pa_core's cascode-base divider, bypass and feed at half size. Every drop is then the same as in a cell, so the tail per device follows the cells at every corner. Its devices keep their self-heating so that they run at the cells' temperature. The collectors of both sides join at the out pin, which carries 13 mA at the target into the comparator's sense resistors.
 
-irep enters through an hv PMOS switch (W = 120 um) with its well tied to its source on the bias side, on while enb is low. An NMOS in that place starved the replica at ss_85c through its body effect (see the note on the replica switch). An hv NMOS at the foot of the cascode divider, on en, cuts the divider together with ibias, so the replica draws nothing while enable is low.
+irep enters through an hv PMOS switch (W = 120 um) with its well tied to its source on the bias side, on while enb is low. An NMOS in that place starved the replica at ss_85c through its body effect (see the note on the replica switch). An hv NMOS at the foot of the cascode divider, on en, cuts the divider together with ibias, so the replica draws no current while enable is low.
 
 ## Comparator
 
@@ -52,7 +52,7 @@ The comparator also holds the enable level shifter: an lv inverter on vdig and a
 
 | block | port | direction | function |
 |---|---|---|---|
-| bias | iref | in | 50 uA trim target, pin near 1.8 V |
+| bias | iref | in | 50 uA trim target |
 | bias | code0 to code3 | in, vdig logic | DAC code from the controller's output buffers |
 | bias | range | in, vdig logic | 1 selects the high range |
 | bias | ready | out, vdig logic | core running and vcc above about 2.1 V |

@@ -15,7 +15,7 @@ The driver's collectors see 200 ohm differential and the 37 fF caps step that do
 
 ## Bias
 
-The tail is 16 times ibias in both cores, in the PA cell at the high-range ibias. In the PA cell the mirror is eight unit devices at 1/8 of the pair's density, each with its own 1.83 kohm rsil emitter resistor. Those resistors take up the fixed VBE difference of about 107 mV between the mirror and the pair (Vt ln 8 and the pair's high injection) on top of the 0.25 V tail drop. A single mirror device at the pair's density, as in the first circuit, sat near its knee, where an area draw moves VBE more than twice as much, and eight units also average eight draws (see the architecture, section "Bias and trim"). The 107 mV does not halve with the current, so halving ibias would leave the low-range tail short. The bias block therefore gives the low range 10 of the 18 PMOS units of the high range, which is exact at tt only (see the bias description). The driver uses eight mirror devices at 1/16 of the pair's density, since its current never changes with range. The PA cascode base sits at 0.88 of vcc and the driver's at 0.79.
+The tail is 16 times ibias in both cores, in the PA cell at the high-range ibias. In the PA cell the mirror is eight unit devices at 1/8 of the pair's density, each with its own 1.83 kohm rsil emitter resistor. Those resistors take up the fixed VBE difference of about 107 mV between the mirror and the pair (Vt ln 8 and the pair's high injection) on top of the 0.25 V tail drop. A single mirror device at the pair's density, as in the first circuit, sat near its knee, where an area draw moves VBE more than twice as much, and eight units also average eight draws (see the architecture description, section "Bias and trim"). The 107 mV does not halve with the current, so halving ibias would leave the low-range tail short. The bias block therefore gives the low range 10 of the 18 PMOS units of the high range, which is exact at tt only (see the bias description). The driver uses eight mirror devices at 1/16 of the pair's density, since its current never changes with range. The PA cascode base sits at 0.88 of vcc and the driver's at 0.79.
 
 With ibias held at its target, the driver tail at the corners is:
 
