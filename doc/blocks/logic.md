@@ -4,7 +4,7 @@ The trim controller (trim_sar, SystemVerilog) runs a 4-bit successive-approximat
 
 ## Controller
 
-After reset the code is 6, done is low and enable is low. trim_start, ready and cmp each pass a two-stage synchroniser. Once the synchronised trim_start is high, enable rises, and once ready is high as well the controller holds code 6 for four more clocks (HoldClocks), so that the replica and the comparator can settle after enable has switched them on. The search then sets the MSB and takes four clocks a bit. The first synchroniser stage samples cmp two clocks after the trial bit was set, and two clocks later the bit is cleared if cmp was high, on the same edge that sets the next trial bit. After the LSB, done rises, enable falls and the code holds. The clock may stop from then on.
+After reset the code is 6, done is low and enable is low. trim_start, ready and cmp each pass a two-stage synchroniser. Once the synchronised trim_start is high, enable rises, and once ready is high as well the controller holds code 6 for four clocks (HoldClocks), so that the replica and the comparator can settle after enable has switched them on. The search then sets the MSB and takes four clocks a bit. The first synchroniser stage samples cmp two clocks after the trial bit was set, and two clocks later the bit is cleared if cmp was high, on the same edge that sets the next trial bit. After the LSB, done rises, enable falls and the code holds. The clock may stop from then on.
 
 The four clocks a bit are needed because of the synchroniser's latency. A schedule that read cmp_sync one clock after the settle would judge each bit on the code before it.
 
@@ -21,7 +21,7 @@ With ready already high, the clock edges after trim_start rises are:
 
 A search therefore takes 22 clock periods (2.2 us at 10 MHz), and the bias, the replica and the comparator have two clock periods (200 ns) from each code change to the sample of cmp. That settling has not been measured on today's bias and replica.
 
-If the synchronised trim_start or ready falls at any time, the controller returns to code 6 with done low, so a search cut short leaves the nominal code. enable follows trim_start alone. It stays high while trim_start is high and done is low, even while ready is low, and a fall of ready after the search therefore switches the replica and the comparator on again for the next search. trim_start may be tied to vdig. The controller then runs one search after every power-on reset and after every fall and rise of ready.
+If the synchronised trim_start or ready falls at any time, the controller returns to code 6 with done low, so a search cut short leaves the nominal code. enable follows trim_start alone. It stays high while trim_start is high and done is low, even while ready is low, and a fall of ready after the search therefore switches the replica and the comparator on again for the next search. trim_start may be tied to vdig. The controller then runs one search after every power-on reset, and again whenever ready falls and rises.
 
 | port | direction | function |
 |---|---|---|
