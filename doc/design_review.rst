@@ -118,16 +118,17 @@ cases below.
      - ready now also requires vcc above about 2.1 V, with hysteresis, and
        the controller holds code 6 whenever the synchronised ready is low,
        so its fall restarts the search.
-     - startup bench (ready_us on the 100 us ramp); a trim run on a slow
-       ramp is pending key slow_ramp_trim
+     - startup bench (ready_us on the 100 us ramp); make slow-ramp
+       (doc/recorded_runs.md)
    * - trim_start tied high and vcc up first: ready is already high when
        vdig rises, the registers start at random, and one random state is
        done with code 15.
      - serious
-     - Not fixed yet. The controller resets on a low ready or trim_start,
-       but ready rises together with vdig. A vdig power-on delay on ready
-       is needed.
-     - pending key vdig_power_on_reset
+     - A power-on reset cell on vdig (cells/por.sp) holds por_n low until
+       vdig has been above about 0.9 V for about 0.4 us, and again after a
+       dip, and resets the controller asynchronously.
+     - make power-up (doc/recorded_runs.md); logic_reset (pending key
+       logic_bench)
    * - The PA mirrors' input current was missing from the DC power budget.
      - serious
      - Each PA mirror input is now tail/16, the driver's likewise, and
