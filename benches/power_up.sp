@@ -25,7 +25,7 @@ rload rfout 0 50
 xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable eband_pa
 xlogic clk trim_start ready cmp code0 code1 code2 code3 done enable vdig 0 trim_logic
 
-.options method=gear reltol=1e-4 xtrtol=7
+.options method=gear reltol=1e-4 xtrtol=7 klu
 
 .control
 set num_threads=1
