@@ -13,7 +13,7 @@ CROSSED_JOBS ?= 6
 TRIM_CORNERS := tt ss_85c ff_85c
 TRIM_JOBS ?= 2
 
-.PHONY: all cosim layout layout-png sim test check pending clean crossed crossed-one power-up slow-ramp trim-mismatch
+.PHONY: all cosim layout layout-png sim test check pending clean crossed crossed-one power-up slow-ramp trim-mismatch trim-crossed
 
 all: cosim layout
 
@@ -117,3 +117,13 @@ trim-mismatch:
 
 clean:
 	rm -rf build
+
+# Final trim code and tail errors of the DC trim deck at every crossed corner, without mismatch
+trim-crossed: all
+	rm -rf build/trim_crossed && mkdir -p build/trim_crossed
+	printf '%s\n' $(CROSSED) | xargs -P $(TRIM_JOBS) -I@ sh -c \
+	  'signoff sim corners/trim_crossed.toml trimdc --corner @ --samples 0 --out build/trim_crossed/@ > build/trim_crossed/@.log 2>&1; echo "exit $$? at @" >> build/trim_crossed/@.log'
+	set -o pipefail; grep -h -E '^trimdc [a-z0-9_]+:' $(foreach corner,$(CROSSED),build/trim_crossed/$(corner).log) \
+	  | sed -E 's/^trimdc ([a-z0-9_]+):.*trim_code=([0-9]+).*tail_error_pct=([0-9.]+)\.\.([0-9.]+).*/\1 code \2, tail error \3 to \4 %/' \
+	  | tee build/trim_crossed/summary.txt
+	@test $$(wc -l < build/trim_crossed/summary.txt) -eq $(words $(CROSSED)) || { echo "make trim-crossed: a corner gave no value"; exit 1; }
