@@ -1,12 +1,12 @@
 # Recorded power-up runs
 
-Two system-level runs check the power-up cases that the system bench does not cover. Both are too long for CI, so they are make targets whose results are recorded here. They use corners/recorded.toml, which adds the two decks to the project's configuration with no rows, so `signoff run` never starts them. Both run at tt with the trim logic through d_cosim and the power-on reset on vdig, and with the analog cells of today, in which enable is not yet wired to the replica and the comparator.
+Two system-level runs check the power-up cases that the system bench does not cover. Both are too long for CI, so they are make targets whose results are recorded here. They use corners/recorded.toml, which adds the two decks to the project's configuration with no rows, so `signoff run` never starts them. Both run at tt with the trim logic through d_cosim and the power-on reset on vdig. The first runs of both (commit f950399) were made before enable switched the replica and the comparator. The power-up run was repeated with enable wired (commit 46188a5), with the same events to the nanosecond.
 
 ## vdig late (`make power-up`)
 
 vcc rises to 2.5 V by 0.3 us and vdig only from 1.0 to 1.2 us. trim_start is tied to vdig through 1 kohm, range is high, and the clock runs at 10 MHz from 0.1 us to the end at 9 us. From 5.0 to 5.3 us vdig dips to 0.5 V, below the reset level of about 0.9 V.
 
-Run: `make power-up` at commit f950399 (deck benches/power_up.sp), 374 s of CPU.
+Runs: `make power-up` at commit f950399 (deck benches/power_up.sp), 374 s of CPU, and again at commit 46188a5 with enable wired inside the amplifier. The second run timed out after 30 minutes on the default solver, and took about 390 s of CPU on KLU, which the deck now uses. Both gave the table below.
 
 | event | time | result |
 |---|---|---|
