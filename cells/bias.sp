@@ -188,9 +188,10 @@ xmdd dacout dacout sdd vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps
 cwdac dacout gnd 300f ; gate line across the distribution
 
 * Every PA output and irep is built from one unit of 90.3 uA at code 6 (4/9 of the diode,
-* its rppd 9/4). A PA output has 18 units in the high range and 10 in the low range, as the
-* mirror's fixed VBE offset leaves the low-range tail at half only with 0.557 of the ibias.
-* ipa1: ten units always, eight more in the high range
+* its rppd 9/4). A PA output has 18 units in the high range. The low range keeps 8 of them
+* and adds two units of the PTAT current below, because the mirror's fixed VBE offset needs
+* a low-range share that falls with wcs rsil and rises with bcs.
+* ipa1: eight units always, ten more in the high range, two PTAT units in the low range
 xrpa1a1 vcc spa1a1 gnd rppd w=4u l=50.8u
 xmpa1a1 ipa1 dacout spa1a1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa1a2 vcc spa1a2 gnd rppd w=4u l=50.8u
@@ -207,10 +208,6 @@ xrpa1a7 vcc spa1a7 gnd rppd w=4u l=50.8u
 xmpa1a7 ipa1 dacout spa1a7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa1a8 vcc spa1a8 gnd rppd w=4u l=50.8u
 xmpa1a8 ipa1 dacout spa1a8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
-xrpa1a9 vcc spa1a9 gnd rppd w=4u l=50.8u
-xmpa1a9 ipa1 dacout spa1a9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
-xrpa1a10 vcc spa1a10 gnd rppd w=4u l=50.8u
-xmpa1a10 ipa1 dacout spa1a10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa1b1 vcc spa1b1 gnd rppd w=4u l=50.8u
 xmpa1b1 ipa1 gb spa1b1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa1b2 vcc spa1b2 gnd rppd w=4u l=50.8u
@@ -227,9 +224,17 @@ xrpa1b7 vcc spa1b7 gnd rppd w=4u l=50.8u
 xmpa1b7 ipa1 gb spa1b7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa1b8 vcc spa1b8 gnd rppd w=4u l=50.8u
 xmpa1b8 ipa1 gb spa1b8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b9 vcc spa1b9 gnd rppd w=4u l=50.8u
+xmpa1b9 ipa1 gb spa1b9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1b10 vcc spa1b10 gnd rppd w=4u l=50.8u
+xmpa1b10 ipa1 gb spa1b10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1c1 vcc spa1c1 gnd rppd w=4u l=50.8u
+xmpa1c1 ipa1 gp spa1c1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa1c2 vcc spa1c2 gnd rppd w=4u l=50.8u
+xmpa1c2 ipa1 gp spa1c2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwpa1 ipa1 gnd 50f
 
-* ipa2: ten units always, eight more in the high range
+* ipa2: eight units always, ten more in the high range, two PTAT units in the low range
 xrpa2a1 vcc spa2a1 gnd rppd w=4u l=50.8u
 xmpa2a1 ipa2 dacout spa2a1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa2a2 vcc spa2a2 gnd rppd w=4u l=50.8u
@@ -246,10 +251,6 @@ xrpa2a7 vcc spa2a7 gnd rppd w=4u l=50.8u
 xmpa2a7 ipa2 dacout spa2a7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa2a8 vcc spa2a8 gnd rppd w=4u l=50.8u
 xmpa2a8 ipa2 dacout spa2a8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
-xrpa2a9 vcc spa2a9 gnd rppd w=4u l=50.8u
-xmpa2a9 ipa2 dacout spa2a9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
-xrpa2a10 vcc spa2a10 gnd rppd w=4u l=50.8u
-xmpa2a10 ipa2 dacout spa2a10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa2b1 vcc spa2b1 gnd rppd w=4u l=50.8u
 xmpa2b1 ipa2 gb spa2b1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa2b2 vcc spa2b2 gnd rppd w=4u l=50.8u
@@ -266,9 +267,17 @@ xrpa2b7 vcc spa2b7 gnd rppd w=4u l=50.8u
 xmpa2b7 ipa2 gb spa2b7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa2b8 vcc spa2b8 gnd rppd w=4u l=50.8u
 xmpa2b8 ipa2 gb spa2b8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b9 vcc spa2b9 gnd rppd w=4u l=50.8u
+xmpa2b9 ipa2 gb spa2b9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2b10 vcc spa2b10 gnd rppd w=4u l=50.8u
+xmpa2b10 ipa2 gb spa2b10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2c1 vcc spa2c1 gnd rppd w=4u l=50.8u
+xmpa2c1 ipa2 gp spa2c1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa2c2 vcc spa2c2 gnd rppd w=4u l=50.8u
+xmpa2c2 ipa2 gp spa2c2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwpa2 ipa2 gnd 50f
 
-* ipa3: ten units always, eight more in the high range
+* ipa3: eight units always, ten more in the high range, two PTAT units in the low range
 xrpa3a1 vcc spa3a1 gnd rppd w=4u l=50.8u
 xmpa3a1 ipa3 dacout spa3a1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa3a2 vcc spa3a2 gnd rppd w=4u l=50.8u
@@ -285,10 +294,6 @@ xrpa3a7 vcc spa3a7 gnd rppd w=4u l=50.8u
 xmpa3a7 ipa3 dacout spa3a7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa3a8 vcc spa3a8 gnd rppd w=4u l=50.8u
 xmpa3a8 ipa3 dacout spa3a8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
-xrpa3a9 vcc spa3a9 gnd rppd w=4u l=50.8u
-xmpa3a9 ipa3 dacout spa3a9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
-xrpa3a10 vcc spa3a10 gnd rppd w=4u l=50.8u
-xmpa3a10 ipa3 dacout spa3a10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa3b1 vcc spa3b1 gnd rppd w=4u l=50.8u
 xmpa3b1 ipa3 gb spa3b1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa3b2 vcc spa3b2 gnd rppd w=4u l=50.8u
@@ -305,9 +310,17 @@ xrpa3b7 vcc spa3b7 gnd rppd w=4u l=50.8u
 xmpa3b7 ipa3 gb spa3b7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa3b8 vcc spa3b8 gnd rppd w=4u l=50.8u
 xmpa3b8 ipa3 gb spa3b8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b9 vcc spa3b9 gnd rppd w=4u l=50.8u
+xmpa3b9 ipa3 gb spa3b9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3b10 vcc spa3b10 gnd rppd w=4u l=50.8u
+xmpa3b10 ipa3 gb spa3b10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3c1 vcc spa3c1 gnd rppd w=4u l=50.8u
+xmpa3c1 ipa3 gp spa3c1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa3c2 vcc spa3c2 gnd rppd w=4u l=50.8u
+xmpa3c2 ipa3 gp spa3c2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwpa3 ipa3 gnd 50f
 
-* ipa4: ten units always, eight more in the high range
+* ipa4: eight units always, ten more in the high range, two PTAT units in the low range
 xrpa4a1 vcc spa4a1 gnd rppd w=4u l=50.8u
 xmpa4a1 ipa4 dacout spa4a1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa4a2 vcc spa4a2 gnd rppd w=4u l=50.8u
@@ -324,10 +337,6 @@ xrpa4a7 vcc spa4a7 gnd rppd w=4u l=50.8u
 xmpa4a7 ipa4 dacout spa4a7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa4a8 vcc spa4a8 gnd rppd w=4u l=50.8u
 xmpa4a8 ipa4 dacout spa4a8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
-xrpa4a9 vcc spa4a9 gnd rppd w=4u l=50.8u
-xmpa4a9 ipa4 dacout spa4a9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
-xrpa4a10 vcc spa4a10 gnd rppd w=4u l=50.8u
-xmpa4a10 ipa4 dacout spa4a10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa4b1 vcc spa4b1 gnd rppd w=4u l=50.8u
 xmpa4b1 ipa4 gb spa4b1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa4b2 vcc spa4b2 gnd rppd w=4u l=50.8u
@@ -344,6 +353,14 @@ xrpa4b7 vcc spa4b7 gnd rppd w=4u l=50.8u
 xmpa4b7 ipa4 gb spa4b7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrpa4b8 vcc spa4b8 gnd rppd w=4u l=50.8u
 xmpa4b8 ipa4 gb spa4b8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b9 vcc spa4b9 gnd rppd w=4u l=50.8u
+xmpa4b9 ipa4 gb spa4b9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4b10 vcc spa4b10 gnd rppd w=4u l=50.8u
+xmpa4b10 ipa4 gb spa4b10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4c1 vcc spa4c1 gnd rppd w=4u l=50.8u
+xmpa4c1 ipa4 gp spa4c1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrpa4c2 vcc spa4c2 gnd rppd w=4u l=50.8u
+xmpa4c2 ipa4 gp spa4c2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwpa4 ipa4 gnd 50f
 
 * irep, nine units, half a PA output in the high range
@@ -411,7 +428,38 @@ xrdr4u4 vcc sdr4u4 gnd rppd w=4u l=24.4u
 xmdr4u4 idrv4 dacout sdr4u4 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p pd=148u ps=148u
 cwdr4 idrv4 gnd 50f
 
-* range switch on the second half of each PA mirror
+* PTAT current for the low range
+* A Widlar stage from four core copies: one unit at 102 uA against 16 units at 5.4 uA over
+* one rsil resistor, so the current is Vt ln 19 over rsil. rsil's +3100 ppm/K nearly cancels
+* the PTAT rise, and the current follows 1/rsil across the corners. The core current still
+* enters through the log, a quarter as strongly, which moves the share the same way at ss.
+xmcp1 np nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
+xmcp2 np nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
+xmcp3 np nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
+xmcp4 np nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
+xqp1 np np gnd gnd npn13G2 Nx=1 selft=1e-6
+xqp2_1 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_2 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_3 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_4 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_5 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_6 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_7 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_8 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_9 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_10 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_11 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_12 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_13 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_14 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_15 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xqp2_16 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
+xrp pe gnd gnd rsil w=4u l=500u ; 875 ohm, 87 uA at tt into one PMOS unit
+cwnp np gnd 50f
+xrpd vcc spd gnd rppd w=4u l=50.8u
+xmpd ptg ptg spd vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+
+* range switches: the second half of each PA output in the high range, the PTAT units in the low
 xrgp rangeb range vdig vdig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.54u ps=2.54u
 xrgn rangeb range gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.54u ps=1.54u
 xlsa rhb range gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; wide, as range drives the gate with 1.08 V at least
@@ -422,6 +470,10 @@ xtgn dacout rh gb gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4
 xtgp dacout rhb gb vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xgbu gb rh vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; parks gb at vcc in the low range
 cwgb gb gnd 150f
+xtpn ptg rhb gp gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xtpp ptg rh gp vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xgpu gp rhb vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; parks gp at vcc in the high range
+cwgp gp gnd 100f
 
 * target mirror of iref, 16 in and 65 out at 3.125 uA
 xqti1 iref tb eti1 gnd npn13G2 Nx=1 selft=1e-6
