@@ -3,9 +3,10 @@
 + idrv1 idrv2 idrv3 idrv4 irep itgt vcc vdig gnd
 
 * Tail error of each PA cell after trim, one sigma, N = 8 mirror units and a half-cell
-* replica (architecture, bias and trim). Quantisation adds up to half an LSB, and the low
-* range keeps a systematic offset of about +3% at ss and -3% at ff, because the trim only
-* sees the high range.
+* replica (architecture, bias and trim). Quantisation adds up to half an LSB. The trim only
+* sees the high range, so the low range relies on its PTAT share to stay within about 1%
+* at the corners. The PTAT current is common to the four cells, and its own mismatch adds
+* an estimated 1% at one sigma (3 mV on its 73 mV) to the low range of all of them at once.
 *
 *   part                                        high range   low range
 *   cell: 16 pair devices, 8 mirror units          0.66         0.88
@@ -429,14 +430,14 @@ xmdr4u4 idrv4 dacout sdr4u4 vcc sg13_hv_pmos w=73.8u l=1u ng=8 ad=22.1p as=22.1p
 cwdr4 idrv4 gnd 50f
 
 * PTAT current for the low range
-* A Widlar stage from four core copies: one unit at 102 uA against 16 units at 5.4 uA over
-* one rsil resistor, so the current is Vt ln 19 over rsil. rsil's +3100 ppm/K nearly cancels
-* the PTAT rise, and the current follows 1/rsil across the corners. The core current still
-* enters through the log, a quarter as strongly, which moves the share the same way at ss.
-xmcp1 np nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
-xmcp2 np nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
-xmcp3 np nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
-xmcp4 np nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
+* A Widlar stage fed from one distribution unit: one npn unit at 90 uA against 16 units at
+* 5.4 uA over one rsil resistor, so the current is Vt ln 17 over rsil. rsil's +3100 ppm/K
+* nearly cancels the PTAT rise, and the current follows 1/rsil across the corners.
+* The feed enters through the log term at a quarter of the weight of rsil. It is taken from
+* the trimmed distribution, because the core current moved the share by another 1% at
+* ff_0c and ss_85c.
+xrpf vcc spf gnd rppd w=4u l=50.8u
+xmpf np dacout spf vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xqp1 np np gnd gnd npn13G2 Nx=1 selft=1e-6
 xqp2_1 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
 xqp2_2 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
@@ -454,7 +455,7 @@ xqp2_13 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
 xqp2_14 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
 xqp2_15 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
 xqp2_16 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
-xrp pe gnd gnd rsil w=4u l=500u ; 875 ohm, 87 uA at tt into one PMOS unit
+xrp pe gnd gnd rsil w=4u l=482u ; 844 ohm, 86 uA at tt into one PMOS unit
 cwnp np gnd 50f
 xrpd vcc spd gnd rppd w=4u l=50.8u
 xmpd ptg ptg spd vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
