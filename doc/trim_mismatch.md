@@ -11,11 +11,27 @@ make trim-mismatch                                                    # the thre
 signoff sim corners/trim_mismatch.toml trimdc --corner ss_85c --samples 0   # one run without mismatch
 ```
 
-`make trim-mismatch` runs each corner with its samples (`TRIM_JOBS`, default 2, sets the ngspice runs at a time) and once without mismatch, and writes build/trim_mismatch/summary.txt. The low-range offset in that summary is the mean low-range error of the four cells less the mean high-range error, from the run without mismatch. The target fails when a corner gives no value or misses its row. A run takes about 40 s at tt and 60 s at 85 C on one thread, and the whole target about 30 minutes with two jobs.
+`make trim-mismatch` runs each corner with its samples (`TRIM_JOBS`, default 2, sets the ngspice runs at a time) and once without mismatch, and writes build/trim_mismatch/summary.txt. The low-range offset in that summary is the mean low-range error of the four cells less the mean high-range error, from the run without mismatch. The target fails when a corner gives no value or misses its row. With the schematic PA cell a run took about 40 s at tt and 60 s at 85 C on one thread, and the whole target about 30 minutes with two jobs. With the extracted cell the runs without mismatch at commit e518f5c took 4 to 8 minutes each, with other jobs on the machine.
 
 ## Results
 
-From `make trim-mismatch` at commit f29deea (schematic). Each corner gives 160 values (4 cells, 2 ranges, 20 samples). Commit d5f09db then took a 1 Mohm leak off the deck's iref pin and the compensation that had been built for it into the target mirror (see the note on the iref leak). The two changes cancel, and the runs without mismatch give the same codes and residuals at all five corners, but the mismatch draws fall on other instances. At tt, `make trim-mismatch` at d5f09db gave 4.00% at worst (sample 8, low range; 3.16% in the high range), none of 160 over 6%, and codes 5 to 7. At ss_85c it gave 7.80% at worst (sample 5, low range; 4.06% in the high range), 7 of 160 over 6%, and codes 11 to 13. The run of ff_85c at d5f09db was not finished.
+The low range takes 8 of the 18 PMOS units of the high-range ibias and two units of a PTAT current over rsil (see the note on the low range from a PTAT current). The runs without mismatch on the circuit of commit e518f5c end at the codes below. The offset is the low-range mean error less the high-range mean error. The PTAT share has to hold it near zero, because the trim only sees the high range.
+
+| corner | code | untrimmed at code 6 | high range after trim | low range after trim | low-range offset |
+|---|---|---|---|---|---|
+| tt | 6 | +0.86% | +0.86% | +0.76% | -0.10% |
+| ss_0c | 9 | -10.23% | -0.54% | -0.78% | -0.25% |
+| ss_85c | 12 | -17.10% | +0.67% | +1.09% | +0.42% |
+| ff_0c | 2 | +17.89% | +0.29% | +0.52% | +0.23% |
+| ff_85c | 4 | +10.16% | +1.89% | +2.44% | +0.55% |
+
+The codes are those of the 10/18 share at commit d5f09db, because the high range did not change. The untrimmed and high-range figures moved by up to 1.4 points against that commit. The deck has simulated the drawn and extracted PA cell since then, the only change in its circuit apart from the low range. With the 10/18 share the offsets were +2.99% at ss_85c and -3.02% at ff_85c (schematic PA cell).
+
+`make trim-mismatch` was not run on this circuit. At 4 to 8 minutes a run, the 60 mismatch runs of the three corners need several hours with two jobs. The worst of 160 values with the PTAT share is therefore still open at all three corners.
+
+### Before the PTAT share
+
+From `make trim-mismatch` at commit f29deea (schematic), with the low range at 10 of the 18 units. Each corner gives 160 values (4 cells, 2 ranges, 20 samples). Commit d5f09db took a 1 Mohm leak off the deck's iref pin and the compensation that had been built for it into the target mirror (see the note on the iref leak). At d5f09db the tt corner gave 4.00% at worst (sample 8, low range) and ss_85c 7.80% (sample 5, low range, 7 of 160 over 6%).
 
 | corner | worst of 160 | where | high range worst | low range worst | over 6% | codes | low-range offset without mismatch |
 |---|---|---|---|---|---|---|---|
@@ -23,19 +39,7 @@ From `make trim-mismatch` at commit f29deea (schematic). Each corner gives 160 v
 | ss_85c | 7.50% | sample 13, low range | 3.68% | 7.50% | 8 | 11 to 13 | +2.99% |
 | ff_85c | 6.05% | sample 20, low range | 4.00% | 6.05% | 1 | 3 to 5 | -3.02% |
 
-The high range holds 6% at all three corners, and every code stays between 1 and 14 with mismatch. The low range misses at the two hot corners because of its systematic offset (design review R17). The low range takes 10 of the 18 PMOS units of the high-range ibias, which halves the tail exactly at tt only. At ss_85c the wcs rsil raises the tail drop against the mirror's fixed VBE offset and the low tail ends 3% high, and at ff_85c the bcs rsil leaves it 3% low. Those 3 points sit on top of a random part of about 1.5% at one sigma, so 20 samples reach 6%. The fix the architecture names, a PTAT current over rsil for the low range's extra share in place of fixed units, is not built yet.
-
-## Codes at the five corners
-
-The same deck without mismatch (`signoff sim corners/trim_mismatch.toml trimdc --corner CORNER --samples 0`, commits f29deea and d5f09db, which agree to four digits) ends at the codes below. Every corner stays between 1 and 14, one code inside the window at ff_0c and two at ss_85c.
-
-| corner | code | untrimmed at code 6 | high range after trim | low range after trim |
-|---|---|---|---|---|
-| tt | 6 | -0.12% | -0.12% | -0.44% |
-| ss_0c | 9 | -10.99% | -1.36% | +0.72% |
-| ss_85c | 12 | -17.77% | -0.12% | +2.87% |
-| ff_0c | 2 | +16.51% | -0.90% | -4.01% |
-| ff_85c | 4 | +8.88% | +0.70% | -2.32% |
+The high range held 6% at all three corners. The low range missed at the two hot corners because of its systematic offset (design review R17). At ss_85c the wcs rsil raises the tail drop against the mirror's fixed VBE offset and the low tail ended 3% high, and at ff_85c the bcs rsil left it 3% low. Those 3 points sat on top of a random part of about 1.5% at one sigma, so 20 samples reached 6%.
 
 ## Power of the replica and comparator
 
