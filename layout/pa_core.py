@@ -7,6 +7,9 @@ import klayout.db as db
 BALLAST_W, BALLAST_L = 4.0, 0.5
 TAIL_W, TAIL_L = 10.0, 12.3
 MIRROR_W, MIRROR_L, MIRROR_SEGMENTS = 2.0, 522.5, 5
+# The folds add contact heads that the single schematic device does not have: drawn at the
+# schematic's 522.5 um the extracted tail came out 0.6% high at tt. 519.5 um brings it back.
+MIRROR_DRAWN_L = 519.5
 BASE_FEED_W, BASE_FEED_L, BASE_FEED_BENDS = 1.0, 1.35, 0
 DIVIDER_TOP_W, DIVIDER_TOP_L, DIVIDER_TOP_BENDS = 2.0, 1.9, 0
 DIVIDER_BOTTOM_W, DIVIDER_BOTTOM_L, DIVIDER_BOTTOM_BENDS = 2.0, 16.5, 0
@@ -36,7 +39,7 @@ BALLAST_Y = -14.0
 TAIL_BAND = (BALLAST_Y - 2.5, BALLAST_Y - 0.07)
 TAIL_RES_Y = TAIL_BAND[0] - 0.5 - TAIL_L - 0.33
 JOG_Y = [TAIL_RES_Y - 3.0 - step for step in (6.0, 4.0, 2.0, 0.0)]   # inner to outer mirror unit
-MIRROR_RES_Y = min(JOG_Y) - 2.5 - MIRROR_L / MIRROR_SEGMENTS - 0.33
+MIRROR_RES_Y = min(JOG_Y) - 2.5 - MIRROR_DRAWN_L / MIRROR_SEGMENTS - 0.33
 GROUND_BOTTOM = (MIRROR_RES_Y - 3.7, MIRROR_RES_Y - 1.7)
 GROUND_TOP = (39.0, 41.0)
 
@@ -128,7 +131,7 @@ npn.copy_tree(kit.cell("npn13G2"))
 
 ballast = resistor("rsil", BALLAST_W, BALLAST_L)
 tail_res = resistor("rsil", TAIL_W, TAIL_L)
-mirror_res = resistor("rsil", MIRROR_W, MIRROR_L, segments=MIRROR_SEGMENTS)
+mirror_res = resistor("rsil", MIRROR_W, MIRROR_DRAWN_L, segments=MIRROR_SEGMENTS)
 base_feed = resistor("rppd", BASE_FEED_W, BASE_FEED_L, BASE_FEED_BENDS)
 divider_top = resistor("rppd", DIVIDER_TOP_W, DIVIDER_TOP_L, DIVIDER_TOP_BENDS)
 divider_bottom = resistor("rppd", DIVIDER_BOTTOM_W, DIVIDER_BOTTOM_L, DIVIDER_BOTTOM_BENDS)
@@ -224,7 +227,7 @@ stack("Metal1", "Metal3", -1.0, tail_bottom[0] - 0.9, 1.0, tail_bottom[0])
 rect("Metal3", -1.0, GROUND_BOTTOM[0], 1.0, tail_bottom[0])
 
 # mirror emitter resistors, fanned out on Metal4 over the tail
-mirror_bottom, mirror_top = rsil_heads(MIRROR_RES_Y, MIRROR_L / MIRROR_SEGMENTS)
+mirror_bottom, mirror_top = rsil_heads(MIRROR_RES_Y, MIRROR_DRAWN_L / MIRROR_SEGMENTS)
 mirror_width = (MIRROR_SEGMENTS - 1) * SEGMENT_PITCH + MIRROR_W
 for x, side in mirror_units:
     rank = int(round((abs(x) - PITCH / 2) / PITCH))

@@ -50,7 +50,7 @@ The pair emitters (ep1 to ep16) and the mirror emitters (mire1 to mire8) carry t
 
 The same deck on the schematic (`signoff sim signoff/pa_core.toml tail --corner CORNER --schematic`, same commit) gave 24.79, 23.52 and 25.22 mA. The 1% difference is the folding of the mirror resistors. Five segments have four more contact ends than one 500 um device, and the schematic with each mirror resistor written as five 100 um segments gave 25.05 mA at tt, the extracted value.
 
-The mirror resistors were then set to 522.5 um (five segments of 104.5 um) for a 26.0 mA tail at tt on the schematic. `signoff run signoff/pa_core.toml` at commit 92a3cdf passed again, with the extracted tail at 26.15 mA at tt, 24.69 mA at ss_85c and 26.71 mA at ff_0c.
+The mirror resistors were then set to 522.5 um in the schematic for a 26.0 mA tail at tt. Drawn at that length in five segments, the extracted tail was 26.15 mA at tt, 0.6% high (`signoff run signoff/pa_core.toml` at commit 92a3cdf), which the trim does not see because the replica is not drawn. The drawn length is therefore 519.5 um (five segments of 103.9 um). The same command then passed with the extracted tail at 26.00 mA at tt, 24.56 mA at ss_85c and 26.55 mA at ff_0c.
 
 The planted fault reverses the order of the jog levels. Three mirror emitters of each half are then shorted together. Identical units hold their emitters at the same voltage anyway, so the tail row cannot see the short and only LVS catches it.
 
