@@ -7,6 +7,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "eband_pa.limits.toml"
+OWN = ROOT / "signoff" / "eband_pa.toml"
 VALUES = ROOT / "build" / "signoff" / "eband_pa" / "spec" / "values.csv"
 
 
@@ -30,6 +31,8 @@ def limit_text(row):
 def main():
     path = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else VALUES
     rows = tomllib.loads(LIMITS.read_text())["spec"]
+    own = tomllib.loads(OWN.read_text()).get("spec", [])
+    rows += [dict(row, name=row["name"] + " (own)", key=row["name"]) for row in own]
     measured = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -41,7 +44,7 @@ def main():
     for row in rows:
         name = row["name"]
         unit = row.get("unit", "")
-        values = measured.get(name)
+        values = measured.get(row.get("key", name))
         if not values:
             status = "not measured" + (" (stretch)" if row.get("stretch") else "")
             print(f"| {name} | {limit_text(row)} | {unit} | | | {status} | |")
@@ -55,7 +58,8 @@ def main():
             status = "reported"
         if row.get("stretch"):
             status += " (stretch)"
-        print(f"| {name} | {limit_text(row)} | {unit} | {typical_text} | {value:.4g} ({where}) | {status} | {netlist} |")
+        source = {"layout": "extracted PA cell", "schematic": "schematic"}.get(netlist, netlist)
+        print(f"| {name} | {limit_text(row)} | {unit} | {typical_text} | {value:.4g} ({where}) | {status} | {source} |")
     return 0
 
 
