@@ -67,13 +67,15 @@ list.
      - serious
      - Damped cascode base bypass (cap_cmim with series rppd) and a kick
        bench with common-mode and anti-phase pulses at ff_0c and ff_85c.
-     - pending key kick_bench
+     - kick bench at every corner in both ranges, own rows kick_cm,
+       kick_t4, kick_halves and kick_bias
    * - No power-on reset. With trim_start high before vcc is up, the search
        runs before the bias exists and may end at code 15, 41% high at
        ff_0c.
      - serious
-     - A ready flag from the bias core, synchronised. The controller holds
-       code 6 until ready has been high for 16 clocks, starts on the level
+     - A ready flag from the bias core, synchronised, and a power-on reset
+       on vdig. The controller holds code 6 until ready has been high for
+       a short hold (4 clocks since the enable switch), starts on the level
        of trim_start and returns to code 6 when a search is cut short.
      - system bench power-up, pending keys logic_bench and logic_reset
    * - Avalanche at ff_85c reverses the cascode base current (about 22 uA
