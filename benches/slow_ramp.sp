@@ -13,9 +13,9 @@ iiref 0 iref 50u
 rirefp iref 0 100meg
 
 * A clock over the whole millisecond would cost some 20,000 edges. It runs from 0.8 ms
-* (vcc at 2.0 V, below the ready trip near 2.1 V) for 500 cycles, and every rise of
+* (vcc at 2.0 V, below the ready trip near 2.1 V) to 0.9 ms (2.25 V), and every rise of
 * ready over the whole ramp is counted, so a search that a glitch would start earlier shows.
-vclk clk_src 0 pulse(0 {vdig} 0.8m 1n 1n 49n 100n 500)
+vclk clk_src 0 pulse(0 {vdig} 0.8m 1n 1n 49n 100n 1000)
 rclk clk_src clk 100
 rstart vdig trim_start 1k
 rrange vdig range 1k
