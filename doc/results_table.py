@@ -8,6 +8,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "eband_pa.limits.toml"
 OWN = ROOT / "signoff" / "eband_pa.toml"
+DRAWN_CELL_BENCHES = {"system", "sparam", "branch", "kick"}
 VALUES = ROOT / "build" / "signoff" / "eband_pa" / "spec" / "values.csv"
 
 
@@ -58,7 +59,10 @@ def main():
             status = "reported"
         if row.get("stretch"):
             status += " (stretch)"
-        source = {"layout": "extracted PA cell", "schematic": "schematic"}.get(netlist, netlist)
+        # signoff marks a run "schematic" while any block in it is, so name the drawn cell apart
+        source = netlist
+        if row["figure"].split(".")[0] in DRAWN_CELL_BENCHES:
+            source = f"{netlist}, PA cell extracted"
         print(f"| {name} | {limit_text(row)} | {unit} | {typical_text} | {value:.4g} ({where}) | {status} | {source} |")
     return 0
 

@@ -21,47 +21,54 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit c080e54, on 2026-12-20. Every figure is from the schematic; nothing is drawn or extracted yet and the model is not built. The verdict of that run was SIGNOFF OPEN: every failed item is on the pending list. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 0513662, on 2026-12-20. The verdict of that run was SIGNOFF OPEN for the whole amplifier, every failed item being on the pending list, and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met). The model and the logic benches are not built yet. Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
-| system_typical | at least 10 | dB | 23.93 | 23.93 (tt) | met | schematic |
-| system_corners | at least 10 | dB | 23.93 | 15.09 (ss_85c) | met | schematic |
-| s21 | at least 10 | dB | 23.57 | 14.74 (ss_85c hirange=1) | met | schematic |
-| s11 | at most -7 | dB | -17.83 | -12.04 (ff_85c hirange=0) | met | schematic |
-| mu | at least 1.05 |  | 1.092 | 1.092 (tt hirange=0) | met | schematic |
-| branch_op1db | at least 5 | dBm | 7.525 | 5.347 (ss_85c hirange=1) | met | schematic |
-| vce_peak | at most 1.6 | V | 1.633 | 1.866 (ff_0c) | missed (stretch) | schematic |
-| vcb_peak | at most 4.8 | V | 0.8023 | 1.031 (ff_0c) | met (stretch) | schematic |
+| system_typical | at least 10 | dB | 24.74 | 24.74 (tt) | met | schematic, PA cell extracted |
+| system_corners | at least 10 | dB | 24.74 | 15.72 (ss_85c) | met | schematic, PA cell extracted |
+| s21 | at least 10 | dB | 24.27 | 15.23 (ss_85c hirange=1) | met | schematic, PA cell extracted |
+| s11 | at most -7 | dB | -16.97 | -11.96 (ff_85c hirange=1) | met | schematic, PA cell extracted |
+| mu | at least 1.05 |  | 1.092 | 1.092 (tt hirange=0) | met | schematic, PA cell extracted |
+| branch_op1db | at least 5 | dBm | 7.828 | 5.963 (ss_85c hirange=1) | met | schematic, PA cell extracted |
+| vce_peak | at most 1.6 | V | 1.696 | 1.82 (ff_0c hirange=1) | missed (stretch) | schematic, PA cell extracted |
+| vcb_peak | at most 4.8 | V | 0.9306 | 1.019 (ff_0c hirange=1) | met (stretch) | schematic, PA cell extracted |
 | combiner_loss | at most 3 | dB | 2.362 | 2.59 (ss_85c) | met | schematic |
 | op1db_high | at least 8 | dBm | | | not measured | |
 | op1db_low | at least 2 | dBm | | | not measured | |
 | model_agreement | at most 1 | dB | | | not measured | |
 | psat | at least 12.5 | dBm | | | not measured (stretch) | |
-| tail_trim | at most 6 | % | 1.967 | 3.062 (ff_85c) | met | schematic |
-| tail_trim_mismatch | at most 6 | % | 10.82 | 10.82 (tt sample 7) | missed | schematic |
-| untrimmed | reported | % | -0.008 | -22.03 (ss_85c) | reported (stretch) | schematic |
-| pdc | at most 450 | mW | 445.3 | 445.3 (tt temp=0) | met | schematic |
-| startup | at most 5 | us | 0 | 0.03143 (ss_0c) | met | schematic |
+| tail_trim | at most 6 | % | 0.195 | 1.72 (ff_85c) | met | schematic, PA cell extracted |
+| tail_trim_mismatch | at most 6 | % | 3.498 | 3.498 (tt sample 17) | met | schematic, PA cell extracted |
+| untrimmed | reported | % | 0.228 | -17.57 (ss_85c) | reported (stretch) | schematic, PA cell extracted |
+| pdc | at most 450 | mW | 425.3 | 425.3 (tt temp=85) | met | schematic, PA cell extracted |
+| startup | at most 5 | us | 0 | 0.02456 (ss_0c) | met | schematic |
 | logic_bench | at most 0 |  | | | not measured | |
 | logic_reset | at most 0 |  | | | not measured | |
 | flow_setup | at least 0 | ns | | | not measured | |
 | flow_hold | at least 0 | ns | | | not measured | |
 | flow_route | at most 0 |  | | | not measured | |
+| kick_cm (own) | at most 0.3 |  | 0.02966 | 0.03761 (ss_85c hirange=0) | met | schematic, PA cell extracted |
+| kick_t4 (own) | at most 0.3 |  | 0.1 | 0.1 (tt hirange=0) | met | schematic, PA cell extracted |
+| kick_halves (own) | at most 0.3 |  | 0.0776 | 0.0837 (ff_0c hirange=0) | met | schematic, PA cell extracted |
+| kick_bias (own) | at most 0.1 |  | 0.03033 | 0.05342 (ss_85c hirange=1) | met | schematic, PA cell extracted |
+| trim_window (own) | at least 1 and at most 14 |  | 6 | 2 (ff_0c) | met | schematic, PA cell extracted |
 
-The trimmed tail error meets 6% at every corner without mismatch (3.1% at worst), but 27 of the 160 values of the 20 mismatch samples miss it. The single mirror device of each PA cell and of the replica is the cause (see the notes on mirror density and replica mismatch). The DC power, taken at the supply pins, meets 450 mW by 4.7 mW at 0 C, after the replica was cut to a quarter of a PA cell. The branch bench loads the PA with the combiner itself, so branch_op1db and the peak junction voltages are taken into the port impedance of each corner (85 ohm with wcs passives, 137 ohm with bcs). The higher port impedance at the fast corners drives the PA cascode to 1.87 V at ff_0c, against the 1.6 V of the stretch row vce_peak. mu is 1.09 at every corner, at the low end of the sweep, where the amplifier has no gain and mu reduces to 1/|S22|.
+The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 4 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. Over the 20 mismatch samples at tt the worst of the 160 tail values is 3.5%. The DC power after trim is 425.3 mW at tt (85 C). The same system run at tt prints 417.3 mW (27 C) with trim_start held low and 456.5 mW during the search, when the replica and the comparator are switched on. With trim_start held low at the fast corners the untrimmed tails are up to 17% high and the amplifier draws 509 mW at ff_0c. The specification holds DC power only after trim at tt. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Time of one run of each bench on one ngspice thread, read from the file times of each run in that CI run, with every core busy:
+Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy:
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 409 to 638 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| branch | 114 to 176 s | 10 |
-| sparam | 40 to 91 s | 10 |
-| startup | 21 to 27 s | 5 |
+| system | 217 to 257 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 179 to 487 s | 10 |
+| kick | 63 to 116 s | 10 |
+| branch | 122 to 159 s | 5 |
+| startup | 20 to 23 s | 5 |
 | combiner | about 1 s | 5, and 5 more for the planted fault |
+| pa_core (its own configuration) | DRC 16 s, LVS 3 s, tail row 8 s | 3, and the planted layout fault |
 
-The whole `.ci/run` took 34 minutes on 8 cores in that CI run, 1,994 s of it in the specification checks, over the 30 minutes that CI aims at. The host's speed varies between runs: the CI run of commit 078d5b8, with a longer system timeline, took 24 minutes, and the same sparam deck took 28 to 53 s a run there against 40 to 91 s here. The overrun stands on the pending list (ci_time).
+The whole `.ci/run` took 25.6 minutes on 8 cores and 177 minutes of CPU (user plus system, /usr/bin/time). The system bench now takes about half the time a run of the CI run of c080e54 (409 to 638 s). The S-parameter bench became the second largest cost once the PA cells were extracted, because each operating point of its trim search needs gmin stepping on the default solver (see the note on KLU and the S-parameter search). The CPU time stands over the 150 minutes that CI aims at, on the pending list (ci_time).
 
 ## Pins
 
