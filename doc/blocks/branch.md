@@ -33,19 +33,19 @@ DC current per branch from vcc is 28.7 mA for the PA cell (tail, mirror input an
 
 ## Compression bench
 
-The branch bench drives the branch from two 50 ohm halves and loads it with the combiner itself. The combiner's inputs 2 to 4 are driven by controlled sources that copy the branch output, so input 1, which the PA feeds, shows the port impedance of the corner with all four inputs in phase, at the tone and at its harmonics. The PA's DC feed runs through that winding as in the whole amplifier. The available power steps from -32 to +1 dBm in 1 dB steps of 25 cycles at 83.5 GHz. meas/compression.py takes the complex fundamentals of the differential output voltage and current from a DFT over the last 10 cycles of each step, and the delivered power as half the real part of their product. The gain is referred to the first step. The peak junction voltages are the largest collector-emitter and collector-base voltages of any device, at its terminals, during the first step whose gain has dropped by 1 dB. A run took 114 to 176 s in the CI run of c080e54.
+The branch bench drives the branch from two 50 ohm halves and loads it with the combiner itself. The combiner's inputs 2 to 4 are driven by controlled sources that copy the branch output, so input 1, which the PA feeds, shows the port impedance of the corner with all four inputs in phase, at the tone and at its harmonics. The PA's DC feed runs through that winding as in the whole amplifier. The available power steps from -32 to +1 dBm in 1 dB steps of 25 cycles at 83.5 GHz. meas/compression.py takes the complex fundamentals of the differential output voltage and current from a DFT over the last 10 cycles of each step, and the delivered power as half the real part of their product. The gain is referred to the first step. The peak junction voltages are the largest collector-emitter and collector-base voltages of any device, at its terminals, during the first step whose gain has dropped by 1 dB. The deck runs on KLU, and a run took 122 to 159 s in the CI run of 0513662.
 
-The figures below are from the CI run of c080e54, high range, read from each corner's post.log.
+The figures below are from the CI run of 0513662, high range, with the extracted PA cell, read from each corner's post.log.
 
 | corner | op1db (dBm) | gain (dB) | p3db (dBm) | psat (dBm) | vce peak (V) | vcb peak (V) | cascode base (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 7.5 | 29.0 | 9.8 | 12.1 | 1.63 | 0.80 | 2.19 |
-| ss_0c | 6.6 | 24.5 | 8.9 | 10.6 | 1.59 | 0.70 | 2.07 |
-| ss_85c | 5.3 | 20.3 | 7.9 | 9.5 | 1.56 | 0.72 | 2.05 |
-| ff_0c | 9.1 | 35.3 | 10.9 | 12.7 | 1.87 | 1.03 | 2.31 |
-| ff_85c | 8.3 | 32.3 | 10.3 | 12.9 | 1.74 | 0.96 | 2.31 |
+| tt | 7.8 | 29.7 | 10.1 | 12.0 | 1.70 | 0.93 | 2.19 |
+| ss_0c | 7.2 | 25.3 | 9.5 | 10.9 | 1.66 | 0.85 | 2.07 |
+| ss_85c | 6.0 | 20.9 | 8.6 | 9.9 | 1.63 | 0.84 | 2.05 |
+| ff_0c | 8.8 | 36.2 | 10.5 | 12.6 | 1.82 | 1.02 | 2.31 |
+| ff_85c | 8.0 | 32.9 | 10.0 | 12.7 | 1.74 | 0.99 | 2.31 |
 
-All figures are from the schematic. In an earlier run at tt into a plain 100 ohm load, the PA cell limited: at the branch's 1-dB step the driver had compressed by only 0.2 dB, and it reached its own 1-dB point about 7 dB later. The peak collector-emitter voltage belongs to the PA cascode devices.
+The PA cell is extracted and every other block is from the schematic. In an earlier run at tt into a plain 100 ohm load, the PA cell limited: at the branch's 1-dB step the driver had compressed by only 0.2 dB, and it reached its own 1-dB point about 7 dB later. The peak collector-emitter voltage belongs to the PA cascode devices.
 
 ## Stability
 
