@@ -179,8 +179,8 @@ cases below.
      - serious
      - Every PA mirror is eight unit devices at 1/8 of the pair's density,
        each with its own rsil emitter resistor, and the replica is half a
-       cell built the same way. The low range takes a fixed PMOS ratio of
-       the high-range ibias.
+       cell built the same way. The low range takes a fixed share of the
+       high-range ibias and a PTAT share (see the low range's offset below).
      - row tail_trim_mismatch; the DC mismatch run at tt, ss_85c and
        ff_85c in both ranges (make trim-mismatch, doc/trim_mismatch.md)
    * - The search uses the DAC from end to end: code 15 at ss_85c and 1 at
@@ -189,7 +189,8 @@ cases below.
      - serious
      - The bias core's spread is narrowed until every locked corner ends
        between codes 1 and 14.
-     - own row trim_window on the system bench's trim_code; make crossed
+     - own row trim_window on the system bench's trim_code; make
+       trim-crossed (doc/trim_mismatch.md)
    * - A half-size replica costs 14 mW, and the first circuit had 4.7 mW
        to spare. Smaller drivers would cost compression at ss_85c.
      - serious
@@ -209,8 +210,10 @@ cases below.
        keeps a systematic offset of about +3% at ss_85c and -3% at ff_85c,
        which adds to the mismatch at those corners.
      - serious
-     - N is chosen from the DC mismatch runs at tt, ss_85c and ff_85c in
-       both ranges.
+     - N = 8. The low range takes 8 of the 18 units of the trimmed
+       high-range ibias and two units of a PTAT current over rsil, which
+       falls with wcs rsil and rises with bcs. Its offset is under 0.6%
+       at the five corners without mismatch.
      - the DC mismatch run (doc/trim_mismatch.md), row tail_trim at every
        corner
    * - The system bench makes 27 of the CI runs, and 80% of its time points
