@@ -41,6 +41,27 @@ From `make trim-mismatch` at commit f29deea (schematic), with the low range at 1
 
 The high range held 6% at all three corners. The low range missed at the two hot corners because of its systematic offset (design review R17). At ss_85c the wcs rsil raises the tail drop against the mirror's fixed VBE offset and the low tail ended 3% high, and at ff_85c the bcs rsil left it 3% low. Those 3 points sat on top of a random part of about 1.5% at one sigma, so 20 samples reached 6%.
 
+## Codes at the crossed corners
+
+`make trim-crossed` runs the same deck without mismatch at the twelve crossed corners of corners/crossed.toml (ss and ff transistors against both supplies and both passive corners). The runs below were made on the circuit of the CI run of commit 0513662 (no circuit file has changed since). The errors are the mean of the four cells in each range after trim, and the untrimmed error is at code 6.
+
+| corner | code | untrimmed | high range | low range |
+|---|---|---|---|---|
+| ss_0c_hv | 9 | -9.8% | -0.03% | -0.12% |
+| ss_85c_hv | not finished | | | |
+| ss_0c_pbcs | 6 | +1.6% | +1.60% | +3.15% |
+| ss_85c_pbcs | 8 | -5.4% | +1.41% | +3.57% |
+| ss_0c_pbcs_hv | 5 | +2.9% | -0.83% | +1.02% |
+| ss_85c_pbcs_hv | 8 | -4.5% | +2.34% | +4.80% |
+| ff_0c_lv | 2 | +15.4% | -1.79% | -1.77% |
+| ff_85c_lv | 4 | +8.2% | +0.09% | +0.26% |
+| ff_0c_pwcs | 6 | +1.2% | +1.16% | -0.53% |
+| ff_85c_pwcs | 8 | -6.0% | +1.09% | -0.22% |
+| ff_0c_pwcs_lv | 6 | -0.1% | -0.13% | -1.96% |
+| ff_85c_pwcs_lv | 8 | -6.9% | +0.05% | -1.52% |
+
+Every corner that finished ends between codes 2 and 9, well inside the window. The low range's offset (low less high) grows where the transistors and the passives part: +1.5 to +2.5% with ss transistors and bcs passives, and -1.3 to -1.8% with ff transistors and wcs passives, because the PTAT share follows rsil while the mirror's VBE offset also follows the transistors. The largest low-range error is +4.80% at ss_85c_pbcs_hv, inside 6% without mismatch but with less room for it than at the locked corners. No mismatch run was made at the crossed corners.
+
 ## Power of the replica and comparator
 
 Enable switches the replica's ibias, its cascode divider and the comparator's bias. The table gives the vcc power of the deck's blocks (bias, replica, comparator and the four PA cells, no drivers) at tt after the search, from the runs without mismatch at commit d5f09db (`--at temp=0` and `--at temp=85` for the two ends).
