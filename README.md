@@ -99,6 +99,7 @@ These targets run outside CI and their results are recorded:
 | target | what it runs | record |
 |---|---|---|
 | `make trim-mismatch` | the DC trim deck with 20 mismatch samples at tt, ss_85c and ff_85c, both ranges | doc/trim_mismatch.md |
+| `make trim-crossed` | the DC trim deck without mismatch at the twelve crossed corners | doc/trim_mismatch.md |
 | `make power-up` | the system with vcc first, vdig later, trim_start tied to vdig, and a vdig dip | doc/recorded_runs.md |
 | `make slow-ramp` | the system on a 1 ms vcc ramp with trim_start high | doc/recorded_runs.md |
 | `make crossed` | every bench once at twelve corners that cross the supply and the passives against the transistors (corners/crossed.toml) | doc/corners.md |
