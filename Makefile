@@ -126,4 +126,4 @@ trim-crossed: all
 	set -o pipefail; grep -h -E '^trimdc [a-z0-9_]+:' $(foreach corner,$(CROSSED),build/trim_crossed/$(corner).log) \
 	  | sed -E 's/^trimdc ([a-z0-9_]+):.*trim_code=([0-9]+).*tail_error_pct=([0-9.]+)\.\.([0-9.]+).*/\1 code \2, tail error \3 to \4 %/' \
 	  | tee build/trim_crossed/summary.txt
-	@test $$(wc -l < build/trim_crossed/summary.txt) -eq $(words $(CROSSED)) || { echo "make trim-crossed: a corner gave no value"; exit 1; }
+	@test $$(grep -c -E '^[a-z0-9_]+ code [0-9]+,' build/trim_crossed/summary.txt) -eq $(words $(CROSSED)) || { echo "make trim-crossed: a corner gave no value"; exit 1; }

@@ -60,7 +60,7 @@ The high range held 6% at all three corners. The low range missed at the two hot
 | ff_0c_pwcs_lv | 6 | -0.1% | -0.13% | -1.96% |
 | ff_85c_pwcs_lv | 8 | -6.9% | +0.05% | -1.52% |
 
-The run at ss_85c_hv did not finish within signoff's 30 minutes, on a machine busy with other runs, and gave no value, so `make trim-crossed` ended with an error. Every other corner ends between codes 2 and 9, well inside the window. The low range's offset (low less high) grows where the transistors and the passives part: +1.5 to +2.5% with ss transistors and bcs passives, and -1.3 to -1.8% with ff transistors and wcs passives, because the PTAT share follows rsil while the mirror's VBE offset also follows the transistors. The largest low-range error is +4.80% at ss_85c_pbcs_hv, inside 6% without mismatch but with less room for it than at the locked corners. No mismatch run was made at the crossed corners.
+The run at ss_85c_hv did not finish within signoff's 30 minutes, on a machine busy with other runs, and gave no value. The target did not flag it in this run, because its count took the time-out line for a result. It now counts only lines that carry a code, so such a run fails. Every other corner ends between codes 2 and 9, well inside the window. The low range's offset (low less high) grows where the transistors and the passives part: +1.5 to +2.5% with ss transistors and bcs passives, and -1.3 to -1.8% with ff transistors and wcs passives, because the PTAT share follows rsil while the mirror's VBE offset also follows the transistors. The largest low-range error is +4.80% at ss_85c_pbcs_hv, inside 6% without mismatch but with less room for it than at the locked corners. No mismatch run was made at the crossed corners.
 
 ## Power of the replica and comparator
 
