@@ -36,4 +36,13 @@ Run: `make slow-ramp` at commit f950399 (deck benches/slow_ramp.sp), 26 min of C
 
 The search runs once and ends while vcc is still at 2.07 V, 0.3 V under its lowest specified value. It chooses code 7 there, where the system bench finds code 6 at 2.5 V, so the tail ends one LSB high (+2.9% in cell 1, inside the 6% limit). The 43 ns ready glitch at the start comes from the bias block's ready output, whose pull-up on vdig works before vcc exists. It falls inside the power-on reset, which holds the controller until about 0.45 us after vdig passes 0.9 V, so the controller cannot see it whether or not a clock runs. Other vdig ramps were not run.
 
-The run was repeated at commit 46188a5, after enable was wired to the replica and the comparator and the bias got its PTAT share. Ready then rose at 0.856 ms (vcc 2.12 V), after the 500 clock cycles had ended at 0.85 ms, so no search ran and the code stayed at 6 with trim_done low. The clock now runs to 0.9 ms (vcc 2.25 V). That corrected run, started on the same circuit, had not finished after 52 minutes on a machine busy with other runs, so the slow ramp with enable wired has no result yet and stays on the pending list (slow_ramp_trim).
+The run was repeated at commit 46188a5, after enable was wired to the replica and the comparator and the bias got its PTAT share. Ready then rose at 0.856 ms (vcc 2.12 V), after the 500 clock cycles had ended at 0.85 ms, so no search ran and the code stayed at 6 with trim_done low. The clock now runs to 0.9 ms (vcc 2.25 V). `make slow-ramp` at commit 0a2e994 (the circuit of the CI run of 0513662) then took about an hour on a machine busy with other runs:
+
+| event | time | vcc | result |
+|---|---|---|---|
+| ready rises | 0.119 us | 0.3 mV | the same glitch while vdig comes up, low again at 0.162 us |
+| ready rises | 0.856 ms | 2.12 V | the bias core's vcc detector trips |
+| trim_done rises | 0.858 ms | 2.13 V | one search, code 7 |
+| end of run | 1.02 ms | 2.5 V | code 7, cell 1 tail 27.01 mA (+3.9%) |
+
+enable rose once, so one search ran, and the tail ends inside the 6% limit. As before, the search runs at 2.13 V, under the lowest specified supply, and lands one code above the 6 that the system bench finds at 2.5 V.
