@@ -1,0 +1,63 @@
+// Icarus reset test of trim_sar. Every register starts at x, por_n falls from x and is released,
+// and each output bit that reads x or z at any sample from then on counts once.
+module reset_test;
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  logic       clk = 1'b0;
+  logic       por_n;
+  logic       trim_start = 1'b1;
+  logic       ready = 1'b1;
+  logic       cmp;
+  logic [3:0] code;
+  logic       done;
+  logic       enable;
+
+  trim_sar dut (
+    .clk        (clk),
+    .por_n      (por_n),
+    .trim_start (trim_start),
+    .ready      (ready),
+    .cmp        (cmp),
+    .code       (code),
+    .done       (done),
+    .enable     (enable)
+  );
+
+  // Switch point between codes 9 and 10, so the search sets and clears bits
+  assign cmp = code > 4'd9;
+
+  logic [5:0] unknown = '0;
+  int         samples = 0;
+
+  task automatic sample(string when);
+    logic [5:0] outputs;
+    outputs = {enable, done, code};
+    for (int index = 0; index < 6; index++)
+      if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown[index] = 1'b1;
+    if ($isunknown(outputs)) $display("unknown outputs {enable, done, code} = %b %s", outputs, when);
+    samples++;
+  endtask
+
+  task automatic clock(int count, string when);
+    repeat (count) begin
+      #50 clk = 1'b1;
+      #10 sample(when);
+      #40 clk = 1'b0;
+    end
+  endtask
+
+  initial begin
+    #20 por_n = 1'b0;
+    #1 sample("with por_n asserted, before any clock");
+    clock(3, "under por_n");
+    por_n = 1'b1;
+    #1 sample("after por_n is released, before any clock");
+    clock(40, "in the clocks after por_n");
+    if (done !== 1'b1 || code !== 4'd9) $display("search ended at code %b with trim_done %b", code, done);
+    $display("samples %0d", samples);
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $finish;
+  end
+
+endmodule
