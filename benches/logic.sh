@@ -63,7 +63,7 @@ iverilog -g2012 -o reset_test.vvp "$root/rtl/trim_sar.sv" "$root/tb/reset_test.s
 vvp -n reset_test.vvp > reset_test.log 2>&1 || { tail -n 20 reset_test.log; fail "the reset test stopped with an error"; }
 unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' reset_test.log)
 [ -n "$unknown" ] || fail "no unknown_outputs count in reset_test.log"
-grep -E '^(unknown outputs|search ended)' reset_test.log
+grep -E '^(unknown outputs|registers unknown|search ended)' reset_test.log
 
 echo "failures = $total"
 echo "unknown_outputs = $unknown"

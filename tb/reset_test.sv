@@ -39,6 +39,21 @@ module reset_test;
     samples++;
   endtask
 
+  // Listed in the log only. A register that no output reads before its synchronous clear
+  // (every clock while the synchronised trim_start is low) cannot move the figure.
+  function automatic void list_registers(string when);
+    string names;
+    names = "";
+    if ($isunknown(dut.start_sync)) names = {names, " start_sync"};
+    if ($isunknown(dut.ready_sync)) names = {names, " ready_sync"};
+    if ($isunknown(dut.cmp_sync))   names = {names, " cmp_sync"};
+    if ($isunknown(dut.state))      names = {names, " state"};
+    if ($isunknown(dut.count))      names = {names, " count"};
+    if ($isunknown(dut.code))       names = {names, " code"};
+    if ($isunknown(dut.done))       names = {names, " done"};
+    if (names != "") $display("registers unknown %s:%s", when, names);
+  endfunction
+
   task automatic clock(int count, string when);
     repeat (count) begin
       #50 clk = 1'b1;
@@ -50,6 +65,7 @@ module reset_test;
   initial begin
     #20 por_n = 1'b0;
     #1 sample("with por_n asserted, before any clock");
+    list_registers("with por_n asserted");
     clock(3, "under por_n");
     por_n = 1'b1;
     #1 sample("after por_n is released, before any clock");
