@@ -67,8 +67,75 @@ In trim_logic, clk, trim_start, ready and cmp pass through sg13g2_buf_1 and then
 
 Note that the bridges take their levels from the vdig of the corner, not from the vdig node. While vdig dips, the buffers therefore see nominal levels from the bridges, and their outputs are not exact.
 
+## Logic bench
+
+The logic bench runs the controller's RTL against a real-number model of the trim loop in Verilator, and a reset test runs the RTL alone in Icarus. One script (benches/logic.sh) builds and runs both, and it is the command of the bench `logic` in the configuration. It runs once, with no corner, because nothing in the RTL or the model depends on process, supply or temperature. It prints `failures`, the number of failed cases (row logic_bench), and `unknown_outputs` (row logic_reset). It exits non-zero if a build or a run fails, if either figure is missing, if the C++ build was given -march, or if every power-up seed started from the same register state. `make logic` runs the same script into build/logic.
+
+### Trim loop model
+
+The model (rtl/model/trim_loop.sv) writes the loop in units of each current's target:
+
+| quantity | model |
+|---|---|
+| DAC | (24 + code)/30 of its value at code 6 |
+| PA tail | 26 mA × (1 + spread) × DAC, times 0.5 in the low range |
+| replica | (1 + spread) × (1 + replica offset) × DAC |
+| threshold | (1 + comparator offset) + (1 + spread)/60, only the second term without iref |
+| cmp | high when the replica is more than 1e-6 above the threshold, 150 ns (1.5 clocks) after the code changes |
+| settling | for 300 ns after enable rises cmp shows the wrong decision, and it is low while enable is low |
+| ready | rises 100 ns after vcc is good, falls at once |
+
+The spread is the untrimmed tail error at code 6. It is an input, so the bench can sweep it, while the offsets, the delays and the range ratio are parameters. The half-unit leg hangs on the DAC's base line, so its half LSB follows the spread. The replica never changes range, so range moves the PA tail and not cmp.
+
+With no offsets, cmp is high at every code above the switch point s = 30/(1 + spread) − 23.5. The search keeps the largest code whose cmp is low, so it must end at s rounded down, at 0 when s is below 0, and at 15 when s is 15 or more. A switch point exactly on a code is a tie, which the model reads as low, so the search ends on that code. For example, a spread of −17.6% gives s = 12.91 and code 12, and +17% gives s = 2.14 and code 2. Inside the range the trimmed tail is then within half an LSB of its target.
+
+The clocks of a search are the rising edges from the event that starts it (the last of por_n, trim_start and ready to rise) up to the edge on which trim_done rises, 22 by the edge table above. The bench changes every input 10 ns after a rising edge and reads the outputs there.
+
+### Cases
+
+Each case checks the code, trim_done and enable at the points given, and every miss is printed with the case's name. A case counts once in `failures` however many of its checks miss.
+
+| case | stimulus | what must happen |
+|---|---|---|
+| start_tied_high | trim_start high from time zero, por_n released after 3 clocks, ready 4 clocks later, s = 9.25 | code 6 with trim_done and enable low under por_n, enable high with code 6 while ready is low, code 9 with trim_done high and enable low 22 clocks after ready, held for 200 clocks with one trim_done rise |
+| switch_point_-1.00 to switch_point_16.00 (69 cases) | s in quarter-LSB steps, cmp 1.5 clocks behind the code | the code of the rule above after 22 clocks, enable high from clock 2 until trim_done, tail within half an LSB for s from 0 to 15, code held for 4 clocks |
+| start_dropped | trim_start low at clock 12, high again 7 clocks later, s = 9.25 | enable low 2 clocks after the fall, code 6 with trim_done low 3 clocks after it, then code 9 after 22 clocks |
+| range_toggled | range low at clock 7, high at 13, low at 17, s = 9.25 | code 9 after 22 clocks, low-range tail within half an LSB of 13 mA |
+| clock_stopped | clock held low for 5 us after clock 11, s = 3.5 | nothing moves while the clock is stopped, code 3 after 22 clocks |
+| ready_dropped | ready low at clock 14, back 8 clocks later, s = 12.5 | code 6 with trim_done low and enable still high 3 clocks after the fall, code 12 22 clocks after ready returns |
+| ready_dropped_after_done | ready low 4 clocks after trim_done, s = 1.75 | code 6 with trim_done low and enable high 3 clocks after the fall, code 1 again 22 clocks after ready returns |
+| iref_missing | no iref, no spread | the threshold is the half-unit leg alone, so cmp is high at every code and the search ends at code 0 with trim_done high after 22 clocks |
+| replica_and_comparator_offset | replica +5%, threshold −1%, no spread | s = (29.7 + 0.5)/1.05 − 24 = 4.76, so code 4 after 22 clocks |
+| powerup_vdig_first, seeds 1 to 4 | random registers, trim_start high, por_n released at 0.46 us, ready at 1.56 us, spread −17.6% | code 6 with trim_done and enable low before the first clock edge and under por_n, enable high while ready is low, code 12 22 clocks after ready, one trim_done rise |
+| powerup_vcc_first, seeds 1 to 4 | random registers, trim_start high, ready at 0.1 us, por_n released at 0.96 us, spread +17% | as above, with code 2 22 clocks after por_n |
+
+The main run holds the first nine rows (77 cases) in one simulation. Each power-up case is a run of its own, because the registers are random only at time zero. The build uses `--x-initial unique`, and the runs pass `+verilator+rand+reset+2` and `+verilator+seed+N`. It also uses `--x-initial-edge`, as the cosimulation build does, so a por_n that is low from time zero resets the registers before the first clock. Each run prints the register state it started from, and the four seeds gave four different states.
+
+### Reset test
+
+The reset test (tb/reset_test.sv) compiles trim_sar with `iverilog -g2012`, so every register starts at x. por_n falls from x at 20 ns and is released after three clocks, and 40 clocks follow with trim_start and ready high and cmp high above code 9. The outputs are sampled right after por_n falls, at each clock under por_n, after the release before any clock, and at each of the 40 clocks, which cover a whole search. Every output bit (code, done, enable) that reads x or z at any sample counts once, so `unknown_outputs` runs from 0 to 6.
+
+We left each register out of the por_n reset in turn, on a scratch copy of trim_sar at commit 64f9ebc:
+
+| register left out | unknown_outputs |
+|---|---|
+| start_sync | 1 (enable) |
+| code | 4 |
+| done | 1 |
+| ready_sync, cmp_sync, state or count | 0 |
+
+The last four are cleared on the first clock edges after por_n, because the synchronised trim_start is still low then, and no output reads them before. The test lists every register still unknown under por_n in its log, but those four cannot move the figure.
+
+### Runs
+
+At commit 64f9ebc, `signoff sim signoff/eband_pa.toml logic` gave failures = 0 (77 cases in the main run and the 8 power-up runs) and unknown_outputs = 0. The run took 18 s, of which 16.5 s user and 2.1 s system CPU, mostly Verilator's C++ build, which the script runs at -O0. Verilator's default C++ flags on this machine hold no -march.
+
+The same command on a copy of that tree with the logic fault applied (tests/faults/logic_early_cmp.patch, a bit in three clocks so cmp is read one clock early) gave failures = 85, every case. Every search ended after 18 clocks, and 56 of the 69 switch points ended at a wrong code (code 3 for s = 6.5, code 12 for s = 9.25).
+
+With the comparator's delay raised in a scratch copy of the model at commit aab3cb5 (`bash benches/logic.sh`), 190 ns still gave failures = 0, and 210 ns gave failures = 71, with wrong codes across the sweep. The schedule therefore holds for a cmp that follows the code within two clock periods, as the edge table says.
+
 ## Results
 
 The recorded power-up run (`make power-up` at commit f950399, with the first circuit's analog cells, in which enable did not yet switch the replica and the comparator) brings vcc up first and vdig from 1.0 to 1.2 us, with trim_start tied to vdig and the clock running throughout. por_n was released 0.44 us after vdig passed 0.9 V, and the search ended at code 6 about 2.1 us later. A dip of vdig to 0.5 V from 5.0 to 5.3 us pulled por_n low and returned the code to 6 with done low, and the second search after the dip again ended at code 6. enable rose exactly twice. The description of the recorded power-up runs gives the whole timeline, and also the slow-ramp run, in which the search ran once.
 
-The logic bench (Verilator self-checking bench) and the Icarus reset test are not built yet, and the controller has not been taken through Yosys and the OpenROAD flow.
+The controller has not been taken through Yosys and the OpenROAD flow.
