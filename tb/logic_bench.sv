@@ -1,6 +1,4 @@
-// Self-checking Verilator bench of trim_sar around the trim loop model. +group=main runs the
-// functional cases from one reset, and +group=powerup +order=vdig_first|vcc_first one power-up
-// from random register states (built with --x-initial unique, seeded with +verilator+seed+N).
+// Self-checking bench of trim_sar around the trim loop model
 module logic_bench;
   timeunit 1ns;
   timeprecision 1ps;
@@ -398,6 +396,8 @@ module logic_bench;
   initial $display("initial registers %b %b %b %b %b %b %b", dut.start_sync, dut.ready_sync,
                    dut.cmp_sync, dut.state, dut.count, dut.code, dut.done);
 
+  // +group=main runs the cases from one reset. +group=powerup with +order=vdig_first or
+  // vcc_first runs one power-up, so each seed gives its own random start state.
   initial begin
     string group;
     string order;

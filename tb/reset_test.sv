@@ -1,5 +1,4 @@
-// Icarus reset test of trim_sar. Every register starts at x, por_n falls from x and is released,
-// and each output bit that reads x or z at any sample from then on counts once.
+// Icarus reset test of trim_sar: output bits that are x or z after por_n
 module reset_test;
   timeunit 1ns;
   timeprecision 1ps;
@@ -27,6 +26,7 @@ module reset_test;
   // Switch point between codes 9 and 10, so the search sets and clears bits
   assign cmp = code > 4'd9;
 
+  // Output bits seen unknown, each counted once
   logic [5:0] unknown = '0;
   int         samples = 0;
 
@@ -35,7 +35,7 @@ module reset_test;
     outputs = {enable, done, code};
     for (int index = 0; index < 6; index++)
       if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown[index] = 1'b1;
-    if ($isunknown(outputs)) $display("unknown outputs {enable, done, code} = %b %s", outputs, when);
+    if ($isunknown(outputs)) $display("unknown outputs {enable, done, code} %b %s", outputs, when);
     samples++;
   endtask
 

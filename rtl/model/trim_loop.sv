@@ -1,5 +1,4 @@
-// Real-number model of the trim loop around trim_sar: the PA tail against the DAC code, the
-// half-size replica and the comparator that the search reads, and the ready flag of the bias block.
+// Real-number model of the trim loop that trim_sar closes
 module trim_loop #(
   parameter real ReplicaOffsetPct    = 0.0,    // replica tail against the cells' own
   parameter real ComparatorOffsetPct = 0.0,    // threshold against 65/16 of iref, offset included
