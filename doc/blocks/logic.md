@@ -128,7 +128,7 @@ The last four are cleared on the first clock edges after por_n, because the sync
 
 ### Runs
 
-At commit 64f9ebc, `signoff sim signoff/eband_pa.toml logic` gave failures = 0 (77 cases in the main run and the 8 power-up runs) and unknown_outputs = 0. The run took 18 s, of which 16.5 s user and 2.1 s system CPU, mostly Verilator's C++ build, which the script runs at -O0. Verilator's default C++ flags on this machine hold no -march.
+At commit b01cad5, `signoff sim signoff/eband_pa.toml logic` gave failures = 0 (77 cases in the main run and the 8 power-up runs) and unknown_outputs = 0. The run took 17 s, of which 15.5 s user and 1.6 s system CPU, mostly Verilator's C++ build, which the script runs at -O0. Verilator's default C++ flags on this machine hold no -march.
 
 The same command on a copy of that tree with the logic fault applied (tests/faults/logic_early_cmp.patch, a bit in three clocks so cmp is read one clock early) gave failures = 85, every case. Every search ended after 18 clocks, and 56 of the 69 switch points ended at a wrong code (code 3 for s = 6.5, code 12 for s = 9.25).
 
