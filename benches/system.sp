@@ -135,6 +135,16 @@ if done_high > vdig_high / 2
   echo "low 2 $&il2" >> tails.dat
   echo "low 3 $&il3" >> tails.dat
   echo "low 4 $&il4" >> tails.dat
+
+  * Return to the high range: last time point with any tail more than 2% off its trimmed value
+  let outside1 = abs(itail1 - ih1) gt 0.02 * ih1
+  let outside2 = abs(itail2 - ih2) gt 0.02 * ih2
+  let outside3 = abs(itail3 - ih3) gt 0.02 * ih3
+  let outside4 = abs(itail4 - ih4) gt 0.02 * ih4
+  let outside = (time gt 3.701e-6) * (time lt 4e-6) * ((outside1 + outside2 + outside3 + outside4) gt 0)
+  let settle = vecmax(outside * time) - 3.701e-6
+  let settle_ns = 1e9 * settle * (settle gt 0)
+  echo "range_settle_ns = $&settle_ns"
 else
   echo "trim_done still low at 3.25 us"
 end

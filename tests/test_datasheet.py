@@ -1,0 +1,63 @@
+import importlib.util
+import math
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+_spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(datasheet)
+
+
+def _raises(function, *args):
+    try:
+        function(*args)
+    except datasheet.DatasheetError:
+        return
+    raise AssertionError(f"{function.__name__} accepted {args}")
+
+
+def test_largest_input_for_a_stated_peak():
+    pin = [-10.0, -9.0, -8.0, -7.0]
+    vce = datasheet.np.array([1.5, 1.7, 1.9, 2.1])
+    assert datasheet.largest_input(pin, vce, 1.8) == -9.0
+    assert datasheet.largest_input(pin, vce, 1.6) == -10.0
+    assert datasheet.largest_input(pin, vce, 1.4) == -math.inf
+    assert datasheet.largest_input(pin, vce, 2.5) is None
+
+
+def test_worst_in_both_orders():
+    low_limit = {"min": 10}
+    high_limit = {"max": 6}
+    window = {"min": 1, "max": 14}
+    values = [("tt", 24.7), ("ss_85c", 15.7)]
+    assert datasheet.worst(low_limit, values)[0] == "ss_85c"
+    assert datasheet.worst(low_limit, values[::-1])[0] == "ss_85c"
+    values = [("tt", 0.2), ("ff_85c", 1.7)]
+    assert datasheet.worst(high_limit, values)[0] == "ff_85c"
+    assert datasheet.worst(high_limit, values[::-1])[0] == "ff_85c"
+    values = [("tt", 6), ("ff_0c", 2), ("ss_85c", 12)]
+    assert datasheet.worst(window, values)[0] == "ff_0c"
+    assert datasheet.worst(window, values[::-1])[0] == "ff_0c"
+
+
+def test_margin_sign():
+    assert math.isclose(datasheet.margin({"min": 10}, 15.72), 5.72)
+    assert math.isclose(datasheet.margin({"max": 6}, 1.72), 4.28)
+    assert datasheet.margin({"max": 1.6}, 1.82) < 0
+    assert datasheet.margin({}, 3.0) is None
+
+
+def test_meas_lines_of_a_run_log():
+    figures = datasheet.run_log_figures(CASES / "datasheet_log")
+    assert math.isclose(figures["search_end"] - figures["search_start"], 1.999983e-6, rel_tol=1e-6)
+    assert figures["trim_code"] == 6
+    _raises(datasheet.need, figures, "range_settle_ns", "case")
+
+
+def test_missing_or_garbled_inputs_fail():
+    _raises(datasheet.read_values, CASES / "no_such_values.csv")
+    _raises(datasheet.read_values, CASES / "datasheet_values_garbled.csv")
+    _raises(datasheet.run_log_figures, CASES / "empty")
+    _raises(datasheet.read_sparam, CASES / "sparam_garbled.dat")
