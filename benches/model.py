@@ -122,7 +122,8 @@ def model_run(branches, passives, folder):
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"iverilog: {compiled.stderr.strip() or compiled.returncode}")
     arguments = [f"+splitter_loss_db={passives['splitter_loss_db']:.6f}",
-                 f"+combiner_loss_db={passives['combiner_loss_db']:.6f}", "+curve=amplifier_curve.txt"]
+                 f"+combiner_loss_db={passives['combiner_loss_db']:.6f}", f"+reference_dbm={POWER_PLAN[0]}",
+                 "+curve=amplifier_curve.txt"]
     for range_name, figures in branches.items():
         arguments += [f"+gain_{range_name}_db={figures['gain_db']:.6f}",
                       f"+psat_{range_name}_dbm={figures['psat_dbm']:.6f}",

@@ -145,6 +145,43 @@ def clip_fraction(smoothness, drop_db):
     return (math.pi / 4 * fundamental(low)) ** 2
 
 
+def clip_out_mw(linear_mw, psat_mw, smoothness):
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    x = 4 / math.pi * math.sqrt(linear_mw / psat_mw) * np.sin(phase)
+    y = x / (1 + np.abs(x) ** (2 * smoothness)) ** (1 / (2 * smoothness))
+    return psat_mw * (math.pi / 4 * 2 * np.mean(y * np.sin(phase))) ** 2
+
+
+def test_model_reads_its_gain_at_the_reference_input():
+    # Gain 30 dB, psat 12 dBm, smoothness 0.7, with the reference input at -25 dBm, where this
+    # soft law has already lost gain. The 1-dB point is found here by a plain search on a
+    # 0.001 dB grid, and differs from the one referred to the true small-signal gain.
+    gain, psat, smoothness, reference = 1000.0, 10 ** 1.2, 0.7, 10 ** -2.5
+
+    def point(drop_db):
+        target = clip_out_mw(gain * reference, psat, smoothness) / reference * 10 ** (-drop_db / 10)
+        for pin_dbm in np.arange(-25.0, 10.0, 0.001):
+            pin = 10 ** (pin_dbm / 10)
+            out = clip_out_mw(gain * pin, psat, smoothness)
+            if out / pin <= target:
+                return 10 * math.log10(out)
+        raise AssertionError("no compression point")
+
+    p3db, op1db = point(3.0), point(1.0)
+    assert op1db - (12 + 10 * math.log10(clip_fraction(smoothness, 1.0))) > 0.3
+    arguments = ["+gain_high_db=30", "+psat_high_dbm=12", f"+p3db_high_dbm={p3db:.6f}", "+gain_low_db=30",
+                 "+psat_low_dbm=12", f"+p3db_low_dbm={p3db:.6f}", "+splitter_loss_db=0",
+                 "+combiner_loss_db=0", "+reference_dbm=-25"]
+    with tempfile.TemporaryDirectory() as name:
+        done = run_model(pathlib.Path(name), arguments)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = model_fit.read_figures(done.stdout, ("smoothness_high", "branch_op1db_model_high_dbm",
+                                                   "op1db_high_dbm"))
+    assert abs(figures["smoothness_high"] - smoothness) < 0.01, figures
+    assert abs(figures["branch_op1db_model_high_dbm"] - op1db) < 0.02, (figures, op1db)
+    assert abs(figures["op1db_high_dbm"] - (op1db + 10 * math.log10(4))) < 0.02, (figures, op1db)
+
+
 def test_model_known_answer():
     # High range: smoothness 2 put through its own 3-dB point. Low range: smoothness 1. The
     # splitter and combiner losses differ, so swapping them moves the whole amplifier's
@@ -154,7 +191,7 @@ def test_model_known_answer():
     p3db_low = psat_low + 10 * math.log10(clip_fraction(1.0, 3.0))
     arguments = ["+gain_high_db=30", f"+psat_high_dbm={psat_high}", f"+p3db_high_dbm={p3db_high:.9f}",
                  "+gain_low_db=24", f"+psat_low_dbm={psat_low}", f"+p3db_low_dbm={p3db_low:.9f}",
-                 "+splitter_loss_db=1.0", "+combiner_loss_db=2.5"]
+                 "+splitter_loss_db=1.0", "+combiner_loss_db=2.5", "+reference_dbm=-60"]
     with tempfile.TemporaryDirectory() as name:
         done = run_model(pathlib.Path(name), arguments)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -175,7 +212,8 @@ def test_model_known_answer():
 
 def test_model_fails_without_a_parameter_or_with_p3db_above_psat():
     complete = ["+gain_high_db=30", "+psat_high_dbm=12", "+p3db_high_dbm=10", "+gain_low_db=24",
-                "+psat_low_dbm=9", "+p3db_low_dbm=7", "+splitter_loss_db=1.0", "+combiner_loss_db=2.5"]
+                "+psat_low_dbm=9", "+p3db_low_dbm=7", "+splitter_loss_db=1.0", "+reference_dbm=-32",
+                "+combiner_loss_db=2.5"]
     with tempfile.TemporaryDirectory() as name:
         folder = pathlib.Path(name)
         missing = run_model(folder, complete[:-1])

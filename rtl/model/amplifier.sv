@@ -7,14 +7,14 @@ module amplifier;
   import compression_pkg::*;
 
   localparam int Branches = 4;
-  localparam real SweepStartDbm = -50.0;
-  localparam real SweepStopDbm = 30.0;
+  localparam real SweepSpanDb = 80.0;
   localparam real SweepStepDb = 0.05;
 
   real gain_high_db, psat_high_dbm, p3db_high_dbm;
   real gain_low_db, psat_low_dbm, p3db_low_dbm;
-  real splitter_loss_db, combiner_loss_db;
+  real splitter_loss_db, combiner_loss_db, reference_dbm;
   real smoothness_high, smoothness_low;
+  real sweep_start_dbm;
   string curve_file;
   int missing = 0;
 
@@ -33,18 +33,24 @@ module amplifier;
     return mw_to_dbm(Branches * branch_mw) - combiner_loss_db;
   endfunction
 
-  // 1-dB point and largest output of one range, from a sweep of the input power
+  function automatic real branch_op1db(real gain_db, real psat_dbm, real smoothness);
+    return mw_to_dbm(compressed_out(dbm_to_mw(gain_db), dbm_to_mw(psat_dbm), smoothness,
+                                    dbm_to_mw(reference_dbm), 1.0));
+  endfunction
+
+  // 1-dB point and largest output of one range, from a sweep of the input power that starts
+  // where each branch sees the reference input
   task automatic sweep(input real gain_db, input real psat_dbm, input real smoothness,
                        output real op1db_dbm, output real peak_dbm, output real small_gain_db);
     real pin, pout, gain, previous_pin, previous_gain, fraction;
     bit found;
     found = 0;
-    peak_dbm = -1.0e9;
-    small_gain_db = amplifier_out(SweepStartDbm, gain_db, psat_dbm, smoothness) - SweepStartDbm;
-    previous_pin = SweepStartDbm;
+    small_gain_db = amplifier_out(sweep_start_dbm, gain_db, psat_dbm, smoothness) - sweep_start_dbm;
+    peak_dbm = small_gain_db + sweep_start_dbm;
+    previous_pin = sweep_start_dbm;
     previous_gain = small_gain_db;
-    for (int k = 1; SweepStartDbm + k * SweepStepDb <= SweepStopDbm; k++) begin
-      pin = SweepStartDbm + k * SweepStepDb;
+    for (int k = 1; k * SweepStepDb <= SweepSpanDb; k++) begin
+      pin = sweep_start_dbm + k * SweepStepDb;
       pout = amplifier_out(pin, gain_db, psat_dbm, smoothness);
       gain = pout - pin;
       if (pout > peak_dbm) peak_dbm = pout;
@@ -73,8 +79,8 @@ module amplifier;
       return;
     end
     $fdisplay(file, "pin_dbm pout_high_dbm pout_low_dbm");
-    for (int k = 0; SweepStartDbm + k * 0.5 <= SweepStopDbm; k++) begin
-      pin = SweepStartDbm + k * 0.5;
+    for (int k = 0; k * 0.5 <= SweepSpanDb; k++) begin
+      pin = sweep_start_dbm + k * 0.5;
       $fdisplay(file, "%.2f %.4f %.4f", pin,
                 amplifier_out(pin, gain_high_db, psat_high_dbm, smoothness_high),
                 amplifier_out(pin, gain_low_db, psat_low_dbm, smoothness_low));
@@ -93,11 +99,15 @@ module amplifier;
     read_parameter("p3db_low_dbm", p3db_low_dbm);
     read_parameter("splitter_loss_db", splitter_loss_db);
     read_parameter("combiner_loss_db", combiner_loss_db);
+    read_parameter("reference_dbm", reference_dbm);
     if (missing != 0) $fatal(1, "model: %0d parameters missing", missing);
+    sweep_start_dbm = reference_dbm + mw_to_dbm(Branches) + splitter_loss_db;
 
     // branch laws
-    smoothness_high = clip_smoothness(dbm_to_mw(psat_high_dbm), dbm_to_mw(p3db_high_dbm));
-    smoothness_low = clip_smoothness(dbm_to_mw(psat_low_dbm), dbm_to_mw(p3db_low_dbm));
+    smoothness_high = clip_smoothness(dbm_to_mw(gain_high_db), dbm_to_mw(psat_high_dbm),
+                                      dbm_to_mw(p3db_high_dbm), dbm_to_mw(reference_dbm));
+    smoothness_low = clip_smoothness(dbm_to_mw(gain_low_db), dbm_to_mw(psat_low_dbm),
+                                     dbm_to_mw(p3db_low_dbm), dbm_to_mw(reference_dbm));
     if (smoothness_high <= 0.0 || smoothness_low <= 0.0)
       $fatal(1, "model: no clipping law passes through p3db below psat");
 
@@ -108,10 +118,8 @@ module amplifier;
 
     $display("smoothness_high = %.4f", smoothness_high);
     $display("smoothness_low = %.4f", smoothness_low);
-    $display("branch_op1db_model_high_dbm = %.4f",
-             mw_to_dbm(dbm_to_mw(psat_high_dbm) * compressed_fraction(smoothness_high, 1.0)));
-    $display("branch_op1db_model_low_dbm = %.4f",
-             mw_to_dbm(dbm_to_mw(psat_low_dbm) * compressed_fraction(smoothness_low, 1.0)));
+    $display("branch_op1db_model_high_dbm = %.4f", branch_op1db(gain_high_db, psat_high_dbm, smoothness_high));
+    $display("branch_op1db_model_low_dbm = %.4f", branch_op1db(gain_low_db, psat_low_dbm, smoothness_low));
     $display("gain_high_db = %.4f", gain_high);
     $display("gain_low_db = %.4f", gain_low);
     $display("op1db_high_dbm = %.4f", op1db_high);

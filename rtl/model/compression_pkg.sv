@@ -40,33 +40,37 @@ package compression_pkg;
     return psat_mw * (0.25 * Pi * fundamental(amplitude, smoothness)) ** 2;
   endfunction
 
-  // Output power, over psat, at which the gain has dropped by drop_db
-  function automatic real compressed_fraction(real smoothness, real drop_db);
+  // Output power at which the gain has dropped by drop_db below its value at the reference
+  // input. The branch bench reads its small-signal gain at its first step, where a soft law
+  // has already lost a little gain, so the model reads its own gain at the same drive.
+  function automatic real compressed_out(real gain, real psat_mw, real smoothness, real reference_mw,
+                                         real drop_db);
     real target, low, high, middle;
-    target = 10.0 ** (-drop_db / 20.0);
-    low = $ln(1.0e-3);
-    high = $ln(1.0e4);
-    repeat (80) begin
+    target = branch_out(gain * reference_mw, psat_mw, smoothness) / reference_mw * 10.0 ** (-drop_db / 10.0);
+    low = $ln(reference_mw);
+    high = low + $ln(1.0e8);
+    repeat (60) begin
       middle = 0.5 * (low + high);
-      if (fundamental($exp(middle), smoothness) / $exp(middle) > target) low = middle;
+      if (branch_out(gain * $exp(middle), psat_mw, smoothness) / $exp(middle) > target) low = middle;
       else high = middle;
     end
-    return (0.25 * Pi * fundamental($exp(0.5 * (low + high)), smoothness)) ** 2;
+    return branch_out(gain * $exp(0.5 * (low + high)), psat_mw, smoothness);
   endfunction
 
-  // Smoothness that puts the 3-dB point at p3db. The fraction rises with the smoothness, so
-  // a bisection on its logarithm is enough. Returns 0 when no smoothness in range fits.
-  function automatic real clip_smoothness(real psat_mw, real p3db_mw);
-    real target, low, high, middle;
-    target = p3db_mw / psat_mw;
+  // Smoothness that puts the 3-dB point at p3db. That point rises towards psat as the
+  // smoothness grows, so a bisection on its logarithm is enough. Returns 0 when no
+  // smoothness in range fits.
+  function automatic real clip_smoothness(real gain, real psat_mw, real p3db_mw, real reference_mw);
+    real low, high, middle;
     low = $ln(0.2);
     high = $ln(20.0);
-    if (!(target > 0.0 && target < 1.0)) return 0.0;
-    if (compressed_fraction($exp(low), 3.0) > target || compressed_fraction($exp(high), 3.0) < target)
+    if (!(p3db_mw > 0.0 && p3db_mw < psat_mw)) return 0.0;
+    if (compressed_out(gain, psat_mw, $exp(low), reference_mw, 3.0) > p3db_mw ||
+        compressed_out(gain, psat_mw, $exp(high), reference_mw, 3.0) < p3db_mw)
       return 0.0;
-    repeat (50) begin
+    repeat (40) begin
       middle = 0.5 * (low + high);
-      if (compressed_fraction($exp(middle), 3.0) < target) low = middle;
+      if (compressed_out(gain, psat_mw, $exp(middle), reference_mw, 3.0) < p3db_mw) low = middle;
       else high = middle;
     end
     return $exp(0.5 * (low + high));
