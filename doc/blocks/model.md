@@ -54,7 +54,7 @@ The combiner loss used is the dissipative one. The branch run already delivers i
 
 ## Bench
 
-The `model` bench is a command bench (benches/model.py) that lists the branch and passive cells, so signoff's netlist carries the extracted pa_core and the schematics of the rest. Every run folder holds the decks, logs and waveforms, and cells.spice begins with "pa_core, extracted by Magic". The bench prints a note when the PA cell is a schematic.
+The `model` bench is a command bench (benches/model.py) that lists the branch and passive cells, so signoff's netlist carries the extracted pa_core and the schematics of the rest. Every run folder holds the decks, logs and waveforms, and its cells.spice carries pa_core under the heading "pa_core, extracted by Magic". The bench prints a note when the PA cell is a schematic.
 
 1. benches/model_passives.sp runs the splitter and the combiner at 83.5 GHz.
 2. benches/model_branch.sp runs the branch in each range, loaded by the combiner exactly as the branch bench does, with 16 power steps of 12 cycles from -32 to +1 dBm and a 0.5 ps time step limit.
@@ -88,7 +88,7 @@ Runs of commit 3c29336 with `signoff sim signoff/eband_pa.toml model --corner tt
 | ff_0c | 8.73 | 8.24 | 0.49 | 0.90 | 12.03 | 4.98 | 16.46 | 2.37 | 2.24 | 51.5 |
 | ff_85c | 8.13 | 7.26 | 0.87 | 1.14 | 11.05 | 3.50 | 16.40 | 2.37 | 2.24 | 45.6 |
 
-Every row is met at every corner (op1db_high at least 8 dBm, op1db_low at least 2 dBm, model_agreement at most 1 dB, and the stretch psat of 12.5 dBm at tt). The tightest are op1db_low at ss_85c (0.17 dB of margin) and model_agreement at ff_85c (0.13 dB). The CPU time was read with two runs at once on a machine that other jobs kept busy, and the two branch runs take about 18 s each of it at ss_0c.
+Every row is met at every corner (op1db_high at least 8 dBm, op1db_low at least 2 dBm, model_agreement at most 1 dB, and the stretch psat of 12.5 dBm at tt). The tightest are op1db_low at ss_85c (0.17 dB of margin) and model_agreement at ff_85c (0.13 dB). The CPU time was read with two runs at once on a machine that other jobs kept busy, and the two branch runs take about 18 s each of it at ss_0c. A run at tt alone took 38.2 s with the same figures (commit bbdc26e, `signoff sim signoff/eband_pa.toml model --corner tt --samples 0`).
 
 In the low range the branch compresses early and then keeps gaining output as the drive rises, up to nearly the high range's psat, and a one-parameter law through psat and p3db cannot follow both parts. There the model's branch 1-dB point lies 0.85 to 1.26 dB below the transistor's, so op1db_low is pessimistic by about that much. No row holds the low-range agreement.
 
