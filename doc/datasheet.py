@@ -200,11 +200,11 @@ def branch_curves(runs):
 def model_curves(runs):
     curves = {}
     for corner in CORNERS:
-        path = runs / "model" / corner / "model_sweep.dat"
+        path = runs / "model" / corner / "amplifier_curve.txt"
         if not path.is_file():
             raise DatasheetError(f"missing {path}")
         try:
-            table = np.loadtxt(path, comments="#")
+            table = np.loadtxt(path, skiprows=1)
         except ValueError:
             raise DatasheetError(f"garbled {path}") from None
         if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
@@ -219,15 +219,19 @@ def plot_power(branch, model, folder):
         left.plot(pin, pout, label=f"branch {corner}")
         right.plot(pin, pout - pin, label=f"branch {corner}")
     for corner, table in model.items():
-        style = "--" if corner != "tt" else "-."
-        left.plot(table[:, 0], table[:, 1], style, label=f"amplifier {corner}")
-        right.plot(table[:, 0], table[:, 1] - table[:, 0], style, label=f"amplifier {corner}")
+        left.plot(table[:, 0], table[:, 1], "--", label=f"amplifier {corner}")
+        right.plot(table[:, 0], table[:, 1] - table[:, 0], "--", label=f"amplifier {corner}")
+    low = model["tt"]
+    left.plot(low[:, 0], low[:, 2], ":", color="k", label="amplifier tt, low range")
+    right.plot(low[:, 0], low[:, 2] - low[:, 0], ":", color="k", label="amplifier tt, low range")
     left.set_xlabel("available input power (dBm)")
     left.set_ylabel("output power (dBm)")
     right.set_xlabel("available input power (dBm)")
     right.set_ylabel("gain (dB)")
     for axes in (left, right):
+        axes.set_xlim(-33, 5)
         axes.grid(True, alpha=0.3)
+    right.set_ylim(0, 40)
     right.legend(fontsize=6, ncol=2)
     return save(figure, folder, "power_gain.png")
 
@@ -445,7 +449,7 @@ The drawn PA cell alone (its own configuration, the extracted layout):
 
 ## Curves
 
-Output power and gain against available input power at 83.5 GHz, high range: each branch (driver and extracted PA cell into the combiner's port impedance) from the branch bench, and the whole amplifier from the model.
+Output power and gain against available input power at 83.5 GHz, high range: each branch (driver and extracted PA cell into the combiner's port impedance) from the branch bench, and the whole amplifier from the model (also the low range at tt). The branch's input is its own 100 ohm differential port, the amplifier's is rfin.
 
 ![power and gain](datasheet/power_gain.png)
 
