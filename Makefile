@@ -13,7 +13,7 @@ CROSSED_JOBS ?= 6
 TRIM_CORNERS := tt ss_85c ff_85c
 TRIM_JOBS ?= 2
 
-.PHONY: all cosim layout layout-png sim test check pending clean crossed crossed-one power-up slow-ramp trim-mismatch trim-crossed
+.PHONY: all cosim layout layout-png sim test check datasheet pending clean crossed crossed-one power-up slow-ramp trim-mismatch trim-crossed
 
 all: cosim layout
 
@@ -57,10 +57,18 @@ check: all test
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	echo "== datasheet"; \
+	$(MAKE) --no-print-directory datasheet DATASHEET_OUT=build/datasheet || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "== unit tests"; \
 	tail -n 1 build/unit_tests.log; \
 	exit $$status
+
+# Datasheet from the last signoff run of both configurations; doc/ holds the one of the sign-off run
+DATASHEET_OUT ?= doc
+DATASHEET_RUN ?= run of make check at commit $(shell git rev-parse --short HEAD 2>/dev/null)
+datasheet:
+	python3 doc/datasheet.py --run "$(DATASHEET_RUN)" --out $(DATASHEET_OUT)
 
 pending:
 	@echo "== signoff/pending"

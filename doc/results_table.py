@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "eband_pa.limits.toml"
 OWN = ROOT / "signoff" / "eband_pa.toml"
 DRAWN_CELL_BENCHES = {"system", "sparam", "branch", "kick"}
+OTHER_SOURCES = {"model": "model, from runs with the PA cell extracted", "logic": "RTL", "flow": "routed netlist"}
 VALUES = ROOT / "build" / "signoff" / "eband_pa" / "spec" / "values.csv"
 
 
@@ -60,8 +61,9 @@ def main():
         if row.get("stretch"):
             status += " (stretch)"
         # signoff marks a run "schematic" while any block in it is, so name the drawn cell apart
-        source = netlist
-        if row["figure"].split(".")[0] in DRAWN_CELL_BENCHES:
+        bench = row["figure"].split(".")[0]
+        source = OTHER_SOURCES.get(bench, netlist)
+        if bench in DRAWN_CELL_BENCHES:
             source = f"{netlist}, PA cell extracted"
         print(f"| {name} | {limit_text(row)} | {unit} | {typical_text} | {value:.4g} ({where}) | {status} | {source} |")
     return 0
