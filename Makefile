@@ -127,3 +127,8 @@ trim-crossed: all
 	  | sed -E 's/^trimdc ([a-z0-9_]+):.*trim_code=([0-9]+).*tail_error_pct=([0-9.]+)\.\.([0-9.]+).*/\1 code \2, tail error \3 to \4 %/' \
 	  | tee build/trim_crossed/summary.txt
 	@test $$(grep -c -E '^[a-z0-9_]+ code [0-9]+,' build/trim_crossed/summary.txt) -eq $(words $(CROSSED)) || { echo "make trim-crossed: a corner gave no value"; exit 1; }
+
+# Trim controller through Yosys and the OpenROAD flow, with its timing and violations (build/flow)
+.PHONY: flow
+flow:
+	bash flow/run.sh
