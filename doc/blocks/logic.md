@@ -72,3 +72,58 @@ Note that the bridges take their levels from the vdig of the corner, not from th
 The recorded power-up run (`make power-up` at commit f950399, with the first circuit's analog cells, in which enable did not yet switch the replica and the comparator) brings vcc up first and vdig from 1.0 to 1.2 us, with trim_start tied to vdig and the clock running throughout. por_n was released 0.44 us after vdig passed 0.9 V, and the search ended at code 6 about 2.1 us later. A dip of vdig to 0.5 V from 5.0 to 5.3 us pulled por_n low and returned the code to 6 with done low, and the second search after the dip again ended at code 6. enable rose exactly twice. The description of the recorded power-up runs gives the whole timeline, and also the slow-ramp run, in which the search ran once.
 
 The logic bench (Verilator self-checking bench) and the Icarus reset test are not built yet, and the controller has not been taken through Yosys and the OpenROAD flow.
+
+## Synthesis and layout
+
+We take the controller through Yosys and the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2, sg13g2_stdcell) to show that it closes timing and routes clean as standard cells. flow/run.sh does the whole job and is what both `make flow` and the flow bench run. It reads rtl/trim_sar.sv through the read_slang frontend built into Yosys, runs the flow from synthesis to the finished layout, checks the GDS with the kit's KLayout DRC deck (sg13g2_minimal) and times the routed design at both corners. Everything it writes goes under build/flow.
+
+The flow repairs setup and hold at the slow and the fast corner in one session. These settings in flow/config.mk differ from the platform's defaults:
+
+| setting | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog through read_slang |
+| CORNERS | slow fast | sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C, so that hold is repaired at the fast corner |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.6 | |
+| PLACE_PINS_ARGS | top and bottom edges only | a Metal3 pin beside the ring's via stacks cost minutes of routing (see the note on the pin beside the ring) |
+| CTS_CLUSTER_SIZE | 8 | Liberty's fanout limit of 8 binds the clock tree's leaves too |
+| CTS_BUF_DISTANCE | 100 um | the same limit at the root |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decaps, placed before detailed routing (PRE_DETAIL_ROUTE_TCL) |
+| NUM_CORES | 1 | |
+
+### Constraints
+
+The trim clock runs at 10 MHz, but flow/trim_sar.sdc constrains it at 50 MHz (20 ns), so the datasheet can give a clock range up to 50 MHz. It adds 0.2 ns of setup and 0.05 ns of hold uncertainty and a 5% derate, early and late, on every cell and net. The flow repairs with the same SDC.
+
+trim_start, ready and cmp are asynchronous and each lands on the first stage of its synchroniser, and por_n is the asynchronous reset. These four pins get a bound of 10 ns to their registers (set_max_delay -ignore_clock_latency) and no hold or removal check. The release of por_n is not synchronised inside the controller. This is safe because run stays low for two clocks after the release, and while run is low every register is loaded with its reset value, so a register that leaves reset one edge after another changes nothing.
+
+code, done and enable each drive one sg13g2_buf_2 (2.6 fF) and its wire, modelled as a 10 fF load. They get an output delay of half a period, which leaves 10 ns for the path from the clock pin. The bias and the comparator have two clocks after each code change in any case. The inputs are driven by sg13g2_buf_1, as in the trim_logic wrapper.
+
+### Timing and violations
+
+The bench reads the finished design (6_final.odb with the flow's extracted parasitics, 6_final.spef) into OpenROAD with one Liberty corner loaded at a time and times it against the project's SDC. It fails if check_setup finds an unconstrained endpoint or an input without a delay, or if a slew, capacitance or fanout limit is broken. It prints the worst setup and hold slack of the two corners, and as violations the sum of the detailed router's DRC violations (5_route_drc.rpt), the errors of the KLayout DRC of the final GDS and the net violations of check_antennas. A step that stops, or a figure that cannot be read, makes the bench fail.
+
+The KLayout DRC leaves out the density rules (densityRules=false). They are judged on the whole chip after its fill, and a block of logic alone fails every one of them. Note that the deck with density rules gives 15 errors on the final GDS of the run below, exactly one for each density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), and no other error.
+
+Figures of `signoff sim signoff/eband_pa.toml flow` at commit 0d35db0:
+
+| figure | slow | fast | bench figure |
+|---|---|---|---|
+| worst setup slack | 8.794 ns | 9.385 ns | setup_slack_ns = 8.794 |
+| worst hold slack | 0.420 ns | 0.146 ns | hold_slack_ns = 0.146 |
+| routing DRC, final DRC, antenna violations | 0, 0, 0 | | violations = 0 |
+
+At both corners the worst setup path runs from start_sync[1] to the enable output against its 10 ns output budget, and the worst hold path from ready_sync[1] to done. Three hold buffers were inserted after the clock tree. The run took 133 s of wall time and 139 s of CPU time on one thread (117 s user, 21 s system). Global routing took 18 s and detailed routing 34 s of it.
+
+| cells | count | area (um2) |
+|---|---|---|
+| registers (sg13g2_dfrbpq_1) | 17 | 832.8 |
+| logic gates | 48 | 495.3 |
+| inverters | 6 | 34.5 |
+| timing repair and port buffers | 19 | 165.1 |
+| clock tree (5 buffers, 3 inverters) | 8 | 61.7 |
+| total | 98 | 1589.4 |
+
+The core is 3861 um2 (41% used, with 647 fill cells) and the die 99.44 um square, most of its margin taken by the platform's power ring (CORE_MARGIN of 17.5 um).
