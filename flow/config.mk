@@ -15,8 +15,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
 # Floorplan
-# Pins stay off the left and right edges, where the Metal1 rails climb to the ring through Metal3 pads that
-# a Metal3 pin beside them cannot clear.
+# Pins stay off the left and right edges. A Metal3 pin there can land beside a rail's via stack to the
+# ring, and the router then spends minutes on one spacing violation.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
@@ -25,7 +25,7 @@ export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Tracks on the cells' grid, and a lighter layer adjustment for the global router
+# Tracks on the cells' grid, and a layer adjustment of 0.3 for the global router
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
