@@ -140,3 +140,8 @@ trim-crossed: all
 .PHONY: logic
 logic:
 	bash benches/logic.sh
+
+# Trim controller through Yosys and the OpenROAD flow, with its timing and violations (build/flow)
+.PHONY: flow
+flow:
+	bash flow/run.sh
