@@ -1,6 +1,6 @@
 # E-band power amplifier on IHP SG13G2
 
-This is a differential, transformer-combined power amplifier for the transmit path of an 81 to 86 GHz backhaul radio, built at transistor level on IHP SG13G2. A 50 ohm single-ended input is split four ways by transformers, amplified in four identical branches of a cascode driver and a cascode PA cell on npn13G2, and combined again into a 50 ohm single-ended output. The PA tail currents are trimmed at power-up by a 4-bit successive-approximation search that compares a half-size replica of the PA cell with a reference current. A range pin halves the PA tails for a low output range. The PA cell is drawn (layout/pa_core.py), and every bench that holds one simulates its extracted netlist.
+This is a differential, transformer-combined power amplifier for the transmit path of an 81 to 86 GHz backhaul radio, built at transistor level on IHP SG13G2. A 50 ohm single-ended input is split four ways by transformers, amplified in four identical branches of a cascode driver and a cascode PA cell on npn13G2, and combined again into a 50 ohm single-ended output. The PA tail currents are trimmed at power-up by a 4-bit successive-approximation search that compares a half-size replica of the PA cell with a reference current. A range pin halves the PA tails for a low output range. The PA cell is drawn (layout/pa_core.py), and every bench that holds one simulates its extracted netlist. A real-number SystemVerilog model (rtl/model/) predicts the whole amplifier's compression from short transistor runs of one branch and the passives' losses, and also holds the trim loop around which the controller's self-checking bench runs. The controller is taken through Yosys and the kit's OpenROAD flow. doc/datasheet.md gives every figure with its limit, margin and source.
 
 ```
              splitter                  four branches                   combiner
@@ -104,6 +104,9 @@ These targets run outside CI and their results are recorded:
 | `make slow-ramp` | the system on a 1 ms vcc ramp with trim_start high | doc/recorded_runs.md |
 | `make crossed` | every bench once at twelve corners that cross the supply and the passives against the transistors (corners/crossed.toml) | doc/corners.md |
 | `make layout-png` | the picture of the drawn PA cell, doc/pa_core_layout.png | |
+| `make logic` | the logic bench alone, into build/logic | |
+| `make flow` | the trim controller through Yosys and the OpenROAD flow, into build/flow | |
+| `make datasheet` | doc/datasheet.md and its plots from the last `make check` (`make check` itself writes them to build/datasheet) | |
 
 ## Tools
 
@@ -115,7 +118,10 @@ These targets run outside CI and their results are recorded:
 | KLayout with its Python module | draws the PA cell (layout/pa_core.py) |
 | Magic and netgen | extraction and LVS of the PA cell, run by signoff |
 | signoff | the project's sign-off: runs the benches at every corner and holds each figure to its limit |
+| Icarus Verilog | the amplifier model and the reset test of the trim controller |
+| Yosys (read_slang) and OpenROAD-flow-scripts under $FLOW_HOME | synthesis and layout of the trim controller on sg13g2_stdcell |
 | python3 with numpy | the measurements in meas/ and their tests |
+| matplotlib | the datasheet's plots; .ci/run installs it from the package registry when python3 lacks it |
 | make | the build |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make check` prints.
@@ -129,8 +135,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | benches/ | ngspice decks, one for each bench of the configuration |
 | meas/ | measurements run after a deck: compression, S-parameters, tail currents, kick ring-down |
 | rtl/ | the trim controller in SystemVerilog and its cosimulation wrapper |
+| rtl/model/ | the real-number model of the amplifier's compression and of the trim loop |
+| tb/ | the controller's self-checking Verilator bench and its Icarus reset test |
+| flow/ | the ORFS configuration, constraints and script of the trim controller |
 | layout/ | the klayout.db script that draws the PA cell |
 | signoff/ | the configurations (the whole amplifier, and the drawn PA cell alone), the locked limits and the pending list |
 | corners/ | the crossed corners and the DC trim mismatch configuration, run outside CI |
-| tests/ | unit tests of meas/ (`python3 tests/run.py`), their cases, and the planted faults |
-| doc/ | block descriptions, the crossed corners, the design review table and the notes on design failures |
+| tests/ | unit tests of meas/, the model bench and the datasheet script (`python3 tests/run.py`), their cases, and the planted faults |
+| doc/ | the datasheet and its script, block descriptions, the crossed corners, the design review table and the notes on design failures |
