@@ -11,7 +11,7 @@ make trim-mismatch                                                    # the thre
 signoff sim corners/trim_mismatch.toml trimdc --corner ss_85c --samples 0   # one run without mismatch
 ```
 
-`make trim-mismatch` runs each corner with its samples (`TRIM_JOBS`, default 2, sets the ngspice runs at a time) and once without mismatch, and writes build/trim_mismatch/summary.txt. The low-range offset in that summary is the mean low-range error of the four cells less the mean high-range error, from the run without mismatch. The target fails when a corner gives no value or misses its row. With the schematic PA cell a run took about 40 s at tt and 60 s at 85 C on one thread, and the whole target about 30 minutes with two jobs. With the extracted cell the runs without mismatch at commit e518f5c took 4 to 8 minutes each, with other jobs on the machine.
+`make trim-mismatch` runs each corner with its samples (`TRIM_JOBS`, default 2, sets the ngspice runs at a time) and once without mismatch, and writes build/trim_mismatch/summary.txt. The low-range offset in that summary is the mean low-range error of the four cells less the mean high-range error, from the run without mismatch. The target fails when a corner gives no value or misses its row. With the schematic PA cell a run took about 40 s at tt and 60 s at 85 C on one thread, and the whole target about 30 minutes with two jobs. With the extracted cell the runs without mismatch at commit e518f5c took 4 to 8 minutes each, with other jobs on the machine. Since commit 301e43b the deck's operating points go straight to gmin stepping (noopiter), and a run takes one to three minutes.
 
 ## Results
 
@@ -27,7 +27,19 @@ The low range takes 8 of the 18 PMOS units of the high-range ibias and two units
 
 The codes are those of the 10/18 share at commit d5f09db, because the high range did not change. The untrimmed and high-range figures moved by up to 1.4 points against that commit. The deck has simulated the drawn and extracted PA cell since then, the only change in its circuit apart from the low range. With the 10/18 share the offsets were +2.99% at ss_85c and -3.02% at ff_85c (schematic PA cell).
 
-`make trim-mismatch` was not run on this circuit. At 4 to 8 minutes a run, the 60 mismatch runs of the three corners need several hours with two jobs. The worst of 160 values with the PTAT share is therefore still open at all three corners.
+### With the PTAT share
+
+`make trim-mismatch TRIM_JOBS=3` at commit 301e43b (the circuit of e518f5c, extracted PA cell) took 50 minutes for the 63 runs, with other jobs on the machine. Its summary is kept in doc/records/trim_mismatch.txt.
+
+| corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
+|---|---|---|---|---|---|---|
+| tt | 5.69% | sample 7, low range | 5.36% | 5.69% | 0 | 5 to 8 |
+| ss_85c | 6.66% | sample 15, low range | 5.17% | 6.66% | 2 | 11 to 14 |
+| ff_85c | 7.85% | sample 7, low range | 6.80% | 7.85% | 6 | 3 to 6 |
+
+The PTAT share did its job on the systematic part. Without mismatch the low-range offsets are -0.15%, +0.36% and +0.50%, against +2.99% and -3.02% at the hot corners with the fixed share. What is left is random, and it is common to the four cells of a sample. In the worst run at ff_85c the search ends at code 6 (code 4 without mismatch), the replica sits 2.1% above its target and every cell is 5.6 to 6.8% high in the high range and 5.9 to 7.9% high in the low range. Over the 20 samples the mean high-range error of the four cells has a spread (one sigma) of 1.6% at tt, 1.3% at ss_85c and 2.1% at ff_85c, and it is also shifted up, to +1.3%, +1.9% and +1.6% on average, against +0.3%, +0.2% and +1.3% without mismatch. The replica's own error stays centred (-0.1%, +0.6% and +0.1% on average). So the loop trims the replica well, and the error that remains is the mismatch between the replica and the PA cells' common bias path, with the low range adding its own share on top.
+
+This is the third construction recorded here (the 10 of 18 share at f29deea and d5f09db, and the PTAT share), and none holds 6% at ss_85c and ff_85c over 20 samples. The next step is a larger replica and a matched distribution of the replica's ibias beside the PA cells' (the replica's spread scales as one over the square root of its units), and a recentring of the threshold by the mean shift. Neither was tried, so the row stays on the pending list (trim_mismatch_corners) with these figures. The locked row, tail_trim_mismatch, holds at tt in CI.
 
 ### Before the PTAT share
 
