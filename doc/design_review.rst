@@ -4,9 +4,8 @@ Design review
 The plan was read before any design work by reviewers who had no part in it
 and who worked concrete cases through it by hand. Each row below is one fault
 they could show, with the case that fails, how bad it is, what we changed and
-the run that must show the change works. Rows marked with a pending key are
-covered by a bench or part that is not built yet; the key is on the pending
-list.
+the run that must show the change works. A row marked with a pending key is
+not yet shown by its run; the key is on the pending list with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +58,8 @@ list.
      - The driver core sees 200 ohm differential, stepped down to the
        100 ohm port. The model takes gain, saturation and the 3-dB point of
        each corner's branch run.
-     - row model_agreement (pending key model), branch bench figures
-       gain_db, p3db_dbm and psat_dbm
+     - row model_agreement at every corner (model bench), branch bench
+       figures gain_db, p3db_dbm and psat_dbm
    * - mu from the two-port cannot see a cascode common-mode oscillation or
        an anti-phase mode between two branches on one transformer. An
        undamped 1 pF base bypass with 25 pH resonates near 32 GHz.
@@ -77,7 +76,7 @@ list.
        on vdig. The controller holds code 6 until ready has been high for
        a short hold (4 clocks since the enable switch), starts on the level
        of trim_start and returns to code 6 when a search is cut short.
-     - system bench power-up, pending keys logic_bench and logic_reset
+     - system bench power-up, rows logic_bench and logic_reset
    * - Avalanche at ff_85c reverses the cascode base current (about 22 uA
        against 7 uA of base current).
      - minor
@@ -129,8 +128,8 @@ cases below.
      - A power-on reset cell on vdig (cells/por.sp) holds por_n low until
        vdig has been above about 0.9 V for about 0.4 us, and again after a
        dip, and resets the controller asynchronously.
-     - make power-up (doc/recorded_runs.md); logic_reset (pending key
-       logic_bench)
+     - make power-up (doc/recorded_runs.md); rows logic_reset and
+       logic_bench (power-up cases with random registers)
    * - The PA mirrors' input current was missing from the DC power budget.
      - serious
      - Each PA mirror input is now tail/16, the driver's likewise, and
@@ -204,8 +203,8 @@ cases below.
      - serious
      - cmp is sampled two clocks after the trial bit is set and the bit is
        decided two clocks later, four clocks a bit.
-     - the system bench's trim_code against the DC search; the logic bench
-       (pending key logic_bench)
+     - the system bench's trim_code against the DC search; row logic_bench
+       (switch point swept with cmp lagging 1.5 clocks)
    * - With N = 8 and a low-range ratio exact at tt, the low-range tail
        keeps a systematic offset of about +3% at ss_85c and -3% at ff_85c,
        which adds to the mismatch at those corners.
@@ -215,7 +214,8 @@ cases below.
        falls with wcs rsil and rises with bcs. Its offset is under 0.6%
        at the five corners without mismatch.
      - the DC mismatch run (doc/trim_mismatch.md), row tail_trim at every
-       corner
+       corner. The mismatch runs at ss_85c and ff_85c still miss 6% (6.66%
+       and 7.85%, pending key trim_mismatch_corners)
    * - The system bench makes 27 of the CI runs, and 80% of its time points
        sit at clock edges. Fewer clocks alone leave CI near 30 minutes and
        near the limit on a 2-core machine.
@@ -236,12 +236,12 @@ cases below.
      - minor
      - None needed for the rows, because the range is changed between
        bursts. The settling time is stated in the datasheet.
-     - the system bench's waveforms at tt; the datasheet (pending key
-       datasheet)
+     - the system bench's range_settle_ns at every corner; the datasheet
    * - At saturation the PA cascode sees 2.2 V collector to emitter at tt,
        above BVCEO, and nothing in the specification limits the drive.
      - minor
      - The datasheet states the peak against input power at ff_0c, the
        cascode base impedance that makes it tolerable, and the largest
        input power for a stated peak.
-     - stretch row vce_peak; the datasheet (pending key datasheet)
+     - stretch row vce_peak; the datasheet (peak against input power at
+       ff_0c from the branch bench)
