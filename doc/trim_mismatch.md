@@ -37,9 +37,9 @@ The codes are those of the 10/18 share at commit d5f09db, because the high range
 | ss_85c | 6.66% | sample 15, low range | 5.17% | 6.66% | 2 | 11 to 14 |
 | ff_85c | 7.85% | sample 7, low range | 6.80% | 7.85% | 6 | 3 to 6 |
 
-The PTAT share did its job on the systematic part. Without mismatch the low-range offsets are -0.15%, +0.36% and +0.50%, against +2.99% and -3.02% at the hot corners with the fixed share. What is left is random, and it is common to the four cells of a sample. In the worst run at ff_85c the search ends at code 6 (code 4 without mismatch), the replica sits 2.1% above its target and every cell is 5.6 to 6.8% high in the high range and 5.9 to 7.9% high in the low range. Over the 20 samples the mean high-range error of the four cells has a spread (one sigma) of 1.6% at tt, 1.3% at ss_85c and 2.1% at ff_85c, and it is also shifted up, to +1.3%, +1.9% and +1.6% on average, against +0.3%, +0.2% and +1.3% without mismatch. The replica's own error stays centred (-0.1%, +0.6% and +0.1% on average). So the loop trims the replica well, and the error that remains is the mismatch between the replica and the PA cells' common bias path, with the low range adding its own share on top.
+The PTAT share did its job on the systematic part. Without mismatch the low-range offsets are -0.15%, +0.36% and +0.50%, against +2.99% and -3.02% at the hot corners with the fixed share. What is left is random, and it is common to the four cells of a sample. In the worst run at ff_85c the search ends at code 6 (code 4 without mismatch), the replica sits 2.1% above its target and every cell is 5.6 to 6.8% high in the high range and 5.9 to 7.9% high in the low range. Over the 20 samples the mean high-range error of the four cells has a spread (one sigma) of 1.6% at tt, 1.3% at ss_85c and 2.1% at ff_85c, and it is also shifted up, to +1.3%, +1.9% and +1.6% on average, against +0.3%, +0.2% and +1.3% without mismatch. The replica's own error stays centred (-0.1%, +0.6% and +0.1% on average). So the loop trims the replica well, and the error that remains is the mismatch between the replica and the PA cells' common bias path, with the low range adding its own share on top. Part of each spread is the search's own quantisation. One LSB is 1/30 of the target, so a search that is centred by its half-LSB threshold leaves an error spread evenly over ±1.67%, which is 0.96% at one sigma. The replica's spread of 0.8 to 1.4% is mostly that, and it is inside the cells' 1.3 to 2.1% too.
 
-This is the third construction recorded here (the 10 of 18 share at f29deea and d5f09db, and the PTAT share), and none holds 6% at ss_85c and ff_85c over 20 samples. The next step is a larger replica and a matched distribution of the replica's ibias beside the PA cells' (the replica's spread scales as one over the square root of its units), and a recentring of the threshold by the mean shift. Neither was tried, so the row stays on the pending list (trim_mismatch_corners) with these figures. The locked row, tail_trim_mismatch, holds at tt in CI.
+This is the third construction recorded here (the 10 of 18 share at f29deea and d5f09db, and the PTAT share), and none holds 6% at ss_85c and ff_85c over 20 samples. The next steps are a fifth DAC bit, which halves the quantisation, a larger replica with its ibias units placed beside the PA cells' (the replica's spread scales as one over the square root of its units), and a recentring of the threshold by the mean shift. Neither was tried, so the row stays on the pending list (trim_mismatch_corners) with these figures. The locked row, tail_trim_mismatch, holds at tt in CI.
 
 ### Before the PTAT share
 
