@@ -21,7 +21,9 @@ F0 = 83.5e9
 RSOURCE = 100.0
 CYCLES = 12
 WINDOW = 4
-TIMESTEP = "0.5p"
+# The branch bench's step limit. With 0.5 ps the low-range run at ff_85c stopped on
+# "Timestep too small" once the combiner's output resonator was mis-sized.
+TIMESTEP = "0.25p"
 
 # Available power of each step in dBm. The first step is the small-signal reference and the
 # top matches the branch bench. The 1.5 dB steps span the 1-dB and 3-dB points of both

@@ -57,7 +57,7 @@ The combiner loss used is the dissipative one. The branch run already delivers i
 The `model` bench is a command bench (benches/model.py) that lists the branch and passive cells, so signoff's netlist carries the extracted pa_core and the schematics of the rest. Every run folder holds the decks, logs and waveforms, and its cells.spice carries pa_core under the heading "pa_core, extracted by Magic". The bench prints a note when the PA cell is a schematic.
 
 1. benches/model_passives.sp runs the splitter and the combiner at 83.5 GHz.
-2. benches/model_branch.sp runs the branch in each range, loaded by the combiner exactly as the branch bench does, with 16 power steps of 12 cycles from -32 to +1 dBm and a 0.5 ps time step limit.
+2. benches/model_branch.sp runs the branch in each range, loaded by the combiner exactly as the branch bench does, with 16 power steps of 12 cycles from -32 to +1 dBm and the branch bench's 0.25 ps time step limit.
 3. meas/model_fit.py takes gain, 1-dB, 3-dB and largest output from each run.
 4. Icarus compiles the model and runs it with those parameters.
 
