@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import compression, tails  # noqa: E402
+from meas import compression, tails, wrdata  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -98,19 +98,10 @@ def need(figures, name, where):
 
 
 def read_sparam(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"missing {path}")
-    try:
-        table = np.loadtxt(path, skiprows=1)
-    except ValueError:
-        raise DatasheetError(f"garbled {path}") from None
-    if table.ndim != 2 or table.shape[1] != 9 or not np.all(np.isfinite(table)):
-        raise DatasheetError(f"garbled {path}")
-    frequency = table[:, 0]
-    s11 = table[:, 1] + 1j * table[:, 2]
-    s21 = table[:, 3] + 1j * table[:, 4]
-    return frequency, s11, s21
+    frequency, vectors = wrdata.read_wrdata(path)
+    if "s_1_1" not in vectors or "s_2_1" not in vectors:
+        raise DatasheetError(f"{path} lacks s_1_1 or s_2_1")
+    return frequency, vectors["s_1_1"], vectors["s_2_1"]
 
 
 # Table of rows
@@ -315,7 +306,7 @@ def main(argv):
 
     try:
         return build(args)
-    except (DatasheetError, compression.MeasurementError, tails.MeasurementError, OSError, ValueError) as error:
+    except (DatasheetError, compression.MeasurementError, wrdata.MeasurementError, OSError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 

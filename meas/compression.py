@@ -19,11 +19,12 @@ class MeasurementError(Exception):
     pass
 
 
-def read_meta(path):
+def read_key_values(path, keys):
+    """Lines 'key number'; every key asked for must be there and finite."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasurementError(f"missing {path}")
-    meta = {}
+    values = {}
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
@@ -31,14 +32,19 @@ def read_meta(path):
         if len(fields) != 2:
             raise MeasurementError(f"garbled line in {path}: {line!r}")
         try:
-            meta[fields[0]] = float(fields[1])
+            values[fields[0]] = float(fields[1])
         except ValueError:
             raise MeasurementError(f"garbled value in {path}: {line!r}") from None
-    missing = [key for key in META_KEYS if key not in meta]
+    missing = [key for key in keys if key not in values]
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in meta.values()):
+    if not all(math.isfinite(value) for value in values.values()):
         raise MeasurementError(f"non-finite value in {path}")
+    return values
+
+
+def read_meta(path):
+    meta = read_key_values(path, META_KEYS)
     if meta["f0"] <= 0 or meta["ncyc"] < WINDOW_CYCLES or meta["nstep"] < 3:
         raise MeasurementError(f"unusable step plan in {path}")
     if meta["rsource"] <= 0:

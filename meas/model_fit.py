@@ -1,11 +1,10 @@
 """Branch figures of the model bench's short runs, and the model's agreement with them."""
 import math
-import pathlib
 import re
 
 import numpy as np
 
-from meas.compression import MeasurementError, compression_point, dbm, fundamental, read_wave
+from meas.compression import MeasurementError, compression_point, dbm, fundamental, read_key_values, read_wave
 
 WAVE_COLUMNS = ("time", "vsrc", "vout", "iout")
 PLAN_KEYS = ("f0", "ncyc", "window", "nstep", "rsource")
@@ -13,25 +12,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def read_plan(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"missing {path}")
-    plan = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasurementError(f"garbled line in {path}: {line!r}")
-        try:
-            plan[fields[0]] = float(fields[1])
-        except ValueError:
-            raise MeasurementError(f"garbled value in {path}: {line!r}") from None
-    missing = [key for key in PLAN_KEYS if key not in plan]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in plan.values()):
-        raise MeasurementError(f"non-finite value in {path}")
+    plan = read_key_values(path, PLAN_KEYS)
     if plan["f0"] <= 0 or plan["nstep"] < 3 or plan["rsource"] <= 0:
         raise MeasurementError(f"unusable plan in {path}")
     if not 1 <= plan["window"] < plan["ncyc"]:

@@ -60,4 +60,9 @@ def test_missing_or_garbled_inputs_fail():
     _raises(datasheet.read_values, CASES / "no_such_values.csv")
     _raises(datasheet.read_values, CASES / "datasheet_values_garbled.csv")
     _raises(datasheet.run_log_figures, CASES / "empty")
-    _raises(datasheet.read_sparam, CASES / "sparam_garbled.dat")
+    try:
+        datasheet.read_sparam(CASES / "sparam_garbled.dat")
+    except datasheet.wrdata.MeasurementError:
+        pass
+    else:
+        raise AssertionError("read_sparam accepted a garbled file")
