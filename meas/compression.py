@@ -95,8 +95,14 @@ def dbm(watts):
 
 
 def step_powers(wave, meta):
-    """Available input and delivered output power of every step, in dBm."""
+    """Available input and delivered output power of every step, in dBm.
+
+    Each step is read over its last cycles only, WINDOW_CYCLES of them unless the plan gives
+    its own window. The matching networks and the combiner delay the output by several
+    cycles, so a window that starts soon after the step would still hold the previous step's output.
+    """
     f0 = meta["f0"]
+    window = int(round(meta.get("window", WINDOW_CYCLES)))
     step_time = meta["ncyc"] / f0
     nstep = int(round(meta["nstep"]))
     if wave["time"][-1] < nstep * step_time - 1e-3 / f0:
@@ -104,9 +110,9 @@ def step_powers(wave, meta):
     pin, pout = [], []
     for k in range(nstep):
         t_end = (k + 1) * step_time
-        source = abs(fundamental(wave["time"], wave["vsrc"], f0, t_end))
-        voltage = fundamental(wave["time"], wave["vout"], f0, t_end)
-        current = fundamental(wave["time"], wave["iout"], f0, t_end)
+        source = abs(fundamental(wave["time"], wave["vsrc"], f0, t_end, window))
+        voltage = fundamental(wave["time"], wave["vout"], f0, t_end, window)
+        current = fundamental(wave["time"], wave["iout"], f0, t_end, window)
         pin.append(dbm(source ** 2 / (8.0 * meta["rsource"])))
         pout.append(dbm(0.5 * (voltage * current.conjugate()).real))
     pin = np.array(pin)

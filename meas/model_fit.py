@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from meas.compression import MeasurementError, compression_point, dbm, fundamental, read_key_values, read_wave
+from meas.compression import MeasurementError, compression_point, read_key_values, read_wave, step_powers
 
 WAVE_COLUMNS = ("time", "vsrc", "vout", "iout")
 PLAN_KEYS = ("f0", "ncyc", "window", "nstep", "rsource")
@@ -18,36 +18,6 @@ def read_plan(path):
     if not 1 <= plan["window"] < plan["ncyc"]:
         raise MeasurementError(f"the window of {path} does not fit inside a step")
     return plan
-
-
-def step_powers(wave, plan):
-    """Available input and delivered output power of every step, in dBm.
-
-    Each step is read over its last few cycles only. The matching networks and the combiner
-    delay the output by several cycles, so a window that starts soon after the step would
-    still hold the previous step's output.
-    """
-    f0 = plan["f0"]
-    step_time = plan["ncyc"] / f0
-    window = int(round(plan["window"]))
-    nstep = int(round(plan["nstep"]))
-    if wave["time"][-1] < nstep * step_time - 1e-3 / f0:
-        raise MeasurementError("record ends before the last step")
-    pin, pout = [], []
-    for k in range(nstep):
-        t_end = (k + 1) * step_time
-        source = abs(fundamental(wave["time"], wave["vsrc"], f0, t_end, window))
-        voltage = fundamental(wave["time"], wave["vout"], f0, t_end, window)
-        current = fundamental(wave["time"], wave["iout"], f0, t_end, window)
-        pin.append(dbm(source ** 2 / (8.0 * plan["rsource"])))
-        pout.append(dbm(0.5 * (voltage * current.conjugate()).real))
-    pin = np.array(pin)
-    pout = np.array(pout)
-    if not np.all(np.isfinite(pout)):
-        raise MeasurementError("the branch delivers no power to its load in some step")
-    if not np.all(np.isfinite(pin)) or not np.all(np.diff(pin) > 0):
-        raise MeasurementError("input power does not rise from step to step")
-    return pin, pout
 
 
 def branch_figures(wave_path, plan_path):
