@@ -33,13 +33,14 @@ xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable e
 * thermal nodes blow up on its first steps), and its 100 failed iterations were 85% of each op.
 .options method=gear reltol=1e-4 noopiter
 
+.csparam vdig_level = {vdig}
+
 .control
 set num_threads=1
 
 * Trim by the controller's own search, one operating point a step
 * Each op opens a new plot, so the running code is kept in variables.
-op
-let high = v(vdig)
+let high = vdig_level
 set high = "$&high"
 set code = 0
 set weight = 8
@@ -60,8 +61,8 @@ end
 echo "trim_code = $code"
 
 * Replica and comparator off for the amplifier's own figures, as after a search
+* sp finds its own operating point.
 alter ven dc = 0
-op
 sp lin 399 1e9 200e9
 set wr_singlescale
 set wr_vecnames
