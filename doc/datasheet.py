@@ -460,7 +460,7 @@ The drawn PA cell (layout/pa_core.py):
 
 ## Bias trim and DC power
 
-The search runs once trim_start and ready have been high for the controller's hold. It takes four clocks a bit after a hold of four clocks, {search_us:.2f} us at {clock:g} MHz in the system bench at tt, from enable to trim_done. The clock may stop once trim_done is high. The replica and the comparator draw current only while enable is high, that is during the hold and the search.
+The search runs once trim_start and ready have been high for the controller's hold. It takes four clocks a bit after a hold of four clocks, {search_us:.2f} us at {clock:g} MHz in the system bench at tt, from enable to trim_done. The clock may stop once trim_done is high. The replica and the comparator draw current only while enable is high, which is from trim_start (synchronised) until trim_done.
 
 {corners}
 
