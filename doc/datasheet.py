@@ -367,7 +367,8 @@ def build(args):
 
     settle = [need(corner_logs[corner], "range_settle_ns", corner) for corner in CORNERS]
     mismatch = measured.get("tail_trim_mismatch", [])
-    mismatch_text = (f"at most {max(value for _, value in mismatch):.2f}% over {len(mismatch)} values (four cells in two ranges a sample)"
+    mismatch_text = (f"at most {max(value for _, value in mismatch):.2f}% over the {len(mismatch)} values of "
+                     f"{len({where for where, _ in mismatch})} samples"
                      if mismatch else "not measured in this run")
     pending = (ROOT / "signoff" / "pending").read_text()
 

@@ -21,12 +21,12 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 0513662, on 2026-12-20. The verdict of that run was SIGNOFF OPEN for the whole amplifier, every failed item being on the pending list, and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met). The model and the logic benches are not built yet. Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit c0ec23e, on 2026-12-20. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the three planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
-| system_typical | at least 10 | dB | 24.74 | 24.74 (tt) | met | schematic, PA cell extracted |
-| system_corners | at least 10 | dB | 24.74 | 15.72 (ss_85c) | met | schematic, PA cell extracted |
+| system_typical | at least 10 | dB | 24.76 | 24.76 (tt) | met | schematic, PA cell extracted |
+| system_corners | at least 10 | dB | 24.76 | 15.8 (ss_85c) | met | schematic, PA cell extracted |
 | s21 | at least 10 | dB | 24.27 | 15.23 (ss_85c hirange=1) | met | schematic, PA cell extracted |
 | s11 | at most -7 | dB | -16.97 | -11.96 (ff_85c hirange=1) | met | schematic, PA cell extracted |
 | mu | at least 1.05 |  | 1.092 | 1.092 (tt hirange=0) | met | schematic, PA cell extracted |
@@ -34,41 +34,46 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | vce_peak | at most 1.6 | V | 1.696 | 1.82 (ff_0c hirange=1) | missed (stretch) | schematic, PA cell extracted |
 | vcb_peak | at most 4.8 | V | 0.9306 | 1.019 (ff_0c hirange=1) | met (stretch) | schematic, PA cell extracted |
 | combiner_loss | at most 3 | dB | 2.362 | 2.59 (ss_85c) | met | schematic |
-| op1db_high | at least 8 | dBm | | | not measured | |
-| op1db_low | at least 2 | dBm | | | not measured | |
-| model_agreement | at most 1 | dB | | | not measured | |
-| psat | at least 12.5 | dBm | | | not measured (stretch) | |
+| op1db_high | at least 8 | dBm | 11.37 | 10.13 (ss_85c) | met | model, from runs with the PA cell extracted |
+| op1db_low | at least 2 | dBm | 3.105 | 2.059 (ss_85c) | met | model, from runs with the PA cell extracted |
+| model_agreement | at most 1 | dB | 0.2556 | 0.9475 (ff_85c) | met | model, from runs with the PA cell extracted |
+| psat | at least 12.5 | dBm | 15.78 | 15.78 (tt) | met (stretch) | model, from runs with the PA cell extracted |
 | tail_trim | at most 6 | % | 0.195 | 1.72 (ff_85c) | met | schematic, PA cell extracted |
 | tail_trim_mismatch | at most 6 | % | 3.498 | 3.498 (tt sample 17) | met | schematic, PA cell extracted |
 | untrimmed | reported | % | 0.228 | -17.57 (ss_85c) | reported (stretch) | schematic, PA cell extracted |
 | pdc | at most 450 | mW | 425.3 | 425.3 (tt temp=85) | met | schematic, PA cell extracted |
 | startup | at most 5 | us | 0 | 0.02456 (ss_0c) | met | schematic |
-| logic_bench | at most 0 |  | | | not measured | |
-| logic_reset | at most 0 |  | | | not measured | |
-| flow_setup | at least 0 | ns | | | not measured | |
-| flow_hold | at least 0 | ns | | | not measured | |
-| flow_route | at most 0 |  | | | not measured | |
+| logic_bench | at most 0 |  | 0 | 0 (tt) | met | RTL |
+| logic_reset | at most 0 |  | 0 | 0 (tt) | met | RTL |
+| flow_setup | at least 0 | ns | 8.794 | 8.794 (tt) | met | routed netlist |
+| flow_hold | at least 0 | ns | 0.146 | 0.146 (tt) | met | routed netlist |
+| flow_route | at most 0 |  | 0 | 0 (tt) | met | routed netlist |
 | kick_cm (own) | at most 0.3 |  | 0.02966 | 0.03761 (ss_85c hirange=0) | met | schematic, PA cell extracted |
 | kick_t4 (own) | at most 0.3 |  | 0.1 | 0.1 (tt hirange=0) | met | schematic, PA cell extracted |
 | kick_halves (own) | at most 0.3 |  | 0.0776 | 0.0837 (ff_0c hirange=0) | met | schematic, PA cell extracted |
 | kick_bias (own) | at most 0.1 |  | 0.03033 | 0.05342 (ss_85c hirange=1) | met | schematic, PA cell extracted |
 | trim_window (own) | at least 1 and at most 14 |  | 6 | 2 (ff_0c) | met | schematic, PA cell extracted |
 
-The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 4 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. Over the 20 mismatch samples at tt the worst of the 160 tail values is 3.5%. The DC power after trim is 425.3 mW at tt (85 C). The same system run at tt prints 417.3 mW (27 C) with trim_start held low and 456.5 mW during the search, when the replica and the comparator are switched on. With trim_start held low at the fast corners the untrimmed tails are up to 17% high and the amplifier draws 509 mW at ff_0c. The specification holds DC power only after trim at tt. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
+The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 4 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. Over the 20 mismatch samples at tt the worst of the tail values is 3.5%. The DC power after trim is 425.3 mW at tt (85 C). The same system run at tt prints 417.3 mW (27 C) with trim_start held low and 456.5 mW during the search, when the replica and the comparator are switched on. The specification holds DC power only after trim at tt. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy:
+Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The DC trim runs with 20 mismatch samples at ss_85c and ff_85c, outside CI, still miss 6% (6.66% and 7.85%, doc/trim_mismatch.md), which stands on the pending list.
+
+Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy (for the model bench, the CPU time that it prints):
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 217 to 257 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| sparam | 179 to 487 s | 10 |
-| kick | 63 to 116 s | 10 |
-| branch | 122 to 159 s | 5 |
-| startup | 20 to 23 s | 5 |
+| system | 160 to 220 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 45 to 71 s | 10 |
+| kick | 67 to 113 s | 10 |
+| branch | 91 to 116 s | 5 |
+| model | 46 to 53 s of CPU | 5, and 5 more for the planted combiner fault |
+| startup | 16 to 24 s | 5 |
+| logic | 17 s | 1, and 1 more for the planted logic fault |
+| flow | 156 s | 1 |
 | combiner | about 1 s | 5, and 5 more for the planted fault |
-| pa_core (its own configuration) | DRC 16 s, LVS 3 s, tail row 8 s | 3, and the planted layout fault |
+| pa_core (its own configuration) | DRC 13 s, LVS 3 s, tail row 8 s | 3, and the planted layout fault |
 
-The whole `.ci/run` took 25.6 minutes on 8 cores and 177 minutes of CPU (user plus system, /usr/bin/time). The system bench now takes about half the time a run of the CI run of c080e54 (409 to 638 s). The S-parameter bench became the second largest cost once the PA cells were extracted, because each operating point of its trim search needs gmin stepping on the default solver (see the note on KLU and the S-parameter search). The CPU time stands over the 150 minutes that CI aims at, on the pending list (ci_time).
+The whole `.ci/run` took 21.1 minutes on 8 cores and 135.0 minutes of CPU (user plus system, /usr/bin/time), under the 150 CPU-minutes that CI aims at. The S-parameter runs went from 179 to 487 s to under 75 s once their operating points skipped plain Newton, which never converges with the extracted PA cells (see the note on the system bench's CPU time for the other steps).
 
 ## Pins
 
