@@ -144,7 +144,7 @@ The pending list of the project at the time of this run:
 # Rows with a colon are signoff's own items; rows without one are the project's own.
 
 # Stretch rows not met yet (printed, gating nothing)
-vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA cascode devices at the 1-dB step, with the extracted PA cell and the re-tuned pa_match, against 1.6 V (CI runs of 0513662 and 800c011); the binding compression row, 5.96 dBm at ss_85c, was not traded for it
+vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA cascode devices at the 1-dB step, with the extracted PA cell and the re-tuned pa_match, against 1.6 V (CI run of c0ec23e); the binding compression row, 5.96 dBm at ss_85c, was not traded for it
 
 # Limits met at tt in CI but missed in the recorded corner runs
 trim_mismatch_corners  out of reach after three recorded constructions: the DC trim runs with 20 mismatch samples (make trim-mismatch at 301e43b, extracted PA cell) give 5.69% at tt, 6.66% at ss_85c (2 of 160 values over 6%) and 7.85% at ff_85c (6 over), all worst in the low range; the 10 of 18 share gave 7.50% and 6.05% (f29deea) and 7.80% at ss_85c (d5f09db). The systematic low-range offset is now under 0.5%, and what remains is a random error common to the four cells of a sample (one sigma 1.3 to 2.1%, mean shifted up by 1.3 to 1.9%) between the replica and the PA cells' bias path; doc/trim_mismatch.md
