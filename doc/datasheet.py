@@ -487,7 +487,7 @@ At the 1-dB step at ff_0c the PA cascode devices see {vce_1db:.2f} V peak collec
 
 ## Open items
 
-The pending list of the project at the time of this run:
+The pending list of the project when this datasheet was written:
 
 ```
 {pending}

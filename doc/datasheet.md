@@ -137,7 +137,7 @@ At the 1-dB step at ff_0c the PA cascode devices see 1.82 V peak collector to em
 
 ## Open items
 
-The pending list of the project at the time of this run:
+The pending list of the project when this datasheet was written:
 
 ```
 # Open items. Each row stays run and printed; it is removed once nothing fails under it.
