@@ -46,7 +46,8 @@ rd3 idrv3 0 1.5k
 rd4 idrv4 0 1.5k
 
 * Plain Newton never converges here (the npn13G2 thermal nodes blow up on its first steps),
-* so noopiter goes straight to gmin stepping and saves 85% of each op.
+* so noopiter goes straight to gmin stepping. In the S-parameter deck, on the same circuit,
+* that saved 85% of each op.
 .options method=gear reltol=1e-4 noopiter
 
 .control

@@ -437,6 +437,8 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 
 {table}
 
+The DRC count of flow_route leaves out the kit's density rules, which are judged on the whole chip after its fill. A block of logic alone fails every one of them, and the routed controller's GDS gives exactly one error for each density rule and no other (see the trim logic's description).
+
 The drawn PA cell alone (its own configuration, the extracted layout):
 
 {cell_table}

@@ -21,7 +21,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit c0ec23e, on 2026-12-20. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the three planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit c0ec23e, on 2026-12-20. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the three planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the second CI run named below (2b1815b, with the same results table), gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 
 The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 4 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. Over the 20 mismatch samples at tt the worst of the tail values is 3.5%. The DC power after trim is 425.3 mW at tt (85 C). The same system run at tt prints 417.3 mW (27 C) with trim_start held low and 456.5 mW during the search, when the replica and the comparator are switched on. The specification holds DC power only after trim at tt. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The DC trim runs with 20 mismatch samples at ss_85c and ff_85c, outside CI, still miss 6% (6.66% and 7.85%, doc/trim_mismatch.md), which stands on the pending list.
+Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). The DC trim runs with 20 mismatch samples at ss_85c and ff_85c, outside CI, still miss 6% (6.66% and 7.85%, doc/trim_mismatch.md), which stands on the pending list.
 
 Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy (for the model bench, the CPU time that it prints):
 

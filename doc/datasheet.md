@@ -4,7 +4,7 @@
 
 A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range.
 
-Every figure below comes from the CI run of commit c0ec23e (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
+Every figure below comes from the CI run of commit 2b1815b (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations; the same results table as the CI run of c0ec23e). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
 
 ## Pins
 
@@ -70,6 +70,8 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 | kick_halves (own) | ≤ 0.3 |  | 0.0776 | 0.0837 | ff_0c hirange=0 | 0.2163 | met | schematic, extracted PA cell |
 | kick_bias (own) | ≤ 0.1 |  | 0.03033 | 0.05342 | ss_85c hirange=1 | 0.04658 | met | schematic, extracted PA cell |
 | trim_window (own) | ≥ 1 and ≤ 14 |  | 6 | 2 | ff_0c | 1 | met | schematic, extracted PA cell |
+
+The DRC count of flow_route leaves out the kit's density rules, which are judged on the whole chip after its fill. A block of logic alone fails every one of them, and the routed controller's GDS gives exactly one error for each density rule and no other (see the trim logic's description).
 
 The drawn PA cell alone (its own configuration, the extracted layout):
 
@@ -147,5 +149,5 @@ The pending list of the project when this datasheet was written:
 vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA cascode devices at the 1-dB step, with the extracted PA cell and the re-tuned pa_match, against 1.6 V (CI run of c0ec23e); the binding compression row, 5.96 dBm at ss_85c, was not traded for it
 
 # Limits met at tt in CI but missed in the recorded corner runs
-trim_mismatch_corners  out of reach after three recorded constructions: the DC trim runs with 20 mismatch samples (make trim-mismatch at 301e43b, extracted PA cell) give 5.69% at tt, 6.66% at ss_85c (2 of 160 values over 6%) and 7.85% at ff_85c (6 over), all worst in the low range; the 10 of 18 share gave 7.50% and 6.05% (f29deea) and 7.80% at ss_85c (d5f09db). The systematic low-range offset is now under 0.5%, and what remains is a random error common to the four cells of a sample (one sigma 1.3 to 2.1%, mean shifted up by 1.3 to 1.9%) between the replica and the PA cells' bias path; doc/trim_mismatch.md
+trim_mismatch_corners  out of reach after three recorded constructions: the DC trim runs with 20 mismatch samples (make trim-mismatch at 301e43b, extracted PA cell) give 5.69% at tt, 6.66% at ss_85c (2 of 160 values over 6%) and 7.85% at ff_85c (6 over), all worst in the low range; the 10 of 18 share gave 7.50% at ss_85c and 6.05% at ff_85c (f29deea), and 7.80% at ss_85c (d5f09db). The systematic low-range offset is now under 0.5%, and what remains is a random error common to the four cells of a sample (one sigma 1.3 to 2.1%, mean shifted up by 1.3 to 1.9%) between the replica and the PA cells' bias path; doc/trim_mismatch.md
 ```

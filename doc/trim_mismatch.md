@@ -11,7 +11,7 @@ make trim-mismatch                                                    # the thre
 signoff sim corners/trim_mismatch.toml trimdc --corner ss_85c --samples 0   # one run without mismatch
 ```
 
-`make trim-mismatch` runs each corner with its samples (`TRIM_JOBS`, default 2, sets the ngspice runs at a time) and once without mismatch, and writes build/trim_mismatch/summary.txt. The low-range offset in that summary is the mean low-range error of the four cells less the mean high-range error, from the run without mismatch. The target fails when a corner gives no value or misses its row. With the schematic PA cell a run took about 40 s at tt and 60 s at 85 C on one thread, and the whole target about 30 minutes with two jobs. With the extracted cell the runs without mismatch at commit e518f5c took 4 to 8 minutes each, with other jobs on the machine. Since commit 301e43b the deck's operating points go straight to gmin stepping (noopiter), and a run takes one to three minutes.
+`make trim-mismatch` runs each corner with its samples (`TRIM_JOBS`, default 2, sets the ngspice runs at a time) and once without mismatch, and writes build/trim_mismatch/summary.txt. The low-range offset in that summary is the mean low-range error of the four cells less the mean high-range error, from the run without mismatch. The target fails when a corner gives no value or misses its row. With the schematic PA cell a run took about 40 s at tt and 60 s at 85 C on one thread, and the whole target about 30 minutes with two jobs. With the extracted cell the runs without mismatch at commit e518f5c took 4 to 8 minutes each, with other jobs on the machine. Since commit 301e43b the deck's operating points go straight to gmin stepping (noopiter), and the 63 runs of the target took under 31 minutes on three jobs, about a minute and a half a run.
 
 ## Results
 
@@ -29,7 +29,7 @@ The codes are those of the 10/18 share at commit d5f09db, because the high range
 
 ### With the PTAT share
 
-`make trim-mismatch TRIM_JOBS=3` at commit 301e43b (the circuit of e518f5c, extracted PA cell) took 50 minutes for the 63 runs, with other jobs on the machine. Its summary is kept in doc/records/trim_mismatch.txt.
+`make trim-mismatch TRIM_JOBS=3` at commit 301e43b (the circuit of e518f5c, extracted PA cell) ran its 63 runs in under 31 minutes (started at 13:50, summary written before 14:21), with other jobs on the machine. Its summary is kept in doc/records/trim_mismatch.txt.
 
 | corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
 |---|---|---|---|---|---|---|

@@ -78,7 +78,7 @@ It exits non-zero when an ngspice run reports an error, a figure cannot be taken
 
 ## Results
 
-These runs of commit 3c29336 used a 0.5 ps step limit (see the note on the planted combiner fault). With 0.25 ps, at commit 894980c, model_agreement at ff_85c is 0.95 dB and the CPU time of a run 53 s at tt and 59 s at ff_85c, and the datasheet gives the figures of the sign-off run. Runs of commit 3c29336 with `signoff sim signoff/eband_pa.toml model --corner tt,ss_85c -j 2 --samples 0`, then `--corner ff_0c,ff_85c -j 2` and `--corner ss_0c`. Figures are in dBm, dB and seconds. The PA cell is extracted and the other blocks are schematics.
+These runs of commit 3c29336 used a 0.5 ps step limit (see the note on the planted combiner fault). With 0.25 ps, at commit 894980c (`signoff sim signoff/eband_pa.toml model --corner tt,ff_85c -j 2`), model_agreement at ff_85c is 0.95 dB and the CPU time of a run 53 s at tt and 59 s at ff_85c, and the datasheet gives the figures of the sign-off run. Runs of commit 3c29336 with `signoff sim signoff/eband_pa.toml model --corner tt,ss_85c -j 2 --samples 0`, then `--corner ff_0c,ff_85c -j 2` and `--corner ss_0c`. Figures are in dBm, dB and seconds. The PA cell is extracted and the other blocks are schematics.
 
 | corner | branch 1-dB, transistor | branch 1-dB, model | branch_error | low-range error | op1db_high | op1db_low | psat | splitter loss | combiner loss | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -15,6 +15,6 @@ The margin is nil, and the host's speed varies: an earlier pair on the same host
 
 ## Over 150 CPU-minutes with the model bench
 
-The CI run of commit 89867ff, the first with the model, logic and flow benches and the planted combiner fault at the model bench's 0.25 ps step, took 154.1 CPU-minutes against the 150 that CI aims at (144.7 in the run of 800c011, whose fault stopped early at one corner). The system runs alone took 6,133 s of run time there against 5,686 s in the run of 800c011 with the same deck, so the host's speed also moved by about 8%. Time points of the tt deck of that run, written out in a scratch copy, gave 3,867 points: 2,100 while the bench clock runs, 1,080 in the tone's 26.7 cycles and 300 in the power-up. Without the tone the deck took 161 s against 201 s.
+The CI run of commit 89867ff, the first with the model, logic and flow benches and the planted combiner fault at the model bench's 0.25 ps step, took 154.1 CPU-minutes against the 150 that CI aims at (144.7 in the run of 800c011, whose fault stopped early at one corner). The system runs alone took 6,133 s of run time there against 5,686 s in the run of 800c011 with the same deck, so the host's speed also moved by about 8%. Time points of that run's deck at tt and 0 C, written out in a scratch copy, gave 3,867 points: 2,100 while the bench clock runs, 1,080 in the tone's 26.7 cycles and 300 in the power-up. Without the tone the deck took 161 s against 201 s.
 
-The tone now settles for ten cycles (120 ps) before its ten measured cycles, not 16.7. gain_db moved from 24.740 to 24.758 dB at tt and from 15.719 to 15.801 dB at ss_85c (`signoff sim signoff/eband_pa.toml system --corner tt --samples 0 --at temp=27`, and ss_85c at 85 C, in a scratch copy of 1acf001). The S-parameter deck lost two operating points that did nothing (the first, which only read vdig, now taken from a .csparam, and the one before sp, which finds its own), with the same figures at tt to five digits.
+The tone now settles for ten cycles (120 ps) before its ten measured cycles, not 16.7. gain_db moved from 24.740 to 24.758 dB at tt and from 15.719 to 15.801 dB at ss_85c (`signoff sim signoff/eband_pa.toml system --corner tt --samples 0 --at temp=27`, and ss_85c at 85 C, in a scratch copy of 750e396, whose benches are those of 1acf001). The S-parameter deck lost two operating points that did nothing (the first, which only read vdig, now taken from a .csparam, and the one before sp, which finds its own), with the same figures at tt to five digits.
