@@ -73,7 +73,7 @@ Time of one run of each bench, read from the file times of each run folder in th
 | combiner | about 1 s | 5, and 5 more for the planted fault |
 | pa_core (its own configuration) | DRC 13 s, LVS 3 s, tail row 8 s | 3, and the planted layout fault |
 
-The whole `.ci/run` took 21.1 minutes on 8 cores and 135.0 minutes of CPU (user plus system, /usr/bin/time), under the 150 CPU-minutes that CI aims at. A second CI run on a clean clone, of commit 2b1815b (the same benches, with this README, the datasheet and the pending list's text written), gave the same results table, SIGNOFF PASS for both configurations, 22.2 minutes and 143.1 minutes of CPU, so the host's speed moves the CPU time by several percent. The S-parameter runs went from 179 to 487 s to under 75 s once their operating points skipped plain Newton, which never converges with the extracted PA cells (see the note on the system bench's CPU time for the other steps).
+The whole `.ci/run` took 21.1 minutes on 8 cores and 135.0 minutes of CPU (user plus system, /usr/bin/time), under the 150 CPU-minutes that CI aims at. A second CI run on a clean clone, of commit 2b1815b (the same benches, with this README, the datasheet and the pending list's text written), gave the same results table, SIGNOFF PASS for both configurations, 22.2 minutes and 143.1 minutes of CPU, and a third, of commit 6f6e6fe (text of the documents and the pending list only), the same table in 24.2 minutes and 158.9 minutes of CPU. The host's speed therefore moves the CPU time by up to 18%, and one of the three runs went over 150 minutes, which stands on the pending list (ci_time). The S-parameter runs went from 179 to 487 s to under 75 s once their operating points skipped plain Newton, which never converges with the extracted PA cells (see the note on the system bench's CPU time for the other steps).
 
 ## Pins
 
