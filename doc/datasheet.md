@@ -4,7 +4,7 @@
 
 A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range.
 
-Every figure below comes from the CI run of commit 2b1815b (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations; the same results table as the CI run of c0ec23e). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
+Every figure below comes from the CI run of commit 6f6e6fe (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations; the same results table as the CI runs of c0ec23e and 2b1815b). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
 
 ## Pins
 
@@ -150,4 +150,7 @@ vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA c
 
 # Limits met at tt in CI but missed in the recorded corner runs
 trim_mismatch_corners  out of reach after three recorded constructions: the DC trim runs with 20 mismatch samples (make trim-mismatch at 301e43b, extracted PA cell) give 5.69% at tt, 6.66% at ss_85c (2 of 160 values over 6%) and 7.85% at ff_85c (6 over), all worst in the low range; the 10 of 18 share gave 7.50% at ss_85c and 6.05% at ff_85c (f29deea), and 7.80% at ss_85c (d5f09db). The systematic low-range offset is now under 0.5%, and what remains is a random error common to the four cells of a sample (one sigma 1.3 to 2.1%, mean shifted up by 1.3 to 1.9%) between the replica and the PA cells' bias path; doc/trim_mismatch.md
+
+# CI run time
+ci_time               three CI runs of the same benches on a clean clone took 135.0 (c0ec23e), 143.1 (2b1815b) and 158.9 (6f6e6fe) minutes of CPU on 8 cores, against the 150 that CI aims at, so the target holds only when the host runs fast; the system bench's 27 runs took 5,155 s and 6,193 s of run time in the first and the last of them. The steps taken (noopiter in the S-parameter operating points, two idle operating points dropped, a ten-cycle tone settle) are in doc/notes/system-cpu-time.md
 ```
