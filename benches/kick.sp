@@ -37,7 +37,7 @@ ikh2 xdut.p2n xdut.p2p pulse(0 1m 600p 3p 3p 10p 1)
 ikh3 xdut.p3p xdut.p3n pulse(0 1m 600p 3p 3p 10p 1)
 ikh4 xdut.p4p xdut.p4n pulse(0 1m 600p 3p 3p 10p 1)
 * Bias core: 20 uA for 2 ns into the node that carries its compensation cap, in a run of its own
-ikbias 0 xdut.xbias.na pulse(0 20u 30n 0.5n 0.5n 2n 1)
+ikbias 0 xdut.xbias.xcore.na pulse(0 20u 30n 0.5n 0.5n 2n 1)
 
 * Trapezoidal integration adds no damping of its own to a ring-down. With gear the RF run
 * also stopped at ss_85c in the low range, at the T4 kick.
@@ -78,9 +78,9 @@ alter @ikh1[pulse] = [ 0 0 600p 3p 3p 10p 1 ]
 alter @ikh2[pulse] = [ 0 0 600p 3p 3p 10p 1 ]
 alter @ikh3[pulse] = [ 0 0 600p 3p 3p 10p 1 ]
 alter @ikh4[pulse] = [ 0 0 600p 3p 3p 10p 1 ]
-save xdut.xbias.nc xdut.xbias.dacout
+save xdut.xbias.xcore.nc xdut.xbias.dacout
 tran 2n 285n 0 2n
-let bias_core = v(xdut.xbias.nc)
+let bias_core = v(xdut.xbias.xcore.nc)
 let bias_dac = v(xdut.xbias.dacout)
 wrdata kick_bias.dat bias_core bias_dac
 .endc

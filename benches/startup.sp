@@ -1,4 +1,5 @@
 * bias core start-up under fast and slow supply ramps
+.include $ROOT/cells/levels/bias.sp
 .param hirange=1
 .param ramp=1u
 

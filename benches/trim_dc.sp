@@ -1,4 +1,5 @@
 * trim_dc: bias, replica, comparator and four PA cells at their operating points, the trim search in DC steps
+.include $ROOT/cells/levels/bias.sp
 
 * Supplies and reference
 vvcc vcc 0 {vdd}
@@ -21,9 +22,16 @@ xbr range rng vdig 0 sg13g2_buf_2
 xbe enable en_src vdig 0 sg13g2_buf_2
 
 * Bias, replica and comparator as in the whole amplifier
-xbias iref code0 code1 code2 code3 range ready ipa1 ipa2 ipa3 ipa4 idrv1 idrv2 idrv3 idrv4 irep itgt vcc vdig 0 bias
+xbias iref code0 code1 code2 code3 range ready bpa1 bpa2 bpa3 bpa4 idrv1 idrv2 idrv3 idrv4 brep itgt vcc vdig 0 bias
 xrep irep repout en enb vcc 0 replica
 xcmp repout itgt cmp enable en enb vcc vdig 0 comparator
+
+* ammeters on the PA and replica bias lines
+vmpa1 bpa1 ipa1 0
+vmpa2 bpa2 ipa2 0
+vmpa3 bpa3 ipa3 0
+vmpa4 bpa4 ipa4 0
+vmrep brep irep 0
 
 * PA cells, collectors fed through the 5.7 ohm of pa_match's coils
 xpa1 in1p in1n out1p out1n ipa1 vcc 0 pa_core
@@ -105,6 +113,42 @@ foreach j 1 2 3 4 5 6 7 8
 end
 let rep = 100 * (r - 13e-3) / 13e-3
 echo "replica_error_pct = $&rep"
+
+* Error terms of the loop at this point, each against its design value, so that
+* 1 + tail error = (1 + residual)(1 + threshold)(1 + collector)(1 + outputs)(1 + cells) / (1 + replica)
+let ro = 0
+foreach j 1 2 3 4 5 6 7 8
+  let ro = ro + @q.xrep.xcb{$j}.qnpn13g2[ic]
+end
+let trip = ro * (v(vcc) - v(itgt)) / (v(vcc) - v(repout))
+let term = 100 * (trip / 13e-3 - 1)
+echo "term_threshold_pct = $&term"
+let it = @q.xbias.xtgt.xqtco1.qnpn13g2[ic] + @q.xbias.xtgt.xqtco2.qnpn13g2[ic] + @q.xbias.xtgt.xqtco3.qnpn13g2[ic] + @q.xbias.xtgt.xqtco4.qnpn13g2[ic]
+let term = 100 * (64 * it / 13e-3 - 1)
+echo "term_target_pct = $&term"
+let term = 100 * (trip / (64 * it) - 1)
+echo "term_sense_pct = $&term"
+let term = 100 * (ro / trip - 1)
+echo "term_residual_pct = $&term"
+let term = 100 * (r / ro - 1)
+echo "term_collector_pct = $&term"
+let term = 100 * (r / i(vmrep) / 16 - 1)
+echo "term_replica_pct = $&term"
+let gains = 0
+let ratios = 0
+foreach k $cells
+  let t = 0
+  foreach j $units
+    let t = t - @q.xpa{$k}.xce{$j}.qnpn13g2[ie]
+  end
+  let g = 100 * (t / i(vmpa{$k}) / 16 - 1)
+  let p = 100 * (i(vmpa{$k}) / i(vmrep) / 2 - 1)
+  echo "cell $k gain $&g %, output ratio $&p %"
+  let gains = gains + g / 4
+  let ratios = ratios + p / 4
+end
+echo "term_cells_pct = $&gains"
+echo "term_outputs_pct = $&ratios"
 let pon = -v(vcc) * i(vvcc) * 1000
 set pon = "$&pon"
 echo "pvcc_enabled_mw = $pon"
@@ -129,14 +173,19 @@ foreach k $cells
   let a = abs(e)
   echo "tail_error_pct = $&a"
   echo "cell $k high $&t A, $&e %"
+  let thigh{$k} = t
+  let bhigh{$k} = i(vmpa{$k})
 end
 let mean = sum / 4
 echo "high_mean_error_pct = $&mean"
+set highplot = $curplot
 
 * Trimmed tails, low range
 alter vrange dc = 0
 op
 let sum = 0
+let shares = 0
+let gains = 0
 foreach k $cells
   let t = 0
   foreach j $units
@@ -147,8 +196,16 @@ foreach k $cells
   let a = abs(e)
   echo "tail_error_pct = $&a"
   echo "cell $k low $&t A, $&e %"
+  let bh = {$highplot}.bhigh{$k}
+  let th = {$highplot}.thigh{$k}
+  let shares = shares + 100 * (i(vmpa{$k}) / bh / 0.5 - 1) / 4
+  let gains = gains + 100 * ((t / i(vmpa{$k})) / (th / bh) - 1) / 4
 end
 let mean = sum / 4
 echo "low_mean_error_pct = $&mean"
+
+* Low range against high: the output's low-range share and the cells' gain at half the current
+echo "term_low_share_pct = $&shares"
+echo "term_low_gain_pct = $&gains"
 .endc
 .end
