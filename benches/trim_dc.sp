@@ -153,6 +153,29 @@ let pon = -v(vcc) * i(vvcc) * 1000
 set pon = "$&pon"
 echo "pvcc_enabled_mw = $pon"
 
+* One LSB at the final code, from the replica's step to the neighbouring code
+set rfinal = "$&r"
+let half = floor($code / 2)
+let odd = $code - 2 * half
+set odd = "$&odd"
+if $odd > 0
+  alter vc0 dc = 0
+else
+  alter vc0 dc = $high
+end
+op
+let r2 = 0
+foreach j 1 2 3 4 5 6 7 8
+  let r2 = r2 - @q.xrep.xce{$j}.qnpn13g2[ie]
+end
+let lsb = 100 * abs(r2 - $rfinal) / 13e-3
+echo "lsb_pct = $&lsb"
+if $odd > 0
+  alter vc0 dc = $high
+else
+  alter vc0 dc = 0
+end
+
 * Enable low from here on, as after the search
 alter venable dc = 0
 op
