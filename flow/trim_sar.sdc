@@ -17,17 +17,23 @@ set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
 # Asynchronous inputs
-# trim_start, ready and cmp each land on the first stage of a two-stage synchroniser, and por_n is the
-# asynchronous reset. Its release is not synchronised, which is safe because run stays low for two clocks
-# after it, so a register that leaves reset one edge late changes nothing. Each keeps a bound of half a
-# period to its registers, and no hold or removal check.
-set asynchronous_inputs [get_ports {trim_start ready cmp por_n}]
+# trim_start, ready and cmp each land on the first stage of a two-stage synchroniser, range on the range
+# latch, and por_n is the asynchronous reset. Its release is not synchronised, which is safe because run
+# stays low for two clocks after it, so a register that leaves reset one edge late changes nothing. Each
+# keeps a bound of half a period to its registers, and no hold or removal check.
+set asynchronous_inputs [get_ports {trim_start ready cmp range por_n}]
 set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_max_delay 10.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
+# Range latch
+# Its gate is the enable register, which moves on rising edges of clk only, so this clock times the latch.
+set range_gate [get_pins -of_objects [get_cells -filter "ref_name == sg13g2_dllrq_1"] -filter "name == GATE_N"]
+create_generated_clock -name range_gate -source [get_ports clk] -edges {1 3 5} $range_gate
+
 # Outputs
-# code, done and enable go through buffers to static loads (DAC switches, enable level shifter, trim_done pin).
+# code, done, enable and range_hold go through buffers to static loads (DAC switches, enable level shifter,
+# range switches, trim_done pin).
 # The bias has two clocks from a code change to the sample of cmp, so half a period is left outside.
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

@@ -2,7 +2,9 @@
 // por_n, trim_start or ready is low, and holds it for a few clocks after they rise so the
 // replica and comparator, switched on by enable, can settle. The search then runs from the
 // MSB at four clocks a bit, deciding each bit on a cmp sampled two clocks after the bit was
-// set, and done holds the result until trim_start or ready falls.
+// set, and done holds the result until trim_start or ready falls. The range pin reaches the
+// bias through a latch that holds it while enable is high, so a range change cannot disturb
+// the replica during a search.
 module trim_sar #(
   parameter int HoldClocks = 4
 ) (
@@ -11,9 +13,11 @@ module trim_sar #(
   input  logic       trim_start,
   input  logic       ready,
   input  logic       cmp,
+  input  logic       range,
   output logic [3:0] code,
   output logic       done,
-  output logic       enable
+  output logic       enable,
+  output logic       range_hold
 );
 
   localparam logic [3:0] NominalCode = 4'd6;
@@ -47,20 +51,20 @@ module trim_sar #(
   state_t     state;
   logic [3:0] count;
   logic [1:0] bit_index;
+  logic       deciding;
 
   assign bit_index = 2'd3 - count[3:2];
+  assign deciding  = state == Search && count[1:0] == 2'd3;
 
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) begin
       state <= Hold;
       count <= '0;
       code  <= NominalCode;
-      done  <= 1'b0;
     end else if (!run) begin
       state <= Hold;
       count <= '0;
       code  <= NominalCode;
-      done  <= 1'b0;
     end else begin
       unique case (state)
         Hold: begin
@@ -74,14 +78,10 @@ module trim_sar #(
 
         Search: begin
           count <= count + 4'd1;
-          if (count[1:0] == 2'd3) begin
+          if (deciding) begin
             if (cmp_sync[1]) code[bit_index] <= 1'b0;
-            if (bit_index == 2'd0) begin
-              state <= Finished;
-              done  <= 1'b1;
-            end else begin
-              code[bit_index - 2'd1] <= 1'b1;
-            end
+            if (bit_index == 2'd0) state <= Finished;
+            else code[bit_index - 2'd1] <= 1'b1;
           end
         end
 
@@ -90,7 +90,33 @@ module trim_sar #(
     end
   end
 
-  // Replica and comparator power
-  assign enable = start_sync[1] && !done;
+  // Done, and replica and comparator power
+  // enable is start_sync[1] && !done, taken one edge early into a register of its own because
+  // it also gates the range latch. A gate on start_sync[1] and done could pulse when both
+  // change on one edge, which ready falling with trim_start after done can cause.
+  logic done_next;
+  assign done_next = run && (done || (deciding && bit_index == 2'd0));
+
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      done   <= 1'b0;
+      enable <= 1'b0;
+    end else begin
+      done   <= done_next;
+      enable <= start_sync[0] && !done_next;
+    end
+  end
+
+  // Range latch
+  // A latch and not a register, because the clock may stop after done and a range change
+  // must still reach the bias then. It drives an internal signal because Verilator finds no
+  // latch once range_hold is merged into a bit of the cosim top's output vector.
+  logic range_held;
+
+  always_latch begin
+    if (!enable) range_held = range;
+  end
+
+  assign range_hold = range_held;
 
 endmodule

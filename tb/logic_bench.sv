@@ -20,6 +20,7 @@ module logic_bench;
   logic [3:0] code;
   logic       done;
   logic       enable;
+  logic       range_hold;
   logic       ready;
   logic       cmp;
   logic       cmp_nominal;
@@ -32,16 +33,18 @@ module logic_bench;
     .trim_start (trim_start),
     .ready      (ready),
     .cmp        (cmp),
+    .range      (range_high),
     .code       (code),
     .done       (done),
-    .enable     (enable)
+    .enable     (enable),
+    .range_hold (range_hold)
   );
 
   trim_loop loop (
     .spread_pct   (spread_pct),
     .code         (code),
     .enable       (enable),
-    .range        (range_high),
+    .range        (range_hold),
     .iref_present (iref_present),
     .vcc_good     (vcc_good),
     .cmp          (cmp_nominal),
@@ -58,7 +61,7 @@ module logic_bench;
     .spread_pct   (spread_pct),
     .code         (code),
     .enable       (enable),
-    .range        (range_high),
+    .range        (range_hold),
     .iref_present (iref_present),
     .vcc_good     (vcc_good),
     .cmp          (cmp_offset),
@@ -125,6 +128,18 @@ module logic_bench;
     clocks = 0;
     enable_missed = 1'b0;
   endfunction
+
+  task automatic start_search(real switch_point);
+    spread_pct = spread_for(switch_point);
+    trim_start = 1'b1;
+    start_count();
+  endtask
+
+  task automatic restore_ready();
+    vcc_good = 1'b1;
+    wait (ready);
+    start_count();
+  endtask
 
   task automatic search_edge();
     next_edge();
@@ -207,9 +222,7 @@ module logic_bench;
     rises_at_release = done_rises;
     repeat (4) next_edge();
     expect_outputs("ready low", 6, 1'b0, 1'b1);
-    vcc_good = 1'b1;
-    wait (ready);
-    start_count();
+    restore_ready();
     finish_search(9);
     expect_hold(9, 200);
     if (done_rises - rises_at_release != 1)
@@ -222,9 +235,7 @@ module logic_bench;
     want = code_for(switch_point);
     begin_case($sformatf("switch_point_%.2f", switch_point),
                $sformatf("code %0d after 22 clocks, tail within half an LSB inside the range", want));
-    spread_pct = spread_for(switch_point);
-    trim_start = 1'b1;
-    start_count();
+    start_search(switch_point);
     finish_search(want);
     if (switch_point >= 0.0 && switch_point < 15.0) expect_tail(TailMa);
     expect_hold(want, 4);
@@ -233,9 +244,7 @@ module logic_bench;
 
   task automatic case_start_dropped();
     begin_case("start_dropped", "trim_start low at clock 12: enable low at clock 2 and code 6 with trim_done low at clock 3 after, then code 9 after 22 clocks");
-    spread_pct = spread_for(9.25);
-    trim_start = 1'b1;
-    start_count();
+    start_search(9.25);
     search_edges(12);
     trim_start = 1'b0;
     repeat (2) next_edge();
@@ -252,9 +261,7 @@ module logic_bench;
 
   task automatic case_range_toggled();
     begin_case("range_toggled", "range low at clock 7, high at 13, low at 17: code 9 after 22 clocks, low-range tail within half an LSB");
-    spread_pct = spread_for(9.25);
-    trim_start = 1'b1;
-    start_count();
+    start_search(9.25);
     search_edges(7);
     range_high = 1'b0;
     search_edges(6);
@@ -271,9 +278,7 @@ module logic_bench;
     logic [3:0] code_at_stop;
     int         edges_at_stop;
     begin_case("clock_stopped", "clock stopped 5 us after clock 11: code frozen while stopped, then code 3 after 22 clocks");
-    spread_pct = spread_for(3.5);
-    trim_start = 1'b1;
-    start_count();
+    start_search(3.5);
     search_edges(11);
     clock_on = 1'b0;
     code_at_stop = code;
@@ -288,35 +293,27 @@ module logic_bench;
 
   task automatic case_ready_dropped();
     begin_case("ready_dropped", "ready low at clock 14: code 6, trim_done low, enable high at clock 3 after, then code 12 after 22 clocks from ready");
-    spread_pct = spread_for(12.5);
-    trim_start = 1'b1;
-    start_count();
+    start_search(12.5);
     search_edges(14);
     vcc_good = 1'b0;
     repeat (3) next_edge();
     expect_outputs("three clocks after ready fell", 6, 1'b0, 1'b1);
     repeat (5) next_edge();
     expect_outputs("ready low", 6, 1'b0, 1'b1);
-    vcc_good = 1'b1;
-    wait (ready);
-    start_count();
+    restore_ready();
     finish_search(12);
     go_idle();
   endtask
 
   task automatic case_ready_dropped_after_done();
     begin_case("ready_dropped_after_done", "code 1, then ready low: code 6, trim_done low, enable high at clock 3 after, then code 1 again after 22 clocks from ready");
-    spread_pct = spread_for(1.75);
-    trim_start = 1'b1;
-    start_count();
+    start_search(1.75);
     finish_search(1);
     expect_hold(1, 4);
     vcc_good = 1'b0;
     repeat (3) next_edge();
     expect_outputs("three clocks after ready fell", 6, 1'b0, 1'b1);
-    vcc_good = 1'b1;
-    wait (ready);
-    start_count();
+    restore_ready();
     finish_search(1);
     go_idle();
   endtask
@@ -344,6 +341,86 @@ module logic_bench;
     with_offsets = 1'b0;
   endtask
 
+  // Range edges
+  // The pin starts at one level, which the open latch must pass, and moves to the other during
+  // or after a search. Every bit of this search is cleared, so a cmp pulled low by a return to
+  // the high range at any sample keeps its bit and moves the code.
+  localparam real RangeSwitchPoint = 0.5;
+
+  int hold_moves = 0;
+
+  always @(range_hold) if (enable === 1'b1) hold_moves++;
+
+  function automatic void expect_range(string when);
+    if (range_hold !== range_high) miss($sformatf("%s: range_hold %b with the pin at %b", when, range_hold, range_high));
+  endfunction
+
+  task automatic begin_range_case(string name, string rule, logic level);
+    begin_case(name, rule);
+    range_high = !level;
+    next_edge();
+    expect_range("before the search");
+  endtask
+
+  task automatic finish_range_case(int moves);
+    finish_search(code_for(RangeSwitchPoint));
+    expect_hold(code_for(RangeSwitchPoint), 1);
+    expect_range("one clock after trim_done");
+    if (hold_moves != moves) miss("range_hold moved while enable was high");
+    go_idle();
+  endtask
+
+  task automatic case_range_edge(int edge_clock, logic level);
+    int moves;
+    begin_range_case($sformatf("range_%s_at_clock_%0d", level ? "rise" : "fall", edge_clock),
+                     $sformatf("range to %b at clock %0d: range_hold held while enable is high, code 0 after 22 clocks, then range_hold at the pin", level, edge_clock),
+                     level);
+    moves = hold_moves;
+    start_search(RangeSwitchPoint);
+    while (clocks < edge_clock && !done) search_edge();
+    range_high = level;
+    finish_range_case(moves);
+  endtask
+
+  task automatic case_range_before_ready(logic level);
+    int moves;
+    begin_range_case($sformatf("range_%s_before_ready", level ? "rise" : "fall"),
+                     $sformatf("range to %b while enable is high and ready low: range_hold held, code 0 after 22 clocks from ready, then range_hold at the pin", level),
+                     level);
+    vcc_good = 1'b0;
+    moves = hold_moves;
+    start_search(RangeSwitchPoint);
+    repeat (4) next_edge();
+    expect_outputs("ready low", 6, 1'b0, 1'b1);
+    range_high = level;
+    next_edge();
+    if (range_hold !== !level) miss("range_hold followed the pin while ready was low");
+    restore_ready();
+    finish_range_case(moves);
+  endtask
+
+  task automatic case_range_after_done(bit clock_stopped);
+    int want;
+    int edges_at_done;
+    want = code_for(RangeSwitchPoint);
+    begin_range_case(clock_stopped ? "range_after_done_clock_stopped" : "range_after_done",
+                     "range toggled four times after trim_done: range_hold at the pin 30 ns after each change, code and trim_done held",
+                     1'b1);
+    start_search(RangeSwitchPoint);
+    finish_search(want);
+    clock_on = !clock_stopped;
+    edges_at_done = edges;
+    repeat (4) begin
+      #30 range_high = !range_high;
+      #30 expect_range("30 ns after a change of the pin");
+      expect_outputs("after trim_done", want, 1'b1, 1'b0);
+    end
+    if (clock_stopped && edges != edges_at_done) miss("the clock ran while it was stopped");
+    clock_on = 1'b1;
+    expect_hold(want, 2);
+    go_idle();
+  endtask
+
   task automatic run_main();
     trim_start = 1'b1;
     case_start_tied_high();
@@ -355,6 +432,14 @@ module logic_bench;
     case_ready_dropped_after_done();
     case_iref_missing();
     case_offsets();
+    case_range_before_ready(1'b1);
+    case_range_before_ready(1'b0);
+    for (int clock = 1; clock <= SearchClocks; clock++) begin
+      case_range_edge(clock, 1'b1);
+      case_range_edge(clock, 1'b0);
+    end
+    case_range_after_done(1'b0);
+    case_range_after_done(1'b1);
   endtask
 
   // Power-up from random register states, trim_start tied high. With vdig first, por_n is
@@ -382,9 +467,7 @@ module logic_bench;
     if (vdig_first) begin
       repeat (10) next_edge();
       expect_outputs("ready low", 6, 1'b0, 1'b1);
-      vcc_good = 1'b1;
-      wait (ready);
-      start_count();
+      restore_ready();
     end
     finish_search(want);
     expect_hold(want, 20);
@@ -393,8 +476,8 @@ module logic_bench;
   endtask
 
   // Register state before reset, to show that the seed moves it
-  initial $display("initial registers %b %b %b %b %b %b %b", dut.start_sync, dut.ready_sync,
-                   dut.cmp_sync, dut.state, dut.count, dut.code, dut.done);
+  initial $display("initial registers %b %b %b %b %b %b %b %b %b", dut.start_sync, dut.ready_sync,
+                   dut.cmp_sync, dut.state, dut.count, dut.code, dut.done, dut.enable, dut.range_hold);
 
   // +group=main runs the cases from one reset. +group=powerup with +order=vdig_first or
   // vcc_first runs one power-up, so each seed gives its own random start state.

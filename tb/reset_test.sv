@@ -8,9 +8,11 @@ module reset_test;
   logic       trim_start = 1'b1;
   logic       ready = 1'b1;
   logic       cmp;
+  logic       range = 1'b1;
   logic [3:0] code;
   logic       done;
   logic       enable;
+  logic       range_hold;
 
   trim_sar dut (
     .clk        (clk),
@@ -18,24 +20,26 @@ module reset_test;
     .trim_start (trim_start),
     .ready      (ready),
     .cmp        (cmp),
+    .range      (range),
     .code       (code),
     .done       (done),
-    .enable     (enable)
+    .enable     (enable),
+    .range_hold (range_hold)
   );
 
   // Switch point between codes 9 and 10, so the search sets and clears bits
   assign cmp = code > 4'd9;
 
   // Output bits seen unknown, each counted once
-  logic [5:0] unknown = '0;
+  logic [6:0] unknown = '0;
   int         samples = 0;
 
   task automatic sample(string when);
-    logic [5:0] outputs;
-    outputs = {enable, done, code};
-    for (int index = 0; index < 6; index++)
+    logic [6:0] outputs;
+    outputs = {enable, done, code, range_hold};
+    for (int index = 0; index < 7; index++)
       if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown[index] = 1'b1;
-    if ($isunknown(outputs)) $display("unknown outputs {enable, done, code} %b %s", outputs, when);
+    if ($isunknown(outputs)) $display("unknown outputs {enable, done, code, range_hold} %b %s", outputs, when);
     samples++;
   endtask
 
@@ -51,6 +55,7 @@ module reset_test;
     if ($isunknown(dut.count))      names = {names, " count"};
     if ($isunknown(dut.code))       names = {names, " code"};
     if ($isunknown(dut.done))       names = {names, " done"};
+    if ($isunknown(dut.enable))     names = {names, " enable"};
     if (names != "") $display("registers unknown %s:%s", when, names);
   endfunction
 

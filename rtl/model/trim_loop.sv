@@ -6,12 +6,14 @@ module trim_loop #(
   parameter real SettleNs            = 300.0,  // replica and comparator after enable rises
   parameter real ReadyDelayNs        = 100.0,  // core start-up to ready
   parameter real TailMa              = 26.0,   // PA tail at the target, high range
-  parameter real LowRangeRatio       = 0.5     // the range pin's fixed mirror ratio
+  parameter real LowRangeRatio       = 0.5,    // the range pin's fixed mirror ratio
+  parameter real RangeDipNs          = 150.0,  // replica and tails at a quarter after a return to the high range
+  parameter real RangeDipRatio       = 0.25
 ) (
   input  real        spread_pct,     // untrimmed tail error at code 6
   input  logic [3:0] code,
   input  logic       enable,
-  input  logic       range,
+  input  logic       range,          // as the bias sees it, after the controller's latch
   input  logic       iref_present,
   input  logic       vcc_good,
   output logic       cmp,
@@ -27,6 +29,28 @@ module trim_loop #(
   // therefore reads low, so a switch point that falls on a code is resolved the same every run.
   localparam real Resolution = 1.0e-6;
 
+  // Return to the high range
+  // The parked half of every PMOS output reconnects to the DAC's gate line, which the replica
+  // shares, and every current falls to a quarter for 150 ns. The dip reaches cmp without the
+  // code's lag, as in the failing case of the design review (R22), where a rise 100 ns before
+  // the sample turns cmp low.
+  logic dipping = 1'b0;
+  int   range_rises = 0;
+
+  always @(range) begin
+    if (range) begin
+      range_rises++;
+      dipping = 1'b1;
+      fork
+        automatic int event_number = range_rises;
+        begin
+          #(RangeDipNs);
+          if (event_number == range_rises) dipping = 1'b0;
+        end
+      join_none
+    end
+  end
+
   // Tails and replica, in units of their targets
   real core;
   real dac;
@@ -38,11 +62,13 @@ module trim_loop #(
     dac       = (24.0 + real'(code)) / CodeSixUnits;
     replica   = core * dac * (1.0 + ReplicaOffsetPct / 100.0);
     threshold = (iref_present ? 1.0 + ComparatorOffsetPct / 100.0 : 0.0) + 0.5 * core / CodeSixUnits;
-    tail_ma   = TailMa * core * dac * (range ? 1.0 : LowRangeRatio);
+    tail_ma   = TailMa * core * dac * (range ? 1.0 : LowRangeRatio) * (dipping ? RangeDipRatio : 1.0);
   end
 
   logic above;
+  logic above_in_dip;
   assign above = replica - threshold > Resolution;
+  assign above_in_dip = RangeDipRatio * replica - threshold > Resolution;
 
   // Settling after enable
   // Until the replica and the comparator have settled, cmp shows the wrong decision, so a
@@ -64,13 +90,14 @@ module trim_loop #(
     end
   end
 
-  // Comparator output, a transport delay behind the code and enable
+  // Comparator output, a transport delay behind the code and enable, and at once low in a dip
   logic decision;
+  logic lagging = 1'b0;
   assign decision = enable && (settled ? above : !above);
 
-  initial cmp = 1'b0;
+  always @(decision) lagging <= #(CmpDelayNs) decision;
 
-  always @(decision) cmp <= #(CmpDelayNs) decision;
+  assign cmp = lagging && (!dipping || above_in_dip);
 
   // Ready
   int vcc_events = 0;
