@@ -1,6 +1,6 @@
 # Trim logic
 
-The trim controller (trim_sar, SystemVerilog) runs a 4-bit successive-approximation search on the comparator's cmp and drives the DAC code of the bias block. It runs on vdig, is reset asynchronously by por_n from its own power-on reset cell, and switches the replica and the comparator on through enable only while a search can run. In ngspice the controller runs through d_cosim as a Verilator build, between transistor-level sg13g2 buffers, in the trim_logic subcircuit.
+The trim controller (trim_sar, SystemVerilog) runs a 4-bit successive-approximation search on the comparator's cmp and drives the DAC code of the bias block. It runs on vdig, is reset asynchronously by por_n from its own power-on reset cell, and switches the replica and the comparator on through enable only while a search can run. It also passes the range pin to the bias block as range_hold, which holds still while enable is high. In ngspice the controller runs through d_cosim as a Verilator build, between transistor-level sg13g2 buffers, in the trim_logic subcircuit.
 
 ## Controller
 
@@ -23,6 +23,16 @@ A search therefore takes 22 clock periods (2.2 us at 10 MHz), and the bias, the 
 
 If the synchronised trim_start or ready falls at any time, the controller returns to code 6 with done low, so a search cut short leaves the nominal code. enable follows trim_start alone. It stays high while trim_start is high and done is low, even while ready is low, and a fall of ready after the search therefore switches the replica and the comparator on again for the next search. trim_start may be tied to vdig. The controller then runs one search after every power-on reset, and again whenever ready falls and rises.
 
+### Range hold
+
+Every PMOS output of the bias block shares the DAC's gate line with the replica. When the range returns to high, the parked half of each output reconnects to that line and pulls it down for about 150 ns, and the replica falls to about a quarter of its current. If that happens just before cmp is sampled, cmp reads low, the bit is kept, and the search ends on a wrong code with every tail high (design review R20 and R22). We therefore do not let the bias see a range change while a search runs.
+
+range_hold comes from a latch that is transparent while enable is low and holds while enable is high. A range change during a search reaches the bias on the edge on which done rises and enable falls, or two clocks after trim_start falls. The search itself runs at whichever range the pin had when enable rose, which does not matter to the trim because the replica never changes range. A pin that moves right at the edge on which enable rises is latched at one level or the other, and the four clocks of hold and the settling of the replica follow before the first sample.
+
+The hold is a latch and not a register because the clock may stop once done is high. A register would then keep the old range for good, while the latch stays open and range_hold follows the pin through the buffers of trim_logic alone (within 3 ns in the scratch run below).
+
+enable is the latch's gate, so it comes straight from a register. The register is loaded with the value that start_sync[1] && !done takes on the same edge, so enable rises and falls on exactly the clocks it did as a gate. A gate on start_sync[1] and done could pulse high when both change on one edge, for example when ready has fallen after done and trim_start falls on the edge that clears done. Such a pulse would only close the latch for a moment, but with a register the question does not arise.
+
 | port | direction | function |
 |---|---|---|
 | clk | in | trim clock, 10 MHz |
@@ -30,9 +40,11 @@ If the synchronised trim_start or ready falls at any time, the controller return
 | trim_start | in | high runs one search once ready is high |
 | ready | in | bias core running and vcc above its threshold |
 | cmp | in | high when the replica is above the threshold |
+| range | in | range pin, 1 for the high range |
 | code[3:0] | out | DAC code, 6 while idle |
 | done | out | high once the search has finished, to the trim_done pin |
-| enable | out | replica and comparator on |
+| enable | out | replica and comparator on, and the range latch closed |
+| range_hold | out | range to the bias block, held while enable is high |
 
 | register | bits | reset value | function |
 |---|---|---|---|
@@ -43,8 +55,10 @@ If the synchronised trim_start or ready falls at any time, the controller return
 | count | 4 | 0 | clocks of the hold, then bit (count[3:2]) and clock in the bit (count[1:0]) |
 | code | 4 | 6 | DAC code |
 | done | 1 | 0 | search finished |
+| enable | 1 | 0 | replica and comparator on, range latch closed |
+| range_held (latch) | 1 | none | range latch, transparent while enable is low |
 
-por_n sets every register to its reset value, and state, count, code and done also return to their reset values on any clock edge while the synchronised trim_start or ready is low.
+por_n sets every register to its reset value, and state, count, code and done also return to their reset values on any clock edge while the synchronised trim_start or ready is low. The range latch has no reset. enable is low under por_n, so the latch is open and range_hold follows range.
 
 ## Power-on reset
 
@@ -58,14 +72,27 @@ The Verilator wrapper of ngspice reorders the ports of a module, so the controll
 
 | vector | bits, from the MSB |
 |---|---|
-| din[4:0] | por_n, ready, cmp, trim_start, clk |
-| dout[5:0] | enable, done, code[3:0] |
+| din[5:0] | por_n, ready, cmp, trim_start, clk, range |
+| dout[6:0] | enable, done, code[3:0], range_hold |
+
+A second range pin (lowcur) will go on top of each vector, so the bits of today's pins keep their places.
 
 Verilator starts every signal at zero, so por_n is low from time zero without ever falling, and the asynchronous reset would not fire before the first clock. With `--x-initial-edge` a signal that starts at its initial value counts as an edge at time zero, and the registers come up at their reset values (see the note on the controller's initial reset).
 
-In trim_logic, clk, trim_start, ready and cmp pass through sg13g2_buf_1 and then an adc_bridge with thresholds at 0.35 and 0.65 of vdig. por_n goes from the por cell straight into the bridge. A dac_bridge with 50 ps edges, like a standard cell's, feeds six sg13g2_buf_2 on vdig, which drive the bias block's code switches, the enable level shifter in the comparator and the trim_done pin. The range pin does not pass through the controller. It has its own sg13g2_buf_2 in the top level.
+In trim_logic, clk, trim_start, ready, cmp and range pass through sg13g2_buf_1 and then an adc_bridge with thresholds at 0.35 and 0.65 of vdig. por_n goes from the por cell straight into the bridge. A dac_bridge with 50 ps edges, like a standard cell's, feeds seven sg13g2_buf_2 on vdig, which drive the bias block's code switches, its range input (range_hold), the enable level shifter in the comparator and the trim_done pin. range_hold, and not the range pin, must drive the bias block.
 
 Note that the bridges take their levels from the vdig of the corner, not from the vdig node. While vdig dips, the buffers therefore see nominal levels from the bridges, and their outputs are not exact.
+
+Verilator finds no latch in the always_latch block once range_hold is merged into a bit of dout, and the cosim build stops on its NOLATCH warning. The latch therefore drives an internal signal (range_held), which is assigned to range_hold (see the note on the range latch in the cosim build).
+
+A scratch deck at commit b8a3fe5 and tt (trim_logic alone with the por cell and the kit's stdcell netlists, cmp high above code 9, 25 clock periods from 1 us and then the clock stopped) showed the latch at work:
+
+| time | range pin | range_hold | state |
+|---|---|---|---|
+| 0.95 us | fell at 0.90 us | 0 V | enable low, latch open |
+| 1.6, 2.1, 2.6 us | rose at 1.5, fell at 2.0, rose at 2.5 us | 0 V | search running, enable high from 1.203 us |
+| 3.203 us | high | rises with enable's fall | done high, code 9 |
+| 3.80 and 4.30 us | fell, then rose | fell at 3.803, rose at 4.303 us | clock stopped since 3.45 us |
 
 ## Logic bench
 
@@ -83,9 +110,10 @@ The model (rtl/model/trim_loop.sv) writes the loop in units of each current's ta
 | threshold | (1 + comparator offset) + (1 + spread)/60, only the second term without iref |
 | cmp | high when the replica is more than 1e-6 above the threshold, 150 ns (1.5 clocks) after the code changes |
 | settling | for 300 ns after enable rises cmp shows the wrong decision, and it is low while enable is low |
+| range dip | for 150 ns after the range input rises, replica and tails at a quarter, and cmp low at once unless a quarter of the replica is above the threshold |
 | ready | rises 100 ns after vcc is good, falls at once |
 
-The spread is the untrimmed tail error at code 6. It is an input, so the bench can sweep it, while the offsets, the delays and the range ratio are parameters. The half-unit leg hangs on the DAC's base line, so its half LSB follows the spread. The replica never changes range, so range moves the PA tail and not cmp.
+The spread is the untrimmed tail error at code 6. It is an input, so the bench can sweep it, while the offsets, the delays and the range ratio are parameters. The half-unit leg hangs on the DAC's base line, so its half LSB follows the spread. The model's range input is range_hold, as the bias sees it. The replica never changes range, so range moves the PA tail and not cmp, except for the dip of a return to the high range. The dip reaches cmp without the 150 ns lag of a code step, as in the failing case of design review R22, where a rise 100 ns before a sample turns that sample low. Since the bench moves its inputs 10 ns after an edge, a rise one clock before a sample clock is the one that corrupts a bit.
 
 With no offsets, cmp is high at every code above the switch point s = 30/(1 + spread) − 23.5. The search keeps the largest code whose cmp is low, so it must end at s rounded down, at 0 when s is below 0, and at 15 when s is 15 or more. A switch point exactly on a code is a tie, which the model reads as low, so the search ends on that code. For example, a spread of −17.6% gives s = 12.91 and code 12, and +17% gives s = 2.14 and code 2. Inside the range the trimmed tail is then within half an LSB of its target.
 
@@ -106,14 +134,19 @@ Each case checks the code, trim_done and enable at the points given, and every m
 | ready_dropped_after_done | ready low 4 clocks after trim_done, s = 1.75 | code 6 with trim_done low and enable high 3 clocks after the fall, code 1 again 22 clocks after ready returns |
 | iref_missing | no iref, no spread | the threshold is the half-unit leg alone, so cmp is high at every code and the search ends at code 0 with trim_done high after 22 clocks |
 | replica_and_comparator_offset | replica +5%, threshold −1%, no spread | s = (29.7 + 0.5)/1.05 − 24 = 4.76, so code 4 after 22 clocks |
+| range_rise_before_ready, range_fall_before_ready | s = 0.5, ready low, trim_start high, the pin moved once enable is high | range_hold unchanged a clock later, code 0 22 clocks after ready, range_hold at the pin one clock after trim_done |
+| range_rise_at_clock_1 to range_rise_at_clock_22, range_fall_at_clock_1 to range_fall_at_clock_22 (44 cases) | s = 0.5, the pin at the other level when trim_start rises, moved 10 ns after clock N of the search | range_hold at the pin before the search, code 0 after 22 clocks, range_hold at the pin one clock after trim_done |
+| range_after_done, range_after_done_clock_stopped | s = 0.5, the pin toggled four times, 60 ns apart, after trim_done, with the clock running and with it stopped | range_hold at the pin 30 ns after each change, code 0 and trim_done held, and no clock edge while stopped |
 | powerup_vdig_first, seeds 1 to 4 | random registers, trim_start high, por_n released at 0.46 us, ready at 1.56 us, spread −17.6% | code 6 with trim_done and enable low before the first clock edge and under por_n, enable high while ready is low, code 12 22 clocks after ready, one trim_done rise |
 | powerup_vcc_first, seeds 1 to 4 | random registers, trim_start high, ready at 0.1 us, por_n released at 0.96 us, spread +17% | as above, with code 2 22 clocks after por_n |
 
-The main run holds the first nine rows (77 cases) in one simulation. Each power-up case is a run of its own, because the registers are random only at time zero. The build uses `--x-initial unique`, and the runs pass `+verilator+rand+reset+2` and `+verilator+seed+N`. It also uses `--x-initial-edge`, as the cosimulation build does, so a por_n that is low from time zero resets the registers before the first clock. Each run prints the register state it started from, and the four seeds gave four different states.
+In every range case, range_hold must not move while enable is high. The range cases use s = 0.5, so every bit of the search is cleared, and a cmp pulled low at any sample keeps its bit and moves the code. The clocks 1 to 22 cover every phase of the search by the edge table: the synchroniser (1), the rise of enable (2), the hold (3 to 5), the set clocks of bits 3 to 0 (6, 10, 14, 18), their sample clocks (8, 12, 16, 20) and their decide clocks (10, 14, 18, 22). At clock 22 the pin moves just after trim_done has risen and enable has fallen.
+
+The main run holds the first twelve rows (125 cases) in one simulation. Each power-up case is a run of its own, because the registers are random only at time zero. The build uses `--x-initial unique`, and the runs pass `+verilator+rand+reset+2` and `+verilator+seed+N`. It also uses `--x-initial-edge`, as the cosimulation build does, so a por_n that is low from time zero resets the registers before the first clock. Each run prints the register state it started from, and the four seeds gave four different states.
 
 ### Reset test
 
-The reset test (tb/reset_test.sv) compiles trim_sar with `iverilog -g2012`, so every register starts at x. por_n falls from x at 20 ns and is released after three clocks, and 40 clocks follow with trim_start and ready high and cmp high above code 9. The outputs are sampled right after por_n falls, at each clock under por_n, after the release before any clock, and at each of the 40 clocks, which cover a whole search. Every output bit (code, done, enable) that reads x or z at any sample counts once, so `unknown_outputs` runs from 0 to 6.
+The reset test (tb/reset_test.sv) compiles trim_sar with `iverilog -g2012`, so every register starts at x. por_n falls from x at 20 ns and is released after three clocks, and 40 clocks follow with trim_start and ready high and cmp high above code 9. The range pin is held high. The outputs are sampled right after por_n falls, at each clock under por_n, after the release before any clock, and at each of the 40 clocks, which cover a whole search. Every output bit (code, done, enable, range_hold) that reads x or z at any sample counts once, so `unknown_outputs` runs from 0 to 7.
 
 We left each register out of the por_n reset in turn, on a scratch copy of trim_sar at commit 64f9ebc:
 
@@ -124,13 +157,20 @@ We left each register out of the por_n reset in turn, on a scratch copy of trim_
 | done | 1 |
 | ready_sync, cmp_sync, state or count | 0 |
 
-The last four are cleared on the first clock edges after por_n, because the synchronised trim_start is still low then, and no output reads them before. The test lists every register still unknown under por_n in its log, but those four cannot move the figure.
+The last four are cleared on the first clock edges after por_n, because the synchronised trim_start is still low then, and no output reads them before. The test lists every register still unknown under por_n in its log, but those four cannot move the figure. Once enable had become a register of its own, leaving it out (on a scratch copy at commit b8a3fe5) gave 2, enable and range_hold, because the latch's gate is then unknown.
 
 ### Runs
 
-At commit b01cad5, `signoff sim signoff/eband_pa.toml logic` gave failures = 0 (77 cases in the main run and the 8 power-up runs) and unknown_outputs = 0. The run took 17 s, of which 15.5 s user and 1.6 s system CPU, mostly Verilator's C++ build, which the script runs at -O0. Verilator's default C++ flags on this machine hold no -march.
+At commit b8a3fe5, `signoff sim signoff/eband_pa.toml logic --corner tt --samples 0` gave failures = 0 (125 cases in the main run and the 8 power-up runs) and unknown_outputs = 0, and `make logic` gave the same. The run took 21 s, of which 19.1 s user and 2.1 s system CPU, mostly Verilator's C++ build, which the script runs at -O0. Verilator's default C++ flags on this machine hold no -march.
 
-The same command on a copy of that tree with the logic fault applied (tests/faults/logic_early_cmp.patch, a bit in three clocks so cmp is read one clock early) gave failures = 85, every case. Every search ended after 18 clocks, and 56 of the 69 switch points ended at a wrong code (code 3 for s = 6.5, code 12 for s = 9.25).
+Two planted faults were run with `bash benches/logic.sh` on copies of the tree with the patch applied:
+
+| fault | change | failures |
+|---|---|---|
+| logic_early_cmp (commit b8a3fe5) | a bit in three clocks, so cmp is read one clock early | 133, every case |
+| logic_no_range_hold (commit 6ed1148) | range_hold wired to the pin, with no latch | 42 |
+
+With the early read every search ended after 18 clocks, and 56 of the 69 switch points ended at a wrong code (code 3 for s = 6.5, code 12 for s = 9.25). Without the latch, range_hold moved while enable was high in the 40 cases with an edge at clocks 2 to 21 and in both cases before ready. The rises at clocks 7, 11, 15 and 19, one clock before each sample, also ended at codes 8, 4, 2 and 1 instead of 0, which is the failure of R22. Edges at clocks 1 and 22 fall while enable is low and pass with the fault as well.
 
 With the comparator's delay raised in a scratch copy of the model at commit aab3cb5 (`bash benches/logic.sh`), 190 ns still gave failures = 0, and 210 ns gave failures = 71, with wrong codes across the sweep. The schedule therefore holds for a cmp that follows the code within two clock periods, as the edge table says.
 
@@ -162,33 +202,36 @@ The flow repairs setup and hold at the slow and the fast corner in one session. 
 
 The trim clock runs at 10 MHz, but flow/trim_sar.sdc constrains it at 50 MHz (20 ns), so the datasheet can give a clock range up to 50 MHz. It adds 0.2 ns of setup and 0.05 ns of hold uncertainty and a 5% derate, early and late, on every cell and net. The flow repairs with the same SDC.
 
-trim_start, ready and cmp are asynchronous and each lands on the first stage of its synchroniser, and por_n is the asynchronous reset. These four pins get a bound of 10 ns to their registers (set_max_delay -ignore_clock_latency) and no hold or removal check. The release of por_n is not synchronised inside the controller. This is safe because run stays low for two clocks after the release, and while run is low every register is loaded with its reset value, so a register that leaves reset one edge after another changes nothing.
+trim_start, ready and cmp are asynchronous and each lands on the first stage of its synchroniser, range lands on the range latch, and por_n is the asynchronous reset. These five pins get a bound of 10 ns to their registers and the latch (set_max_delay -ignore_clock_latency) and no hold or removal check. The release of por_n is not synchronised inside the controller. This is safe because run stays low for two clocks after the release, and while run is low every register is loaded with its reset value, so a register that leaves reset one edge after another changes nothing.
 
-code, done and enable each drive one sg13g2_buf_2 (2.6 fF) and its wire, modelled as a 10 fF load. They get an output delay of half a period, which leaves 10 ns for the path from the clock pin. The bias and the comparator have two clocks after each code change in any case. The inputs are driven by sg13g2_buf_1, as in the trim_logic wrapper.
+The range latch (an sg13g2_dllrq_1, transparent while its GATE_N is low) needs a clock at its gate, or check_setup reports an unclocked latch pin and an unconstrained endpoint at its D and at range_hold. Its gate is the enable register, which only moves on rising edges of clk, so the SDC puts a generated clock (range_gate) on the latch's GATE_N pin with edges 1, 3 and 5 of clk. The latch then closes on one rising edge of clk and opens on a later one, and the clock's latency includes the enable register's clock-to-output delay, which the timer traces from clk (see the note on the range latch in the flow). The latch's D is bounded by the 10 ns of the asynchronous inputs, and range_hold is timed from the opening edge against the output budget below. The clock tree builder finds range_gate on the enable net and leaves it alone, because the enable port's buffer already drives that net.
+
+code, done, enable and range_hold each drive one sg13g2_buf_2 (2.6 fF) and its wire, modelled as a 10 fF load. They get an output delay of half a period, which leaves 10 ns for the path from the clock pin. The bias and the comparator have two clocks after each code change in any case. The inputs are driven by sg13g2_buf_1, as in the trim_logic wrapper.
 
 ### Timing and violations
 
 The bench reads the finished design (6_final.odb with the flow's extracted parasitics, 6_final.spef) into OpenROAD with one Liberty corner loaded at a time and times it against the project's SDC. It fails if check_setup finds an unconstrained endpoint or an input without a delay, or if a slew, capacitance or fanout limit is broken. It prints the worst setup and hold slack of the two corners, and as violations the sum of the detailed router's DRC violations (5_route_drc.rpt), the errors of the KLayout DRC of the final GDS and the net violations of check_antennas. A step that stops, or a figure that cannot be read, makes the bench fail.
 
-The KLayout DRC leaves out the density rules (densityRules=false). They are judged on the whole chip after its fill, and a block of logic alone fails every one of them. Note that the deck with density rules gives 15 errors on the final GDS of the run below, exactly one for each density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), and no other error.
+The KLayout DRC leaves out the density rules (densityRules=false). They are judged on the whole chip after its fill, and a block of logic alone fails every one of them. Note that the deck with density rules gave 15 errors on the final GDS of the flow at commit 0d35db0, exactly one for each density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), and no other error.
 
-Figures of `signoff sim signoff/eband_pa.toml flow` at commit 0d35db0:
+Figures of `make flow` at commit b8a3fe5, which runs the same script as the flow bench:
 
 | figure | slow | fast | bench figure |
 |---|---|---|---|
-| worst setup slack | 8.794 ns | 9.385 ns | setup_slack_ns = 8.794 |
-| worst hold slack | 0.420 ns | 0.146 ns | hold_slack_ns = 0.146 |
+| worst setup slack | 8.587 ns | 9.297 ns | setup_slack_ns = 8.587 |
+| worst hold slack | 0.340 ns | 0.115 ns | hold_slack_ns = 0.115 |
 | routing DRC, final DRC, antenna violations | 0, 0, 0 | | violations = 0 |
 
-At both corners the worst setup path runs from start_sync[1] to the enable output against its 10 ns output budget, and the worst hold path from ready_sync[1] to done. Three hold buffers were inserted after the clock tree. The run took 133 s of wall time and 139 s of CPU time on one thread (117 s user, 21 s system). Global routing took 18 s and detailed routing 34 s of it.
+At both corners the worst setup path runs from the range latch's opening edge to the range_hold output against its 10 ns output budget, and the worst hold path from start_sync[0] to the enable register. Three hold buffers were inserted after the clock tree. The run took 145 s of wall time and 149 s of CPU time (127 s user, 23 s system). Global routing took 23 s and detailed routing 35 s of it.
 
 | cells | count | area (um2) |
 |---|---|---|
-| registers (sg13g2_dfrbpq_1) | 17 | 832.8 |
-| logic gates | 48 | 495.3 |
-| inverters | 6 | 34.5 |
-| timing repair and port buffers | 19 | 165.1 |
-| clock tree (5 buffers, 3 inverters) | 8 | 61.7 |
-| total | 98 | 1589.4 |
+| registers (sg13g2_dfrbpq_1) | 18 | 881.8 |
+| range latch (sg13g2_dllrq_1) and the tie cell of its reset | 2 | 36.3 |
+| logic gates | 47 | 466.3 |
+| inverters | 7 | 38.1 |
+| timing repair and port buffers (15 buffers, 3 delay cells) | 18 | 157.9 |
+| clock tree (5 buffers, 2 inverters) | 7 | 56.3 |
+| total | 99 | 1636.6 |
 
-The core is 3861 um2 (41% used, with 647 fill cells) and the die 99.44 um square, most of its margin taken by the platform's power ring (CORE_MARGIN of 17.5 um).
+The core is 3861 um2 (42% used, with 631 fill cells) and the die 99.48 um square, most of its margin taken by the platform's power ring (CORE_MARGIN of 17.5 um).
