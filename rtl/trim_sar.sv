@@ -2,8 +2,8 @@
 // por_n, trim_start or ready is low, and holds it for a few clocks after they rise so the
 // replica and comparator, switched on by enable, can settle. The search then runs from the
 // MSB at four clocks a bit, deciding each bit on a cmp sampled two clocks after the bit was
-// set, and done holds the result until trim_start or ready falls. The range pin reaches the
-// bias through a latch that holds it while enable is high, so a range change cannot disturb
+// set, and done holds the result until trim_start or ready falls. range reaches the bias
+// through a latch that holds it while enable is high, so that a range change cannot disturb
 // the replica during a search.
 module trim_sar #(
   parameter int HoldClocks = 4
