@@ -10,8 +10,8 @@ CROSSED := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*c[a-z_]*\)"$$/\1/p' corners
 CROSSED_BENCHES := combiner startup sparam branch system
 CROSSED_JOBS ?= 6
 
-TRIM_CORNERS := tt ss_85c ff_85c
-TRIM_JOBS ?= 2
+TRIM_CORNERS := tt ss_0c ss_85c ff_0c ff_85c
+TRIM_JOBS ?= 3
 
 .PHONY: all cosim layout layout-png sim test check datasheet pending clean crossed crossed-one power-up slow-ramp trim-mismatch trim-crossed
 
@@ -104,7 +104,8 @@ slow-ramp: all
 	set -o pipefail; signoff sim corners/recorded.toml slow_ramp --corner tt | tee build/slow_ramp.log
 
 # DC trim search with 20 mismatch samples at each corner, and one run without mismatch for the
-# low range's systematic offset (low-range mean error less high-range mean error)
+# low range's systematic offset (low-range mean error less high-range mean error); the error
+# terms of the loop over the samples go to build/trim_mismatch/terms.md
 trim-mismatch:
 	rm -rf build/trim_mismatch && mkdir -p build/trim_mismatch
 	@status=0; for corner in $(TRIM_CORNERS); do \
@@ -120,7 +121,12 @@ trim-mismatch:
 	    '{ printf "%s without mismatch: code %d, high %+.2f%%, low %+.2f%%, low-range offset %+.2f%%\n", corner, $$1, $$2, $$3, $$3 - $$2; found = 1 } \
 	     END { if (!found) { print corner ": no run without mismatch"; exit 1 } }' || status=1; \
 	done > build/trim_mismatch/summary.txt; \
-	cat build/trim_mismatch/summary.txt; \
+	for corner in $(TRIM_CORNERS); do \
+	  echo "$$corner"; \
+	  python3 meas/trim_terms.py build/trim_mismatch/$${corner}_nominal/spec/trimdc/$$corner/run.log \
+	    build/trim_mismatch/$$corner/spec/trimdc/$${corner}_sample_*/run.log || status=1; \
+	done > build/trim_mismatch/terms.md; \
+	cat build/trim_mismatch/summary.txt build/trim_mismatch/terms.md; \
 	! grep -q -E 'no row value|no run without|missed' build/trim_mismatch/summary.txt && exit $$status
 
 clean:

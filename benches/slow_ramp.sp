@@ -23,8 +23,8 @@ rrange vdig range 1k
 rsrc rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable eband_pa
-xlogic clk trim_start ready cmp code0 code1 code2 code3 done enable vdig 0 trim_logic
+xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range_hold ready cmp enable eband_pa
+xlogic clk trim_start ready cmp range code0 code1 code2 code3 done enable range_hold vdig 0 trim_logic
 
 .options method=gear reltol=1e-4 xtrtol=7 klu
 

@@ -25,8 +25,9 @@ vclk clk_src 0 pulse(0 {vdig} 1u 1n 1n 49n 100n 23)
 rclk clk_src clk 100
 vstart start_src 0 pwl(0 0 0.95u 0 0.951u {vdig})
 rstart start_src trim_start 1k
-* high range, low from 3.4 to 3.7 us, high again for the tone
-vrange range_src 0 pwl(0 {vdig} 3.4u {vdig} 3.401u 0 3.7u 0 3.701u {vdig})
+* High range, with a low pulse from 1.6 to 2.2 us inside the search that the controller
+* must hold off, then low from 3.4 to 3.7 us and high again for the tone
+vrange range_src 0 pwl(0 {vdig} 1.6u {vdig} 1.601u 0 2.2u 0 2.201u {vdig} 3.4u {vdig} 3.401u 0 3.7u 0 3.701u {vdig})
 rrange range_src range 1k
 
 * RF ports: 50 ohm source and load, the tone from 4 us
@@ -42,8 +43,8 @@ rtick tick 0 1k
 vmark mark 0 pwl(0 0 3.99u 0 3.99999u 0 4u 1)
 rmark mark 0 1k
 
-xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable eband_pa
-xlogic clk trim_start ready cmp code0 code1 code2 code3 done enable vdig 0 trim_logic
+xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range_hold ready cmp enable eband_pa
+xlogic clk trim_start ready cmp range code0 code1 code2 code3 done enable range_hold vdig 0 trim_logic
 
 * ngspice drops trtol to 1 once XSPICE devices are present, which took the run from
 * minutes to hours. The analog part needs no tighter control than its own default.
@@ -52,7 +53,7 @@ xlogic clk trim_start ready cmp code0 code1 code2 code3 done enable vdig 0 trim_
 
 .control
 set num_threads=1
-save v(vcc) v(vdig) v(vcc_src) v(vdig_src) v(rfout) v(rf_src) v(done) v(ready) v(enable) v(clk)
+save v(vcc) v(vdig) v(vcc_src) v(vdig_src) v(rfout) v(rf_src) v(done) v(ready) v(enable) v(clk) v(range) v(range_hold)
 save v(code0) v(code1) v(code2) v(code3) i(vvcc) i(vvdig)
 save @q.xdut.xbr1.xpa.xce1.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce2.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce3.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce4.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce5.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce6.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce7.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce8.qnpn13g2[ie]
 save @q.xdut.xbr1.xpa.xce9.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce10.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce11.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce12.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce13.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce14.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce15.qnpn13g2[ie] @q.xdut.xbr1.xpa.xce16.qnpn13g2[ie]

@@ -1,5 +1,6 @@
 * trim_dc: bias, replica, comparator and four PA cells at their operating points, the trim search in DC steps
 .include $ROOT/cells/levels/bias.sp
+.include $ROOT/cells/levels/replica.sp
 
 * Supplies and reference
 vvcc vcc 0 {vdd}
@@ -23,7 +24,8 @@ xbe enable en_src vdig 0 sg13g2_buf_2
 
 * Bias, replica and comparator as in the whole amplifier
 xbias iref code0 code1 code2 code3 range ready bpa1 bpa2 bpa3 bpa4 idrv1 idrv2 idrv3 idrv4 brep itgt vcc vdig 0 bias
-xrep irep repout en enb vcc 0 replica
+xrep irep repcol en enb vcc 0 replica
+vmro repout repcol 0
 xcmp repout itgt cmp enable en enb vcc vdig 0 comparator
 
 * ammeters on the PA and replica bias lines
@@ -105,28 +107,25 @@ foreach bit 3 2 1 0
 end
 echo "trim_code = $code"
 
-* Replica at the final code, against half a cell's 26 mA
+* Replica at the final code
 op
 let r = 0
-foreach j 1 2 3 4 5 6 7 8
-  let r = r - @q.xrep.xce{$j}.qnpn13g2[ie]
+foreach j $units
+  let r = r - @q.xrep.xcore.xce{$j}.qnpn13g2[ie]
 end
-let rep = 100 * (r - 13e-3) / 13e-3
+let rep = 100 * (r - 26e-3) / 26e-3
 echo "replica_error_pct = $&rep"
 
 * Error terms of the loop at this point, each against its design value, so that
 * 1 + tail error = (1 + residual)(1 + threshold)(1 + collector)(1 + outputs)(1 + cells) / (1 + replica)
-let ro = 0
-foreach j 1 2 3 4 5 6 7 8
-  let ro = ro + @q.xrep.xcb{$j}.qnpn13g2[ic]
-end
+let ro = i(vmro)
 let trip = ro * (v(vcc) - v(itgt)) / (v(vcc) - v(repout))
-let term = 100 * (trip / 13e-3 - 1)
+let term = 100 * (trip / 26e-3 - 1)
 echo "term_threshold_pct = $&term"
 let it = @q.xbias.xtgt.xqtco1.qnpn13g2[ic] + @q.xbias.xtgt.xqtco2.qnpn13g2[ic] + @q.xbias.xtgt.xqtco3.qnpn13g2[ic] + @q.xbias.xtgt.xqtco4.qnpn13g2[ic]
-let term = 100 * (64 * it / 13e-3 - 1)
+let term = 100 * (128 * it / 26e-3 - 1)
 echo "term_target_pct = $&term"
-let term = 100 * (trip / (64 * it) - 1)
+let term = 100 * (trip / (128 * it) - 1)
 echo "term_sense_pct = $&term"
 let term = 100 * (ro / trip - 1)
 echo "term_residual_pct = $&term"
@@ -142,7 +141,7 @@ foreach k $cells
     let t = t - @q.xpa{$k}.xce{$j}.qnpn13g2[ie]
   end
   let g = 100 * (t / i(vmpa{$k}) / 16 - 1)
-  let p = 100 * (i(vmpa{$k}) / i(vmrep) / 2 - 1)
+  let p = 100 * (i(vmpa{$k}) / i(vmrep) - 1)
   echo "cell $k gain $&g %, output ratio $&p %"
   let gains = gains + g / 4
   let ratios = ratios + p / 4
@@ -165,10 +164,10 @@ else
 end
 op
 let r2 = 0
-foreach j 1 2 3 4 5 6 7 8
-  let r2 = r2 - @q.xrep.xce{$j}.qnpn13g2[ie]
+foreach j $units
+  let r2 = r2 - @q.xrep.xcore.xce{$j}.qnpn13g2[ie]
 end
-let lsb = 100 * abs(r2 - $rfinal) / 13e-3
+let lsb = 100 * abs(r2 - $rfinal) / 26e-3
 echo "lsb_pct = $&lsb"
 if $odd > 0
   alter vc0 dc = $high

@@ -11,8 +11,8 @@ xlsd en enb vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6
 cwen en gnd 100f ; route to the replica's switches
 cwenb enb gnd 100f
 
-* sense resistors, 64 units against one
-xrs1 vcc irep gnd rppd w=4u l=37.1u ; 0.5 V at 13 mA
+* sense resistors, 128 units against one
+xrs1 vcc irep gnd rppd w=4u l=37.1u ; 0.5 V at 26 mA, 128 units against the one target unit
 xrs2 vcc irep gnd rppd w=4u l=37.1u
 xrs3 vcc irep gnd rppd w=4u l=37.1u
 xrs4 vcc irep gnd rppd w=4u l=37.1u
@@ -76,7 +76,72 @@ xrs61 vcc irep gnd rppd w=4u l=37.1u
 xrs62 vcc irep gnd rppd w=4u l=37.1u
 xrs63 vcc irep gnd rppd w=4u l=37.1u
 xrs64 vcc irep gnd rppd w=4u l=37.1u
+xrs65 vcc irep gnd rppd w=4u l=37.1u
+xrs66 vcc irep gnd rppd w=4u l=37.1u
+xrs67 vcc irep gnd rppd w=4u l=37.1u
+xrs68 vcc irep gnd rppd w=4u l=37.1u
+xrs69 vcc irep gnd rppd w=4u l=37.1u
+xrs70 vcc irep gnd rppd w=4u l=37.1u
+xrs71 vcc irep gnd rppd w=4u l=37.1u
+xrs72 vcc irep gnd rppd w=4u l=37.1u
+xrs73 vcc irep gnd rppd w=4u l=37.1u
+xrs74 vcc irep gnd rppd w=4u l=37.1u
+xrs75 vcc irep gnd rppd w=4u l=37.1u
+xrs76 vcc irep gnd rppd w=4u l=37.1u
+xrs77 vcc irep gnd rppd w=4u l=37.1u
+xrs78 vcc irep gnd rppd w=4u l=37.1u
+xrs79 vcc irep gnd rppd w=4u l=37.1u
+xrs80 vcc irep gnd rppd w=4u l=37.1u
+xrs81 vcc irep gnd rppd w=4u l=37.1u
+xrs82 vcc irep gnd rppd w=4u l=37.1u
+xrs83 vcc irep gnd rppd w=4u l=37.1u
+xrs84 vcc irep gnd rppd w=4u l=37.1u
+xrs85 vcc irep gnd rppd w=4u l=37.1u
+xrs86 vcc irep gnd rppd w=4u l=37.1u
+xrs87 vcc irep gnd rppd w=4u l=37.1u
+xrs88 vcc irep gnd rppd w=4u l=37.1u
+xrs89 vcc irep gnd rppd w=4u l=37.1u
+xrs90 vcc irep gnd rppd w=4u l=37.1u
+xrs91 vcc irep gnd rppd w=4u l=37.1u
+xrs92 vcc irep gnd rppd w=4u l=37.1u
+xrs93 vcc irep gnd rppd w=4u l=37.1u
+xrs94 vcc irep gnd rppd w=4u l=37.1u
+xrs95 vcc irep gnd rppd w=4u l=37.1u
+xrs96 vcc irep gnd rppd w=4u l=37.1u
+xrs97 vcc irep gnd rppd w=4u l=37.1u
+xrs98 vcc irep gnd rppd w=4u l=37.1u
+xrs99 vcc irep gnd rppd w=4u l=37.1u
+xrs100 vcc irep gnd rppd w=4u l=37.1u
+xrs101 vcc irep gnd rppd w=4u l=37.1u
+xrs102 vcc irep gnd rppd w=4u l=37.1u
+xrs103 vcc irep gnd rppd w=4u l=37.1u
+xrs104 vcc irep gnd rppd w=4u l=37.1u
+xrs105 vcc irep gnd rppd w=4u l=37.1u
+xrs106 vcc irep gnd rppd w=4u l=37.1u
+xrs107 vcc irep gnd rppd w=4u l=37.1u
+xrs108 vcc irep gnd rppd w=4u l=37.1u
+xrs109 vcc irep gnd rppd w=4u l=37.1u
+xrs110 vcc irep gnd rppd w=4u l=37.1u
+xrs111 vcc irep gnd rppd w=4u l=37.1u
+xrs112 vcc irep gnd rppd w=4u l=37.1u
+xrs113 vcc irep gnd rppd w=4u l=37.1u
+xrs114 vcc irep gnd rppd w=4u l=37.1u
+xrs115 vcc irep gnd rppd w=4u l=37.1u
+xrs116 vcc irep gnd rppd w=4u l=37.1u
+xrs117 vcc irep gnd rppd w=4u l=37.1u
+xrs118 vcc irep gnd rppd w=4u l=37.1u
+xrs119 vcc irep gnd rppd w=4u l=37.1u
+xrs120 vcc irep gnd rppd w=4u l=37.1u
+xrs121 vcc irep gnd rppd w=4u l=37.1u
+xrs122 vcc irep gnd rppd w=4u l=37.1u
+xrs123 vcc irep gnd rppd w=4u l=37.1u
+xrs124 vcc irep gnd rppd w=4u l=37.1u
+xrs125 vcc irep gnd rppd w=4u l=37.1u
+xrs126 vcc irep gnd rppd w=4u l=37.1u
+xrs127 vcc irep gnd rppd w=4u l=37.1u
+xrs128 vcc irep gnd rppd w=4u l=37.1u
 xrt vcc itgt gnd rppd w=4u l=37.1u
+cwrep irep gnd 50f ; route from the replica
 
 * bias, cut while en is low
 xrbias vcc nbs gnd rppd w=0.5u l=31u

@@ -12,8 +12,10 @@ xout2 ipa2 dacout ptg range vcc vdig gnd bias_out
 xout3 ipa3 dacout ptg range vcc vdig gnd bias_out
 xout4 ipa4 dacout ptg range vcc vdig gnd bias_out
 
-* replica and driver outputs
-xrepout irep dacout vcc gnd rep_out
+* The replica's output is a PA output held in the high range
+xrepout irep dacout ptg vdig vcc vdig gnd bias_out
+
+* driver outputs
 xdrv1 idrv1 dacout vcc gnd drv_out
 xdrv2 idrv2 dacout vcc gnd drv_out
 xdrv3 idrv3 dacout vcc gnd drv_out

@@ -1,6 +1,7 @@
 * Whole amplifier: splitter, four branches, combiner, bias and trim interface
 .include $ROOT/cells/levels/branch.sp
 .include $ROOT/cells/levels/bias.sp
+.include $ROOT/cells/levels/replica.sp
 
 .subckt eband_pa rfin rfout vcc vdig gnd iref code0 code1 code2 code3 range ready cmp enable
 
