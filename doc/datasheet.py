@@ -397,7 +397,7 @@ TEMPLATE = """# E-band power amplifier, SG13G2: datasheet
 
 <!-- Written by doc/datasheet.py from the signoff run named below; edit the script, not this file. -->
 
-A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range.
+A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range. The replica that the search compares is itself a PA cell.
 
 Every figure below comes from the {run}. "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
 
@@ -413,7 +413,7 @@ Every figure below comes from the {run}. "schematic, extracted PA cell" means th
 | iref | in | 50 uA into the pin | trim target |
 | clk | in | vdig logic | trim clock |
 | trim_start | in | vdig logic | low holds code 6, high runs one search once ready has been high for 4 clocks, may be tied to vdig |
-| range | in | vdig logic | 1 selects the high range, 0 halves the PA tails |
+| range | in | vdig logic | 1 selects the high range, 0 halves the PA tails; held while a search runs |
 | trim_done | out | vdig logic | high once the search has finished |
 
 ## Operating conditions
@@ -471,7 +471,7 @@ The untrimmed error is the mean of the four tails at code 6 against 26 mA. DC po
 
 A return from the low to the high range leaves the tails more than 2% off their trimmed value for {settle_tt:.0f} ns at tt and at most {settle_worst:.0f} ns (at {settle_where}), read from the system bench's time points, which are up to 20 ns apart there. The range should therefore change between bursts.
 
-Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is {mismatch} (row tail_trim_mismatch). The DC trim deck with 20 samples at each of three corners (make trim-mismatch, outside CI) recorded:
+Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is {mismatch} (row tail_trim_mismatch). The DC trim deck with 20 samples at each of the five corners (make trim-mismatch, outside CI) recorded:
 
 ```
 {record}

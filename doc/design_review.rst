@@ -245,3 +245,82 @@ cases below.
        input power for a stated peak.
      - stretch row vce_peak; the datasheet (peak against input power at
        ff_0c from the branch bench)
+
+Review of the signed-off amplifier
+----------------------------------
+
+The signed-off amplifier and the plan beyond the specification (mismatch at
+every corner, a third range, the drawn combiner) had the same kind of review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A host raises range 100 ns before a bit is sampled. The parked half
+       of every PMOS output reconnects to the gate line shared with the
+       replica, the replica drops to a quarter for about 150 ns, cmp reads
+       low, the bit is kept, and the search ends at code 8 with every tail
+       about 7% high.
+     - serious
+     - The controller holds range in a latch that is transparent while
+       enable is low, so a change reaches the bias only outside a search,
+       even with the clock stopped. The parked gate lines sit at the DAC's
+       gate level, which shortens the dip itself.
+     - row logic_bench (range edges at every clock of a search, after
+       trim_done and with the clock stopped), planted fault
+       logic_no_range_hold, and the system bench, which drops range for
+       0.6 us inside its search at every corner
+   * - A third range at a quarter of the tail puts the mirror's 8 units at
+       66 uA over 0.12 V, where a tail moves 1% per mV of offset, and with
+       the PTAT share doubled about a quarter of 20-sample sets miss 6%.
+     - serious
+     - The third range runs at the lowest tail at which its budget closes,
+       computed first, with the drivers halved only where S11, mu and the
+       compression order allow.
+     - not built yet; the third range's own rows when it is
+   * - A combiner winding drawn as plain metal is one net to Magic, which
+       shorts rfout to gnd and each T4 input to vcc and drops every
+       resonator as a shorted device.
+     - serious
+     - Each winding and route is a cell of its own that extracts as a
+       subcircuit, as the kit's inductor cells do, with the same
+       subcircuits and formula models in the schematic.
+     - not built yet; the drawn combiner's own configuration when it is
+   * - The third range adds 23 to 32 CPU-minutes to a CI run of 135 to 159,
+       which a 2-core machine cannot finish within a landing's time.
+     - serious
+     - The savings are measured before the range lands; if they fall
+       short, its kick and model rows move to a recorded target.
+     - the CI run's wall and CPU time in the README, and the ci_time row
+       while it is over
+   * - One LSB is a thirtieth of the core current, so it is 4.4% of the
+       tail at ff_0c against 3.7% at tt, and the quantisation's share of
+       the budget was taken too small at the fast corners.
+     - minor
+     - The budget takes the LSB per corner, measured by the DC trim deck at
+       its final code (2.89% at ss_85c to 4.38% at ff_0c). The DAC keeps
+       its 4 bits.
+     - make trim-mismatch at all five corners (description of the trim
+       with mismatch)
+   * - The corner mismatch runs missed 6% with the four cells' mean shifted
+       up by 1.3 to 1.9%, and no run had measured where that came from.
+     - serious
+     - The DC trim deck prints every factor of the loop, and the shift was
+       traced to the quantisation (the run without mismatch sits at one
+       point of the LSB, the samples spread over it) and to a gain shift of
+       the cells that the half-size replica did not share. The replica is
+       now a full PA cell and the PTAT share has two diode units.
+     - the error-term tables and make trim-mismatch at all five corners
+       (description of the trim with mismatch, note on the mean under
+       mismatch)
+   * - S21 peaks at 78 GHz at tt and 73 GHz at ss_85c, below the band, and
+       at ss_85c the 3-dB bandwidth ends at 85.0 GHz.
+     - minor
+     - None for the rows, which hold with 5 dB of margin. The interstage
+       resonators are re-centred when the drawn combiner moves them.
+     - the sparam bench's S21 across 81 to 86 GHz at every corner, in the
+       datasheet

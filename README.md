@@ -1,6 +1,6 @@
 # E-band power amplifier on IHP SG13G2
 
-This is a differential, transformer-combined power amplifier for the transmit path of an 81 to 86 GHz backhaul radio, built at transistor level on IHP SG13G2. A 50 ohm single-ended input is split four ways by transformers, amplified in four identical branches of a cascode driver and a cascode PA cell on npn13G2, and combined again into a 50 ohm single-ended output. The PA tail currents are trimmed at power-up by a 4-bit successive-approximation search that compares a half-size replica of the PA cell with a reference current. A range pin halves the PA tails for a low output range. The PA cell is drawn (layout/pa_core.py), and every bench that holds one simulates its extracted netlist. A real-number SystemVerilog model (rtl/model/) predicts the whole amplifier's compression from short transistor runs of one branch and the passives' losses, and also holds the trim loop around which the controller's self-checking bench runs. The controller is taken through Yosys and the kit's OpenROAD flow. doc/datasheet.md gives every figure with its limit, margin and source.
+This is a differential, transformer-combined power amplifier for the transmit path of an 81 to 86 GHz backhaul radio, built at transistor level on IHP SG13G2. A 50 ohm single-ended input is split four ways by transformers, amplified in four identical branches of a cascode driver and a cascode PA cell on npn13G2, and combined again into a 50 ohm single-ended output. The PA tail currents are trimmed at power-up by a 4-bit successive-approximation search that compares a replica, itself a drawn PA cell, with a reference current. A range pin halves the PA tails for a low output range, and the trim controller holds it while a search runs. The PA cell is drawn (layout/pa_core.py), and every bench that holds one simulates its extracted netlist. A real-number SystemVerilog model (rtl/model/) predicts the whole amplifier's compression from short transistor runs of one branch and the passives' losses, and also holds the trim loop around which the controller's self-checking bench runs. The controller is taken through Yosys and the kit's OpenROAD flow. doc/datasheet.md gives every figure with its limit, margin and source.
 
 ```
              splitter                  four branches                   combiner
@@ -10,7 +10,7 @@ rfin --[T1 balun]--+--[T2]--+-- drv_match, drv_core, pa_match, pa_core --+--[T4]
                    +--[T3]--+-- drv_match, drv_core, pa_match, pa_core --+--[T5]--+                50 ohm
                             +-- drv_match, drv_core, pa_match, pa_core --+
 
-iref --> bias (core, 4-bit DAC, range ratio, distribution, target mirror) --> ipa1..4, idrv1..4
+iref --> bias (core, 4-bit DAC, PTAT share, outputs, target mirror) --> ipa1..4, idrv1..4
               |                                   |
               +--> irep --> replica --> comparator --> cmp --> trim controller --> code[3:0], trim_done
               +--> ready ---------------------------------------^  ^    ^ clk, trim_start     |
@@ -87,7 +87,7 @@ The whole `.ci/run` took 21.1 minutes on 8 cores and 135.0 minutes of CPU (user 
 | iref | in | 50 uA into the pin | trim target; the pin sits near 1.8 V at tt because of the beta helper of the target mirror |
 | clk | in | vdig logic, 10 MHz | trim clock |
 | trim_start | in | vdig logic | low holds code 6; high runs one search once ready has been high for 4 clocks; may be tied to vdig |
-| range | in | vdig logic | 1 selects the high range, 0 halves the PA tails |
+| range | in | vdig logic | 1 selects the high range, 0 halves the PA tails; a change during a search takes effect when the search ends |
 | trim_done | out | vdig logic | high once the search has finished |
 
 ## Use
@@ -103,7 +103,7 @@ These targets run outside CI and their results are recorded:
 
 | target | what it runs | record |
 |---|---|---|
-| `make trim-mismatch` | the DC trim deck with 20 mismatch samples at tt, ss_85c and ff_85c, both ranges | doc/trim_mismatch.md |
+| `make trim-mismatch` | the DC trim deck with 20 mismatch samples at all five corners, both ranges, and the loop's error terms | doc/trim_mismatch.md |
 | `make trim-crossed` | the DC trim deck without mismatch at the twelve crossed corners | doc/trim_mismatch.md |
 | `make power-up` | the system with vcc first, vdig later, trim_start tied to vdig, and a vdig dip | doc/recorded_runs.md |
 | `make slow-ramp` | the system on a 1 ms vcc ramp with trim_start high | doc/recorded_runs.md |
