@@ -25,26 +25,28 @@ xra8 vcc sa8 gnd rppd w=4u l=50.8u
 xma8 out dacout sa8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 
 * ten more units, high range
+* Their gates stay on dacout in both ranges and their drains are steered instead, so the
+* gate charge never moves and the return to the high range leaves dacout alone.
 xrb1 vcc sb1 gnd rppd w=4u l=50.8u
-xmb1 out gb sb1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb1 db dacout sb1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb2 vcc sb2 gnd rppd w=4u l=50.8u
-xmb2 out gb sb2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb2 db dacout sb2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb3 vcc sb3 gnd rppd w=4u l=50.8u
-xmb3 out gb sb3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb3 db dacout sb3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb4 vcc sb4 gnd rppd w=4u l=50.8u
-xmb4 out gb sb4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb4 db dacout sb4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb5 vcc sb5 gnd rppd w=4u l=50.8u
-xmb5 out gb sb5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb5 db dacout sb5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb6 vcc sb6 gnd rppd w=4u l=50.8u
-xmb6 out gb sb6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb6 db dacout sb6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb7 vcc sb7 gnd rppd w=4u l=50.8u
-xmb7 out gb sb7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb7 db dacout sb7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb8 vcc sb8 gnd rppd w=4u l=50.8u
-xmb8 out gb sb8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb8 db dacout sb8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb9 vcc sb9 gnd rppd w=4u l=50.8u
-xmb9 out gb sb9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb9 db dacout sb9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xrb10 vcc sb10 gnd rppd w=4u l=50.8u
-xmb10 out gb sb10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xmb10 db dacout sb10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 
 * two PTAT units, low range
 xrc1 vcc sc1 gnd rppd w=4u l=50.8u
@@ -61,14 +63,31 @@ xlsb rh rangeb gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=
 xlsc rhb rh vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xlsd rh rhb vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* gate switches
-xtgn dacout rh gb gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xtgp dacout rhb gb vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xgbu gb rh vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; parks gb at vcc in the low range
-cwgb gb gnd 40f
+* switch drivers
+xpa1 pa rhb vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xpa2 pa rhb gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpb1 pg pa vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=9.2u ps=17.2u
+xpb2 pg pa gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xda1 da rh vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xda2 da rh gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xdb1 dg da vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=9.2u ps=17.2u
+xdb2 dg da gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+
+* drain steering, out in the high range, dump in the low range
+* The switch whose gate falls turns on first, because the level shifter pulls one side down
+* before the other rises, so db always has a path. A gap of a nanosecond let 0.9 mA charge db
+* toward vcc and took the units out of saturation.
+xsp out pg db db sg13_hv_pmos w=200u l=0.45u ng=20 ad=60p as=60p pd=400u ps=400u ; well on db, 90 mV at ss_85c where out sits at 1.25 V
+xsd dump dg db db sg13_hv_pmos w=200u l=0.45u ng=20 ad=60p as=60p pd=400u ps=400u
+xrdump dump gnd gnd rppd w=4u l=19u ; 1.2 kohm puts dump near out's high-range level, so db moves under 0.1 V
+cwgate dacout gnd 40f ; gate line to the ten units
+
+* PTAT gate switch, gp parked at vcc in the high range
+* Steering these two units would cost 1.7 mW in the high range, and ptg never reaches dacout,
+* so only the change to the low range waits for gp (about 25 ns at tt).
 xtpn ptg rhb gp gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xtpp ptg rh gp vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xgpu gp rhb vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; parks gp at vcc in the high range
+xgpu gp rhb vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 cwgp gp gnd 25f
 
 .ends bias_out
