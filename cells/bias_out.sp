@@ -84,7 +84,7 @@ cwgate dacout gnd 40f ; gate line to the ten units
 
 * PTAT gate switch, gp parked at vcc in the high range
 * Steering these two units would cost 1.7 mW in the high range, and ptg never reaches dacout,
-* so only the change to the low range waits for gp (about 25 ns at tt).
+* so only the change to the low range waits for gp (about 23 ns at tt).
 xtpn ptg rhb gp gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xtpp ptg rh gp vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xgpu gp rhb vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

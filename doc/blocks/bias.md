@@ -24,11 +24,11 @@ The DAC output is the diode of the PMOS distribution, an hv PMOS of W = 80 um ov
 
 | output | units | current at the target |
 |---|---|---|
-| ipa1 to ipa4 | 10 always, 8 more in the high range | 1.625 mA (0.903 mA low) |
+| ipa1 to ipa4 | 8 always, 10 more in the high range, 2 PTAT units in the low range | 1.625 mA (0.903 mA low) |
 | irep | 9 | 0.8125 mA |
 | idrv1 to idrv4 | 4 of 12/13 of the diode | 0.75 mA |
 
-The range pin (buffered by an sg13g2_buf_2 at the top level) drives an lv inverter on vdig and a cross-coupled hv level shifter on vcc. In the high range an hv transmission gate ties the gate line of the eight switched units of each ipa output to the DAC output. In the low range the gate opens and a PMOS parks that line at vcc.
+The range pin (buffered by an sg13g2_buf_2 at the top level) drives an lv inverter on vdig and a cross-coupled hv level shifter on vcc. The ten high-range units of each ipa output keep their gates on the DAC output in both ranges. Their drains join at one node, and two hv PMOS switches (W = 200 um, their well on that node) steer the current into the output in the high range and into a 1.2 kohm rppd to ground in the low range. The gate charge of those units never changes, so a range change leaves the DAC output alone, and the low range pays for it with about 9 mW (see the note on the return to the high range). The two PTAT units of each output still have a switched gate line. A transmission gate ties it to the PTAT diode in the low range, and a PMOS parks it at vcc in the high range.
 
 The low range does not halve ibias. The eight-unit PA mirror sits about 107 mV under the pair in VBE, and that drop does not halve with the current, so half the tail needs 0.557 of the high-range ibias. Ten of eighteen units (0.556) give that at tt only. The trim only ever sees the high range, because the replica never changes range, so the low range keeps a systematic offset at the slow and fast corners (see the results below and the note on the low range's offset).
 
