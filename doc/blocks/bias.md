@@ -52,7 +52,7 @@ The DAC output is the diode of the PMOS distribution, an hv PMOS of W = 80 um ov
 | irep | bias_out, range tied high | 18 | 1.625 mA |
 | idrv1 to idrv4 | drv_out | 4 of 12/13 of the diode | 0.75 mA |
 
-The range pin reaches the bias through the controller's range latch, which holds it while enable is high (see the logic description), and a buffer at the top level. In each bias_out an lv inverter on vdig and a cross-coupled hv level shifter on vcc drive the gate switches of that output.
+The range pin reaches the bias through the controller's range latch, which holds it while enable is high (see the logic description), and a buffer at the top level. In each bias_out an lv inverter on vdig and a cross-coupled hv level shifter on vcc drive the switches of that output. The ten high-range units keep their gates on the DAC output in both ranges. Their drains join at one node, and two hv PMOS switches (W = 200 um, their well on that node) steer the current into the output in the high range and into a 1.2 kohm rppd to ground in the low range. The gate charge of those units never changes, so a range change leaves the DAC output alone, and the low range pays for it with about 9 mW (see the note on the return to the high range). The two PTAT units of each output still have a switched gate line. A transmission gate ties it to the PTAT diode in the low range, and a PMOS parks it at vcc in the high range.
 
 The low range does not halve ibias. The eight-unit PA mirror sits about 107 mV under the pair in VBE, and that drop does not halve with the current, so half the tail needs more than half the high-range ibias, and the share moves with rsil against the mirror's fixed offset. The low range takes 8 of the 18 units and two units of a PTAT current over rsil, which falls with wcs rsil and rises with bcs (see the notes on the low range). The PTAT current comes from a Widlar pair in cells/ptat.sp: two diode units at 45 uA against 32 units at 2.7 uA over an 830 ohm rsil, fed from one distribution unit. It was one diode unit against 16 before the replica was enlarged. A single diode unit's VBE set the share alone, and the share's spread over mismatch was 0.6 to 0.9% at one sigma, common to the four cells. A version with four diode units against 64 failed to find its operating point at ss_85c (gmin and source stepping failed, and the transient operating point did not finish in 9 minutes), so two against 32 is used.
 
