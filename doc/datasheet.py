@@ -469,7 +469,7 @@ The search runs once trim_start and ready have been high for the controller's ho
 
 The untrimmed error is the mean of the four tails at code 6 against 26 mA. DC power is taken at the supply pins. The specification holds DC power after trim at the typical corner only, where it is also run at 0 and 85 C (see the pdc row).
 
-A return from the low to the high range leaves the tails more than 2% off their trimmed value for {settle_tt:.0f} ns at tt and at most {settle_worst:.0f} ns (at {settle_where}), read from the system bench's time points, which are up to 20 ns apart there. The range should therefore change between bursts.
+A return from the low to the high range leaves the tails more than 2% off their trimmed value for {settle_tt:.0f} ns at tt and at most {settle_worst:.0f} ns (at {settle_where}), read from the system bench's time points, which are up to 20 ns apart there. A change of the range pin during a search reaches the bias only at trim_done, because the controller holds it.
 
 Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is {mismatch} (row tail_trim_mismatch). The DC trim deck with 20 samples at each of the five corners (make trim-mismatch, outside CI) recorded:
 

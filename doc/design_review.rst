@@ -234,8 +234,11 @@ cases below.
    * - Switching back to the high range pulls each PA tail down to about
        7 mA for about 150 ns while the parked PMOS halves reconnect.
      - minor
-     - None needed for the rows, because the range is changed between
-       bursts. The settling time is stated in the datasheet.
+     - At first none, because the range is changed between bursts. Since
+       the review of the signed-off amplifier the ten high-range units of
+       each output keep their gates on the DAC line and have their drain
+       current steered to a dump in the low range, so the return settles
+       in a few ns. The settling time is stated in the datasheet.
      - the system bench's range_settle_ns at every corner; the datasheet
    * - At saturation the PA cascode sees 2.2 V collector to emitter at tt,
        above BVCEO, and nothing in the specification limits the drive.

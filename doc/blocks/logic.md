@@ -25,7 +25,7 @@ If the synchronised trim_start or ready falls at any time, the controller return
 
 ### Range hold
 
-Every PMOS output of the bias block shares the DAC's gate line with the replica. When the range returns to high, the parked half of each output reconnects to that line and pulls it down for about 150 ns, and the replica falls to about a quarter of its current. If that happens just before cmp is sampled, cmp reads low, the bit is kept, and the search ends on a wrong code with every tail high (design review R20 and R22). We therefore do not let the bias see a range change while a search runs.
+Every PMOS output of the bias block shares the DAC's gate line with the replica. In the first bias, when the range returned to high, the parked half of each output reconnected to that line and pulled it for about 150 ns, and the replica fell to about a quarter of its current. If that happens just before cmp is sampled, cmp reads low, the bit is kept, and the search ends on a wrong code with every tail high (design review R20 and R22). The bias now steers those units' drains and its dip lasts a few ns, but any range switch still moves the currents on the shared line, so we do not let the bias see a range change while a search runs.
 
 range_hold comes from a latch that is transparent while enable is low and holds while enable is high. A range change during a search reaches the bias on the edge on which done rises and enable falls, or two clocks after trim_start falls. The search itself runs at whichever range the pin had when enable rose, which does not matter to the trim because the replica never changes range. A pin that moves right at the edge on which enable rises is latched at one level or the other, and the four clocks of hold and the settling of the replica follow before the first sample.
 
