@@ -1,4 +1,4 @@
-# Recorded power-up runs
+# Recorded system runs
 
 Two system-level runs check the power-up cases that the system bench does not cover. Both are too long for CI, so they are make targets whose results are recorded here. They use corners/recorded.toml, which adds the two decks to the project's configuration with no rows, so `signoff run` never starts them. Both run at tt with the trim logic through d_cosim and the power-on reset on vdig. The first runs of both (commit f950399) were made before enable switched the replica and the comparator. The power-up run was repeated with enable wired (commit 46188a5), with the same events to the nanosecond.
 
@@ -46,3 +46,19 @@ The run was repeated at commit 46188a5, after enable was wired to the replica an
 | end of run | 1.02 ms | 2.5 V | code 7, cell 1 tail 27.01 mA (+3.9%) |
 
 enable rose once, so one search ran, and the tail ends inside the 6% limit. As before, the search runs at 2.13 V, under the lowest specified supply, and lands one code above the 6 that the system bench finds at 2.5 V.
+
+## Range toggled during the search
+
+The system bench drops range from 1.6 to 2.2 us, inside its search (enable is high from 1.10 to 3.10 us), so that its rise falls 100 ns before the sample of the second bit, the failing case of the design review's R22. The controller holds range while enable is high, so the bias should not see the pulse at all. The bench was run once at tt as committed and once from a copy of the tree with the pulse taken out of its range source, both with `signoff sim signoff/eband_pa.toml system --corner tt --samples 0 --at temp=27` at commit 3846259.
+
+| figure | with the pulse | without |
+|---|---|---|
+| trim_code | 6 | 6 |
+| high-range tail, each cell | 26.0278 mA | 26.0278 mA |
+| low-range tail, each cell | 13.0003 mA | 13.0003 mA |
+| pdc_mw | 419.37 | 419.37 |
+| pdc_search_mw | 492.70 | 492.70 |
+| range_settle_ns | 7.60 | 7.60 |
+| gain_db | 24.758 | 24.758 |
+
+Every figure is the same to the digits printed. The pulse stays in the system bench, so CI runs it at every corner and in every mismatch sample.
