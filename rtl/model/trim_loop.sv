@@ -30,10 +30,11 @@ module trim_loop #(
   localparam real Resolution = 1.0e-6;
 
   // Return to the high range
-  // The parked half of every PMOS output reconnects to the DAC's gate line, which the replica
-  // shares, and every current falls to a quarter for 150 ns. The dip reaches cmp without the
-  // code's lag, as in the failing case of the design review (R22), where a rise 100 ns before
-  // the sample turns cmp low.
+  // The first bias reconnected the parked half of every PMOS output to the DAC's gate line,
+  // which the replica shares, and every current fell to a quarter for 150 ns. The bias now
+  // steers those units and dips for a few ns, but the model keeps the old dip, so that a
+  // controller that lets range through during a search fails here. The dip reaches cmp without
+  // the code's lag, as in the failing case of the design review (R22).
   logic dipping = 1'b0;
   int   range_rises = 0;
 
