@@ -136,7 +136,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits |
-| cells/levels/ | the branch, the whole amplifier and the trim logic wrapper, included by the benches |
+| cells/levels/ | the branch, the bias, the replica, the whole amplifier and the trim logic wrapper, included by the benches |
 | benches/ | ngspice decks, one for each bench of the configuration |
 | meas/ | measurements run after a deck: compression, S-parameters, tail currents, kick ring-down |
 | rtl/ | the trim controller in SystemVerilog and its cosimulation wrapper |
