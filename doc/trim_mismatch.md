@@ -1,57 +1,141 @@
 # Trim with mismatch, DC runs
 
-The trim loop is checked with a short DC testbench (benches/trim_dc.sp) before any run of the system bench. It holds the bias block, the half-cell replica, the comparator and four pa_core at their operating points, with each PA collector fed from vcc through the 5.7 ohm of its pa_match coil and the driver outputs loaded by resistors. The successive-approximation search runs in the control block, one operating point a bit, as the sparam bench does it. The code, range and enable pins are driven through sg13g2_buf_2 from sources, so the DAC and the switches see real logic levels.
+The trim loop is checked with a short DC testbench (benches/trim_dc.sp) before any run of the system bench. It holds the bias, the replica, the comparator and four extracted pa_core at their operating points, with each PA collector fed from vcc through the 5.7 ohm of its pa_match coil and the driver outputs loaded by resistors. The successive-approximation search runs in the control block, one operating point a bit, as the sparam bench does it. The code, range and enable pins are driven through sg13g2_buf_2 from sources, so the DAC and the switches see real logic levels.
 
-Each run prints the final code, the replica's current against half a cell's 26 mA, the supply power with enable high and low, and the tail error of each of the four cells in both ranges (`tail_error_pct`, eight values a run). Mismatch comes only from signoff. corners/trim_mismatch.toml includes the project's configuration and adds the bench with one row, trim_dc_mismatch, which asks for 20 fixed-seed samples at tt, ss_85c and ff_85c and holds every value to the 6% of the specification.
+Each run prints the final code, the replica's error, one LSB at the final code, the supply power with enable high and low, and the tail error of each of the four cells in both ranges (`tail_error_pct`, eight values a run). Mismatch comes only from signoff. corners/trim_mismatch.toml includes the project's configuration and adds the bench with one row, trim_dc_mismatch, which asks for 20 fixed-seed samples at all five corners and holds every value to the 6% of the specification.
 
 ## Running it
 
 ```
-make trim-mismatch                                                    # the three corners, 20 samples each
+make trim-mismatch                                                    # five corners, 20 samples each
 signoff sim corners/trim_mismatch.toml trimdc --corner ss_85c --samples 0   # one run without mismatch
 ```
 
-`make trim-mismatch` runs each corner with its samples (`TRIM_JOBS`, default 2, sets the ngspice runs at a time) and once without mismatch, and writes build/trim_mismatch/summary.txt. The low-range offset in that summary is the mean low-range error of the four cells less the mean high-range error, from the run without mismatch. The target fails when a corner gives no value or misses its row. With the schematic PA cell a run took about 40 s at tt and 60 s at 85 C on one thread, and the whole target about 30 minutes with two jobs. With the extracted cell the runs without mismatch at commit e518f5c took 4 to 8 minutes each, with other jobs on the machine. Since commit 301e43b the deck's operating points go straight to gmin stepping (noopiter), and the 63 runs of the target took under 31 minutes on three jobs, about a minute and a half a run.
+`make trim-mismatch` runs each corner with its samples (`TRIM_JOBS`, default 3, sets the ngspice runs at a time) and once without mismatch, and writes build/trim_mismatch/summary.txt and build/trim_mismatch/terms.md. The low-range offset in the summary is the mean low-range error of the four cells less the mean high-range error, from the run without mismatch. The target fails when a corner gives no value or misses its row. A run takes one to two minutes on one thread with the extracted cells.
 
-## Results
+## Error terms of the loop
 
-The low range takes 8 of the 18 PMOS units of the high-range ibias and two units of a PTAT current over rsil (see the note on the low range from a PTAT current). The runs without mismatch on the circuit of commit e518f5c end at the codes below. The offset is the low-range mean error less the high-range mean error. The PTAT share has to hold it near zero, because the trim only sees the high range.
+After the search, the replica's collector current sits at the comparator's trip point times a residual, and each cell's tail is the replica's tail times the ratio of the two cells' gains (tail over ibias) and of their bias outputs. The deck measures every factor at the final code, with enable high, through zero-volt sources on the PA and replica bias lines, and prints each against its design value:
 
-| corner | code | untrimmed at code 6 | high range after trim | low range after trim | low-range offset |
-|---|---|---|---|---|---|
-| tt | 6 | +0.86% | +0.86% | +0.76% | -0.10% |
-| ss_0c | 9 | -10.23% | -0.54% | -0.78% | -0.25% |
-| ss_85c | 12 | -17.10% | +0.67% | +1.09% | +0.42% |
-| ff_0c | 2 | +17.89% | +0.29% | +0.52% | +0.23% |
-| ff_85c | 4 | +10.16% | +1.89% | +2.44% | +0.55% |
+| figure | factor |
+|---|---|
+| term_cells_pct | tail over ibias of each PA cell, against 16, mean of the four (each cell's own is printed per cell) |
+| term_replica_pct | tail over ibias of the replica, against 16 |
+| term_outputs_pct | PA cell ibias over replica ibias, against 1 |
+| term_target_pct | target current into the sense node, against 1/128 of 26 mA |
+| term_sense_pct | the resistive trip point over 128 times the target current |
+| term_residual_pct | replica collector current over the trip point, the search's own residual |
+| term_collector_pct | replica tail over its collector current |
+| term_low_share_pct | low-range ibias over high-range ibias of each cell, against 0.5 |
+| term_low_gain_pct | the cells' gain at the low-range ibias against the high range |
 
-The codes are those of the 10/18 share at commit d5f09db, because the high range did not change. The untrimmed and high-range figures moved by up to 1.4 points against that commit. The deck has simulated the drawn and extracted PA cell since then, the only change in its circuit apart from the low range. With the 10/18 share the offsets were +2.99% at ss_85c and -3.02% at ff_85c (schematic PA cell).
+The product of the first seven (the replica's in the denominator) is the high-range tail error, and the low range adds the last two. So each group of devices shows up in one term: the PA cells' pair and mirror in term_cells, the replica's in term_replica, the PMOS output units in term_outputs, the target mirror and the half-unit leg in term_target, the 128 sense units against the one target unit in term_sense, and the PTAT share in term_low_share. The quantisation of the search, the comparator's offset and the DAC units' step errors all land in term_residual, where they cannot be told apart in one run. The quantisation alone is uniform over an LSB without wrap, LSB over the square root of 12 at one sigma, so what the residual's spread has beyond that is the comparator and the DAC.
 
-### With the PTAT share
+meas/trim_terms.py takes the runs of one corner and writes the mean, the shift of the mean against the run without mismatch, and the one-sigma spread of every term. Each cell's own part is the spread of each cell's gain and output ratio about the mean of the four in its sample.
 
-`make trim-mismatch TRIM_JOBS=3` at commit 301e43b (the circuit of e518f5c, extracted PA cell) ran its 63 runs in under 31 minutes (started at 13:50, summary written before 14:21), with other jobs on the machine. Its summary is kept in doc/records/trim_mismatch.txt.
+## Contributions at the hot corners
+
+The runs below are on the bias as it was when the mean shift was found (commit e8d4379: the circuit of commit 301e43b with the bias split into blocks, which draws new mismatch values because the instances come in another order), 20 samples and one run without mismatch at each corner, `signoff sim corners/trim_mismatch.toml trimdc --corner C -j 3` and `--samples 0`.
+
+| term | ff_85c shift | ff_85c one sigma | ss_85c shift | ss_85c one sigma |
+|---|---|---|---|---|
+| PA cells, mean of the four | -0.29% | 0.50% | -0.18% | 0.38% |
+| each cell against the mean of its four | | 0.59% | | 0.59% |
+| replica, half size | -0.03% | 0.66% | +0.03% | 0.73% |
+| PMOS outputs, cells against replica | +0.05% | 0.06% | +0.05% | 0.05% |
+| target mirror and half-unit leg | +0.04% | 0.24% | +0.03% | 0.20% |
+| sense units against the target unit | -0.01% | 0.14% | -0.01% | 0.14% |
+| search residual (quantisation, comparator, DAC steps) | -0.60% | 1.29% | +0.98% | 0.83% |
+| low-range share (8 units and PTAT) | +0.16% | 0.85% | -0.09% | 0.62% |
+| cells' gain at the low-range current | -0.04% | 0.27% | +0.13% | 0.17% |
+| high-range tail, mean of the four | -0.78% | 1.84% | +0.87% | 1.22% |
+| low-range tail, mean of the four | -0.69% | 1.89% | +0.93% | 1.25% |
+
+Without mismatch the same runs gave the replica 0.61% (ff_85c) and 0.27% (ss_85c) below the cells' gain, which the half-size replica carries into every trimmed tail. With these draws the worst of the 160 values was 5.54% at ff_85c and 4.03% at ss_85c, both inside 6%, against 7.85% and 6.66% for the same circuit with the draws of commit 301e43b. The worst of 160 values moves by two points from one set of 20 samples to the next.
+
+The residual is the largest term. One LSB is 4.11% at ff_85c, so the quantisation alone spreads by 1.19% at one sigma, and 2.89% at ss_85c gives 0.83%. What is left of the residual for the comparator's offset and the DAC's steps is about 0.5% at ff_85c and nothing that shows at ss_85c. The replica comes next, then each cell's own pair and mirror and the PTAT share in the low range. The cells' mean, the target and the sense units are smaller, and the PMOS outputs and the replica's collector ratio are negligible.
+
+The shift of the mean is the residual's (see the note on the mean under mismatch). The run without mismatch ends at one point of the last LSB, -1.32% at ff_85c and -2.15% at ss_85c, while the samples spread over the whole LSB, so the mean moves towards the middle, down at ff_85c and up at ss_85c. The half-LSB leg centres the samples, which is what the row needs. The only other shift is the cells' gain, 0.2 to 0.3% lower under mismatch, which the half-size replica did not share.
+
+One LSB of the DAC at the final code, from the runs without mismatch at commit 12c9949, with the quantisation's one sigma:
+
+| corner | code | one LSB | quantisation, one sigma |
+|---|---|---|---|
+| tt | 6 | 3.68% | 1.06% |
+| ss_0c | 9 | 3.20% | 0.92% |
+| ss_85c | 12 | 2.89% | 0.83% |
+| ff_0c | 2 | 4.38% | 1.26% |
+| ff_85c | 4 | 4.11% | 1.19% |
+
+## The fix
+
+The table asks for three changes. The first two were made at commit 12c9949 (see the bias description):
+
+- The replica is a full PA cell, the drawn pa_core on its own bias_out held in the high range, into 128 sense units. It averages over twice the devices of the half-size replica, so its own spread should fall by about the square root of 2, and its mean follows the cells' under mismatch because it is the same cell. Without mismatch it now sits within 0.1% of the cells at every corner.
+- The PTAT share comes from two diode units against 32 in place of one against 16, so no single VBE sets it.
+- The quantisation stays, because the DAC keeps its 4 bits and its window. It is centred by the half-LSB leg.
+
+The full replica draws 26 mA during the search, 36 mW more than the half-size one, and its divider 2.5 mW after it.
+
+## Records after the fix
+
+`make trim-mismatch` was run on two constructions, each at all five corners with 20 samples and one run without mismatch, both ranges. Each took about 45 minutes with five or six jobs (`TRIM_JOBS=5` and `TRIM_JOBS=6`), from a copy of the tree at its commit.
+
+The first is the full-size replica and the PTAT share from two diode units, with the high-range units still switched at their gates (commit 12c9949):
 
 | corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
 |---|---|---|---|---|---|---|
-| tt | 5.69% | sample 7, low range | 5.36% | 5.69% | 0 | 5 to 8 |
-| ss_85c | 6.66% | sample 15, low range | 5.17% | 6.66% | 2 | 11 to 14 |
-| ff_85c | 7.85% | sample 7, low range | 6.80% | 7.85% | 6 | 3 to 6 |
+| tt | 4.15% | sample 7, low range | -3.48% | -4.15% | 0 | 5 to 6 |
+| ss_0c | 3.61% | sample 20, low range | +3.08% | -3.61% | 0 | 8 to 10 |
+| ss_85c | 4.72% | sample 13, low range | +3.52% | +4.72% | 0 | 11 to 13 |
+| ff_0c | 4.49% | sample 7, low range | -3.99% | -4.49% | 0 | 1 to 2 |
+| ff_85c | 4.03% | sample 15, low range | -3.80% | +4.03% | 0 | 3 to 4 |
 
-The PTAT share did its job on the systematic part. Without mismatch the low-range offsets are -0.15%, +0.36% and +0.50%, against +2.99% and -3.02% at the hot corners with the fixed share. What is left is random, and it is common to the four cells of a sample. In the worst run at ff_85c the search ends at code 6 (code 4 without mismatch), the replica sits 2.1% above its target and every cell is 5.6 to 6.8% high in the high range and 5.9 to 7.9% high in the low range. Over the 20 samples the mean high-range error of the four cells has a spread (one sigma) of 1.6% at tt, 1.3% at ss_85c and 2.1% at ff_85c, and it is also shifted up, to +1.3%, +1.9% and +1.6% on average, against +0.3%, +0.2% and +1.3% without mismatch. The replica's own error stays centred (-0.1%, +0.6% and +0.1% on average). So the loop trims the replica well, and the error that remains is the mismatch between the replica and the PA cells' common bias path, with the low range adding its own share on top. Part of each spread is the search's own quantisation. One LSB is 1/30 of the target, so a search that is centred by its half-LSB threshold leaves an error spread evenly over ±1.67%, which is 0.96% at one sigma. The replica's spread of 0.8 to 1.4% is mostly that, and it is inside the cells' 1.3 to 2.1% too.
+The second adds the drain steering of the high-range units (commit 3846259), which is the circuit as it stands. Its new devices in every bias_out change the order of the mismatch draws, so its samples are new ones:
 
-This is the third construction recorded here (the 10 of 18 share at f29deea and d5f09db, and the PTAT share), and none holds 6% at ss_85c and ff_85c over 20 samples. The next steps are a fifth DAC bit, which halves the quantisation, a larger replica with its ibias units placed beside the PA cells' (the replica's spread scales as one over the square root of its units), and a recentring of the threshold by the mean shift. Neither was tried, so the row stays on the pending list (trim_mismatch_corners) with these figures. The locked row, tail_trim_mismatch, holds at tt in CI.
+| corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
+|---|---|---|---|---|---|---|
+| tt | 4.55% | sample 10, low range | -3.94% | -4.55% | 0 | 5 to 7 |
+| ss_0c | 4.85% | sample 12, low range | -3.58% | -4.85% | 0 | 9 to 11 |
+| ss_85c | 4.04% | sample 14, low range | +3.67% | +4.04% | 0 | 11 to 14 |
+| ff_0c | 3.93% | sample 12, low range | -3.52% | -3.93% | 0 | 1 to 3 |
+| ff_85c | 6.04% | sample 19, low range | +5.03% | +6.04% | 1 | 3 to 5 |
 
-### Before the PTAT share
+So the circuit as it stands misses 6% at ff_85c by 0.04 points, on one of 160 values, and holds at the other four corners. The summary of this run is kept in doc/records/trim_mismatch.txt.
 
-From `make trim-mismatch` at commit f29deea (schematic), with the low range at 10 of the 18 units. Each corner gives 160 values (4 cells, 2 ranges, 20 samples). Commit d5f09db took a 1 Mohm leak off the deck's iref pin and the compensation that had been built for it into the target mirror (see the note on the iref leak). At d5f09db the tt corner gave 4.00% at worst (sample 8, low range) and ss_85c 7.80% (sample 5, low range, 7 of 160 over 6%).
+In the failing sample the search ended at code 4, as without mismatch, with the replica 2.9% above its target. The residual was +0.63%, so the replica sat above the comparator's resistive trip point, which only the comparator's own offset can do (about 3 mV on the 0.5 V sense drop). The target term added 0.47 points over its value without mismatch, the cells' gain 0.47 points over the replica's, and the low-range share 0.84 points. Over the 100 samples of the second record, the residual was positive in 8 and reached +0.74%, so the comparator's offset is near 0.3% at one sigma, about twice what its first-stage sizing was chosen for. The kit's figures give 0.9 mV for the input pair and 1.0 mV for its PMOS load, 1.35 mV together or 0.27% of the sense drop, where the sizing counted 0.7 mV.
 
-| corner | worst of 160 | where | high range worst | low range worst | over 6% | codes | low-range offset without mismatch |
-|---|---|---|---|---|---|---|---|
-| tt | 4.48% | sample 20, low range | 3.43% | 4.48% | 0 | 5 to 7 | -0.32% |
-| ss_85c | 7.50% | sample 13, low range | 3.68% | 7.50% | 8 | 11 to 13 | +2.99% |
-| ff_85c | 6.05% | sample 20, low range | 4.00% | 6.05% | 1 | 3 to 5 | -3.02% |
+The error terms of the second record at ff_85c:
 
-The high range held 6% at all three corners. The low range missed at the two hot corners because of its systematic offset (design review R17). At ss_85c the wcs rsil raises the tail drop against the mirror's fixed VBE offset and the low tail ended 3% high, and at ff_85c the bcs rsil left it 3% low. Those 3 points sat on top of a random part of about 1.5% at one sigma, so 20 samples reached 6%.
+| term | without mismatch | mean of 20 samples | shift | one sigma |
+|---|---|---|---|---|
+| PA cells, mean of the four | +2.03% | +1.94% | -0.09% | 0.38% |
+| replica, full size | +2.00% | +2.05% | +0.04% | 0.38% |
+| PMOS outputs, cells against replica | +0.05% | +0.06% | +0.01% | 0.03% |
+| target mirror and half-unit leg | +1.68% | +1.77% | +0.09% | 0.23% |
+| sense units against the target unit | +0.00% | -0.04% | -0.04% | 0.13% |
+| search residual | -0.77% | -1.28% | -0.51% | 1.24% |
+| low-range share (8 units and PTAT) | +14.23% | +14.35% | +0.12% | 0.61% |
+| cells' gain at the low-range current | -11.98% | -11.96% | +0.02% | 0.23% |
+| high-range tail, mean of the four | +1.28% | +0.70% | -0.58% | 1.76% |
+| low-range tail, mean of the four | +1.84% | +1.38% | -0.45% | 1.88% |
+| each cell against the mean of its four | | | | 0.60% |
+
+The full replica removed the offset between the cells and the replica (0.61% at ff_85c before, 0.03% now) and follows their mean under mismatch. Its own spread did not fall as the square root of 2 predicted. It was 0.38% here and 0.69 to 0.79% in the first record, against 0.66 to 0.73% for the half-size replica, so the 20-sample spread of one cell's gain is itself uncertain by about a third. The PTAT share's spread fell from 0.85% to 0.61% at ff_85c.
+
+What remains at ff_85c is the quantisation. One LSB is 4.1% there, and the run without mismatch ends 0.77% under the trip point, close to the top of its LSB, so the samples sit high (mean +0.70% in the high range and +1.38% in the low range). The low range adds its own offset of +0.56%, the largest of the five corners (+0.32% at ss_85c and -0.45% at ss_0c), and a spread of 1.88% of the four cells' mean then reaches 6% in about one set of 20 samples in several. The row trim_mismatch_corners stays on the pending list with these figures. Two constructions have been recorded since the error terms were measured. The next ones are a comparator with its PMOS load sized for the offset (which costs speed, and the comparator has little to spare, see the note on its speed), more PTAT diode units (four against 64 did not converge at ss_85c), and a low-range share whose temperature slope cancels the +0.56% at ff_85c against the -0.45% at ss_0c.
+
+## Earlier records
+
+Before the error terms were measured, three constructions of the low range were recorded on the half-size replica, each with the mismatch draws of its own commit:
+
+| construction | commit | tt | ss_85c | ff_85c |
+|---|---|---|---|---|
+| 10 of 18 units, schematic PA cell | f29deea | 4.48% | 7.50% | 6.05% |
+| 10 of 18 units, no iref leak | d5f09db | 4.00% | 7.80% | not finished |
+| 8 of 18 units and a PTAT share, extracted PA cell | 301e43b | 5.69% | 6.66% | 7.85% |
+
+The first two missed at the hot corners on the low range's systematic offset (+2.99% at ss_85c and -3.02% at ff_85c without mismatch), which the PTAT share brought under 0.6%. The third missed on an error common to the four cells, which the error terms above trace to the quantisation, the replica and, in the low range, the PTAT share. The same circuit as the third, with the bias split into blocks and so with new draws, gave 4.03% at ss_85c and 5.54% at ff_85c, so a single set of 20 samples moves the worst value by about two points.
 
 ## Codes at the crossed corners
 
@@ -76,12 +160,4 @@ The run at ss_85c_hv did not finish within signoff's 30 minutes, on a machine bu
 
 ## Power of the replica and comparator
 
-Enable switches the replica's ibias, its cascode divider and the comparator's bias. The table gives the vcc power of the deck's blocks (bias, replica, comparator and the four PA cells, no drivers) at tt after the search, from the runs without mismatch at commit d5f09db (`--at temp=0` and `--at temp=85` for the two ends).
-
-| temperature | enable high | enable low | saved |
-|---|---|---|---|
-| 0 C | 336.8 mW | 299.9 mW | 36.9 mW |
-| 27 C | 330.8 mW | 294.6 mW | 36.1 mW |
-| 85 C | 336.6 mW | 299.8 mW | 36.8 mW |
-
-At 0 C the deck trims to code 6 with the tails 1.7% high, and at 85 C to code 8 with the tails 1.8% high.
+Enable switches the replica's ibias and the comparator's bias. The replica's cascode divider is inside the drawn cell and stays on. The vcc power of the deck's blocks (bias, replica, comparator and the four PA cells, no drivers) at tt after the search, without mismatch, at commit 3846259 (the run without mismatch of the second record above) is 368.2 mW with enable high and 298.7 mW with it low, so enable saves 69.5 mW. With the half-size replica, at commit d5f09db, the same figures were 330.8 and 294.6 mW, and 336.8 and 299.9 mW at 0 C, 336.6 and 299.8 mW at 85 C (`--at temp=0` and `--at temp=85`). The full replica adds 2.5 mW after the search, its divider, and 33 mW during it.
