@@ -98,17 +98,17 @@ The comparator also holds the enable level shifter: an lv inverter on vdig and a
 
 ## Results
 
-All figures are from the DC trim deck (benches/trim_dc.sp), which holds the bias, the replica, the comparator and four extracted pa_core at their operating points and runs the search in its control block. Without mismatch, at commit 12c9949 (`signoff sim corners/trim_mismatch.toml trimdc --corner CORNER --samples 0`):
+All figures are from the DC trim deck (benches/trim_dc.sp), which holds the bias, the replica, the comparator and four extracted pa_core at their operating points and runs the search in its control block. Without mismatch, at commit 3846259 (`signoff sim corners/trim_mismatch.toml trimdc --corner CORNER --samples 0`, the runs without mismatch of `make trim-mismatch`):
 
 | corner | code | untrimmed at code 6 | replica | high range after trim | low range after trim |
 |---|---|---|---|---|---|
-| tt | 6 | +0.29% | +0.22% | +0.29% | +0.06% |
-| ss_0c | 9 | -10.73% | -1.18% | -1.08% | -1.55% |
-| ss_85c | 12 | -17.54% | -0.00% | +0.15% | +0.43% |
-| ff_0c | 2 | +17.20% | -0.37% | -0.30% | -0.16% |
-| ff_85c | 4 | +9.52% | +1.22% | +1.30% | +1.84% |
+| tt | 6 | +0.27% | +0.20% | +0.27% | +0.06% |
+| ss_0c | 9 | -10.75% | -1.21% | -1.11% | -1.55% |
+| ss_85c | 12 | -17.56% | -0.07% | +0.11% | +0.43% |
+| ff_0c | 2 | +17.18% | -0.39% | -0.32% | -0.16% |
+| ff_85c | 4 | +9.50% | +1.20% | +1.28% | +1.84% |
 
-Every corner ends between codes 1 and 14, as the trim_window row asks. The low range sits within 0.55% of the high range at every corner. The runs with mismatch, the error terms of the loop and their spread are in the description of the trim with mismatch.
+Every corner ends between codes 1 and 14, as the trim_window row asks. The low range sits within 0.56% of the high range at every corner. The runs with mismatch, the error terms of the loop and their spread are in the description of the trim with mismatch.
 
 ## Probes
 
