@@ -110,6 +110,8 @@ All figures are from the DC trim deck (benches/trim_dc.sp), which holds the bias
 
 Every corner ends between codes 1 and 14, as the trim_window row asks. The low range sits within 0.56% of the high range at every corner. The runs with mismatch, the error terms of the loop and their spread are in the description of the trim with mismatch.
 
+The startup bench ramps vcc in 1 us and in 100 us into the bias level with diode loads on every output. At commit 3846259 (`signoff sim signoff/eband_pa.toml startup --corner C --samples 0`) every output settled with its ramp, settle_us 0.019 us at ss_0c and 0 at ff_85c, and ready rose 1.24 us into the fast ramp at ss_0c and 0.86 us at ff_85c. CI runs it at every corner.
+
 ## Probes
 
 | quantity | where |
