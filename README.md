@@ -21,7 +21,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit c0ec23e, on 2026-12-20. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the three planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the third CI run named below (6f6e6fe, with the same results table), gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 30458ec, on 2026-12-20. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
@@ -38,42 +38,42 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | op1db_low | at least 2 | dBm | 3.105 | 2.059 (ss_85c) | met | model, from runs with the PA cell extracted |
 | model_agreement | at most 1 | dB | 0.2556 | 0.9475 (ff_85c) | met | model, from runs with the PA cell extracted |
 | psat | at least 12.5 | dBm | 15.78 | 15.78 (tt) | met (stretch) | model, from runs with the PA cell extracted |
-| tail_trim | at most 6 | % | 0.195 | 1.72 (ff_85c) | met | schematic, PA cell extracted |
-| tail_trim_mismatch | at most 6 | % | 3.498 | 3.498 (tt sample 17) | met | schematic, PA cell extracted |
-| untrimmed | reported | % | 0.228 | -17.57 (ss_85c) | reported (stretch) | schematic, PA cell extracted |
-| pdc | at most 450 | mW | 425.3 | 425.3 (tt temp=85) | met | schematic, PA cell extracted |
-| startup | at most 5 | us | 0 | 0.02456 (ss_0c) | met | schematic |
+| tail_trim | at most 6 | % | 0.107 | 1.755 (ff_85c) | met | schematic, PA cell extracted |
+| tail_trim_mismatch | at most 6 | % | 4.108 | 4.108 (tt sample 16) | met | schematic, PA cell extracted |
+| untrimmed | reported | % | 0.207 | -17.59 (ss_85c) | reported (stretch) | schematic, PA cell extracted |
+| pdc | at most 450 | mW | 427.3 | 427.3 (tt temp=85) | met | schematic, PA cell extracted |
+| startup | at most 5 | us | 0 | 0.0187 (ss_0c) | met | schematic |
 | logic_bench | at most 0 |  | 0 | 0 (tt) | met | RTL |
 | logic_reset | at most 0 |  | 0 | 0 (tt) | met | RTL |
-| flow_setup | at least 0 | ns | 8.794 | 8.794 (tt) | met | routed netlist |
-| flow_hold | at least 0 | ns | 0.146 | 0.146 (tt) | met | routed netlist |
+| flow_setup | at least 0 | ns | 8.587 | 8.587 (tt) | met | routed netlist |
+| flow_hold | at least 0 | ns | 0.1147 | 0.1147 (tt) | met | routed netlist |
 | flow_route | at most 0 |  | 0 | 0 (tt) | met | routed netlist |
 | kick_cm (own) | at most 0.3 |  | 0.02966 | 0.03761 (ss_85c hirange=0) | met | schematic, PA cell extracted |
 | kick_t4 (own) | at most 0.3 |  | 0.1 | 0.1 (tt hirange=0) | met | schematic, PA cell extracted |
-| kick_halves (own) | at most 0.3 |  | 0.0776 | 0.0837 (ff_0c hirange=0) | met | schematic, PA cell extracted |
-| kick_bias (own) | at most 0.1 |  | 0.03033 | 0.05342 (ss_85c hirange=1) | met | schematic, PA cell extracted |
+| kick_halves (own) | at most 0.3 |  | 0.0776 | 0.08353 (ff_0c hirange=0) | met | schematic, PA cell extracted |
+| kick_bias (own) | at most 0.1 |  | 0.04597 | 0.07596 (ss_85c hirange=0) | met | schematic, PA cell extracted |
 | trim_window (own) | at least 1 and at most 14 |  | 6 | 2 (ff_0c) | met | schematic, PA cell extracted |
 
-The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 4 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. Over the 20 mismatch samples at tt the worst of the tail values is 3.5%. The DC power after trim is 425.3 mW at tt (85 C). The same system run at tt prints 417.3 mW (27 C) with trim_start held low and 456.5 mW during the search, when the replica and the comparator are switched on. The specification holds DC power only after trim at tt. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
+The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 4 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. The system bench drops the range pin inside its search at every corner, and the controller holds it off (see the recorded runs for the same bench with and without the pulse). Over the 20 mismatch samples at tt the worst of the tail values is 4.1%. The DC power after trim is 427.3 mW at tt (85 C), 22.7 mW under the limit. The same system run at tt prints 419.4 mW after trim and 419.8 mW with trim_start held low (27 C), and 492.7 mW during the search, when the full-size replica and the comparator are switched on. The specification holds DC power only after trim at tt. A return from the low to the high range settles within 2% in 8 ns at tt and 9 ns at worst. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). The DC trim runs with 20 mismatch samples at ss_85c and ff_85c, outside CI, still miss 6% (6.66% and 7.85%, doc/trim_mismatch.md), which stands on the pending list.
+Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). kick_bias is 0.076 at ss_85c against 0.1, because the DAC's gate line now carries the steered units in both ranges. The DC trim runs with 20 mismatch samples at all five corners, outside CI, hold 6% at four corners and miss at ff_85c by 0.04 points on one of 160 values (6.04%, doc/trim_mismatch.md), which stands on the pending list.
 
 Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy (for the model bench, the CPU time that it prints):
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 160 to 220 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| sparam | 45 to 71 s | 10 |
-| kick | 67 to 113 s | 10 |
-| branch | 91 to 116 s | 5 |
-| model | 46 to 53 s of CPU | 5, and 5 more for the planted combiner fault |
-| startup | 16 to 24 s | 5 |
-| logic | 17 s | 1, and 1 more for the planted logic fault |
-| flow | 156 s | 1 |
+| system | 238 to 299 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 54 to 111 s | 10 |
+| kick | 77 to 178 s | 10 |
+| branch | 129 to 168 s | 5 |
+| model | 60 to 73 s of CPU | 5, and 5 more for the planted combiner fault |
+| startup | 25 to 38 s | 5 |
+| logic | 17 s | 1, and 2 more for the planted logic faults |
+| flow | 134 s | 1 |
 | combiner | about 1 s | 5, and 5 more for the planted fault |
-| pa_core (its own configuration) | DRC 13 s, LVS 3 s, tail row 8 s | 3, and the planted layout fault |
+| pa_core (its own configuration) | DRC 15 s, LVS 3 s, tail row 8 s | 3, and the planted layout fault |
 
-The whole `.ci/run` took 21.1 minutes on 8 cores and 135.0 minutes of CPU (user plus system, /usr/bin/time), under the 150 CPU-minutes that CI aims at. A second CI run on a clean clone, of commit 2b1815b (the same benches, with this README, the datasheet and the pending list's text written), gave the same results table, SIGNOFF PASS for both configurations, 22.2 minutes and 143.1 minutes of CPU, and a third, of commit 6f6e6fe (text of the documents and the pending list only), the same table in 24.2 minutes and 158.9 minutes of CPU. The host's speed therefore moves the CPU time by up to 18%, and one of the three runs went over 150 minutes, which stands on the pending list (ci_time). The S-parameter runs went from 179 to 487 s to under 75 s once their operating points skipped plain Newton, which never converges with the extracted PA cells (see the note on the system bench's CPU time for the other steps).
+The whole `.ci/run` took 29.2 minutes on 8 cores and 187.2 minutes of CPU (user plus system, /usr/bin/time), over the 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The three CI runs before the full-size replica took 135.0, 143.1 and 158.9 minutes of CPU (commits c0ec23e, 2b1815b and 6f6e6fe, the same benches). This change put a fifth extracted pa_core, the replica, into every system, sparam and kick run, added a fourth planted fault (one more logic bench run) and a range pulse to the system bench. The model and branch benches, which hold no replica, also ran 30 to 45% slower than in the run of c0ec23e, so part of the rise is the host's speed. The S-parameter runs went from 179 to 487 s to under 75 s once their operating points skipped plain Newton, which never converges with the extracted PA cells (see the note on the system bench's CPU time for the other steps).
 
 ## Pins
 

@@ -2,9 +2,9 @@
 
 <!-- Written by doc/datasheet.py from the signoff run named below; edit the script, not this file. -->
 
-A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range.
+A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range. The replica that the search compares is itself a PA cell.
 
-Every figure below comes from the CI run of commit 6f6e6fe (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations; the same results table as the CI runs of c0ec23e and 2b1815b). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
+Every figure below comes from the CI run of commit 30458ec (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
 
 ## Pins
 
@@ -18,7 +18,7 @@ Every figure below comes from the CI run of commit 6f6e6fe (bash .ci/run on a cl
 | iref | in | 50 uA into the pin | trim target |
 | clk | in | vdig logic | trim clock |
 | trim_start | in | vdig logic | low holds code 6, high runs one search once ready has been high for 4 clocks, may be tied to vdig |
-| range | in | vdig logic | 1 selects the high range, 0 halves the PA tails |
+| range | in | vdig logic | 1 selects the high range, 0 halves the PA tails; held while a search runs |
 | trim_done | out | vdig logic | high once the search has finished |
 
 ## Operating conditions
@@ -43,7 +43,7 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 | row | limit | unit | tt | worst | where | margin | status | from |
 |---|---|---|---|---|---|---|---|---|
 | system_typical | ≥ 10 | dB | 24.76 | 24.76 | tt | 14.76 | met | schematic, extracted PA cell |
-| system_corners | ≥ 10 | dB | 24.76 | 15.8 | ss_85c | 5.801 | met | schematic, extracted PA cell |
+| system_corners | ≥ 10 | dB | 24.76 | 15.8 | ss_85c | 5.799 | met | schematic, extracted PA cell |
 | s21 | ≥ 10 | dB | 24.27 | 15.23 | ss_85c hirange=1 | 5.234 | met | schematic, extracted PA cell |
 | s11 | ≤ -7 | dB | -16.97 | -11.96 | ff_85c hirange=1 | 4.962 | met | schematic, extracted PA cell |
 | mu | ≥ 1.05 |  | 1.092 | 1.092 | tt hirange=0 | 0.0419 | met | schematic, extracted PA cell |
@@ -55,20 +55,20 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 | op1db_low | ≥ 2 | dBm | 3.105 | 2.059 | ss_85c | 0.059 | met | model, from schematic runs with the extracted PA cell |
 | model_agreement | ≤ 1 | dB | 0.2556 | 0.9475 | ff_85c | 0.0525 | met | model, from schematic runs with the extracted PA cell |
 | psat | ≥ 12.5 | dBm | 15.78 | 15.78 | tt | 3.28 | met (stretch) | model, from schematic runs with the extracted PA cell |
-| tail_trim | ≤ 6 | % | 0.195 | 1.72 | ff_85c | 4.28 | met | schematic, extracted PA cell |
-| tail_trim_mismatch | ≤ 6 | % | 3.498 | 3.498 | tt sample 17 | 2.502 | met | schematic, extracted PA cell |
-| untrimmed | reported | % | 0.228 | -17.57 | ss_85c |  | reported (stretch) | schematic, extracted PA cell |
-| pdc | ≤ 450 | mW | 425.3 | 425.3 | tt temp=85 | 24.75 | met | schematic, extracted PA cell |
-| startup | ≤ 5 | us | 0 | 0.02456 | ss_0c | 4.975 | met | schematic |
+| tail_trim | ≤ 6 | % | 0.107 | 1.755 | ff_85c | 4.245 | met | schematic, extracted PA cell |
+| tail_trim_mismatch | ≤ 6 | % | 4.108 | 4.108 | tt sample 16 | 1.892 | met | schematic, extracted PA cell |
+| untrimmed | reported | % | 0.207 | -17.59 | ss_85c |  | reported (stretch) | schematic, extracted PA cell |
+| pdc | ≤ 450 | mW | 427.3 | 427.3 | tt temp=85 | 22.68 | met | schematic, extracted PA cell |
+| startup | ≤ 5 | us | 0 | 0.0187 | ss_0c | 4.981 | met | schematic |
 | logic_bench | ≤ 0 |  | 0 | 0 | tt | 0 | met | RTL |
 | logic_reset | ≤ 0 |  | 0 | 0 | tt | 0 | met | RTL |
-| flow_setup | ≥ 0 | ns | 8.794 | 8.794 | tt | 8.794 | met | routed netlist |
-| flow_hold | ≥ 0 | ns | 0.146 | 0.146 | tt | 0.146 | met | routed netlist |
+| flow_setup | ≥ 0 | ns | 8.587 | 8.587 | tt | 8.587 | met | routed netlist |
+| flow_hold | ≥ 0 | ns | 0.1147 | 0.1147 | tt | 0.1147 | met | routed netlist |
 | flow_route | ≤ 0 |  | 0 | 0 | tt | 0 | met | routed netlist |
 | kick_cm (own) | ≤ 0.3 |  | 0.02966 | 0.03761 | ss_85c hirange=0 | 0.2624 | met | schematic, extracted PA cell |
 | kick_t4 (own) | ≤ 0.3 |  | 0.1 | 0.1 | tt hirange=0 | 0.2 | met | schematic, extracted PA cell |
-| kick_halves (own) | ≤ 0.3 |  | 0.0776 | 0.0837 | ff_0c hirange=0 | 0.2163 | met | schematic, extracted PA cell |
-| kick_bias (own) | ≤ 0.1 |  | 0.03033 | 0.05342 | ss_85c hirange=1 | 0.04658 | met | schematic, extracted PA cell |
+| kick_halves (own) | ≤ 0.3 |  | 0.0776 | 0.08353 | ff_0c hirange=0 | 0.2165 | met | schematic, extracted PA cell |
+| kick_bias (own) | ≤ 0.1 |  | 0.04597 | 0.07596 | ss_85c hirange=0 | 0.02404 | met | schematic, extracted PA cell |
 | trim_window (own) | ≥ 1 and ≤ 14 |  | 6 | 2 | ff_0c | 1 | met | schematic, extracted PA cell |
 
 The DRC count of flow_route leaves out the kit's density rules, which are judged on the whole chip after its fill. A block of logic alone fails every one of them, and the routed controller's GDS gives exactly one error for each density rule and no other (see the trim logic's description).
@@ -103,26 +103,30 @@ The search runs once trim_start and ready have been high for the controller's ho
 
 | corner | conditions | untrimmed error (%) | final code | DC power after trim (mW) | during the search (mW) | trim_start low (mW) |
 |---|---|---|---|---|---|---|
-| tt | tt, 2.5 V, 27 C | +0.2 | 6 | 417.2 | 456.5 | 417.3 |
-| ss_0c | ss, 2.375 V, 0 C, wcs passives | -10.8 | 9 | 391.6 | 424.6 | 354.7 |
-| ss_85c | ss, 2.375 V, 85 C, wcs passives | -17.6 | 12 | 397.4 | 412.4 | 329.3 |
-| ff_0c | ff, 2.625 V, 0 C, bcs passives | +17.1 | 2 | 435.2 | 526.3 | 508.6 |
-| ff_85c | ff, 2.625 V, 85 C, bcs passives | +9.4 | 4 | 442.1 | 515.1 | 476.7 |
+| tt | tt, 2.5 V, 27 C | +0.2 | 6 | 419.4 | 492.7 | 419.8 |
+| ss_0c | ss, 2.375 V, 0 C, wcs passives | -10.8 | 9 | 393.2 | 457.7 | 356.7 |
+| ss_85c | ss, 2.375 V, 85 C, wcs passives | -17.6 | 12 | 398.9 | 444.5 | 331.3 |
+| ff_0c | ff, 2.625 V, 0 C, bcs passives | +17.1 | 2 | 438.0 | 568.4 | 511.6 |
+| ff_85c | ff, 2.625 V, 85 C, bcs passives | +9.4 | 4 | 444.7 | 556.2 | 479.7 |
 
 The untrimmed error is the mean of the four tails at code 6 against 26 mA. DC power is taken at the supply pins. The specification holds DC power after trim at the typical corner only, where it is also run at 0 and 85 C (see the pdc row).
 
-A return from the low to the high range leaves the tails more than 2% off their trimmed value for 148 ns at tt and at most 166 ns (at ss_85c), read from the system bench's time points, which are up to 20 ns apart there. The range should therefore change between bursts.
+A return from the low to the high range leaves the tails more than 2% off their trimmed value for 8 ns at tt and at most 9 ns (at ss_0c), read from the system bench's time points, which are up to 20 ns apart there. A change of the range pin during a search reaches the bias only at trim_done, because the controller holds it.
 
-Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is at most 3.50% over the 159 values of 20 samples (row tail_trim_mismatch). The DC trim deck with 20 samples at each of three corners (make trim-mismatch, outside CI) recorded:
+Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is at most 4.11% over the 160 values of 20 samples (row tail_trim_mismatch). The DC trim deck with 20 samples at each of the five corners (make trim-mismatch, outside CI) recorded:
 
 ```
-# Written by make trim-mismatch (build/trim_mismatch/summary.txt) at commit 301e43b, extracted PA cell, 3 jobs; copied here for doc/datasheet.py
-row trim_dc_mismatch, met on the schematic: 5.68822 % (at most 6) at tt sample 7; 160 values from 0.0091524 to 5.6882
-tt without mismatch: code 6, high +0.29%, low +0.15%, low-range offset -0.15%
-row trim_dc_mismatch, missed on the schematic: 6.65735 % (at most 6) at ss_85c sample 15; 160 values from 0.0060911 to 6.6574, 2 outside
-ss_85c without mismatch: code 12, high +0.15%, low +0.51%, low-range offset +0.36%
-row trim_dc_mismatch, missed on the schematic: 7.85065 % (at most 6) at ff_85c sample 7; 160 values from 0.011087 to 7.8506, 6 outside
-ff_85c without mismatch: code 4, high +1.30%, low +1.80%, low-range offset +0.50%
+# Written by make trim-mismatch (build/trim_mismatch/summary.txt) at commit 3846259, extracted PA cell, 6 jobs; copied here for doc/datasheet.py
+row trim_dc_mismatch, met on the schematic: 4.546 % (at most 6) at tt sample 10; 160 values from 0.011454 to 4.546
+tt without mismatch: code 6, high +0.27%, low +0.06%, low-range offset -0.22%
+row trim_dc_mismatch, met on the schematic: 4.85164 % (at most 6) at ss_0c sample 12; 160 values from 0.0037194 to 4.8516
+ss_0c without mismatch: code 9, high -1.11%, low -1.55%, low-range offset -0.45%
+row trim_dc_mismatch, met on the schematic: 4.04231 % (at most 6) at ss_85c sample 14; 160 values from 0.051694 to 4.0423
+ss_85c without mismatch: code 12, high +0.11%, low +0.43%, low-range offset +0.32%
+row trim_dc_mismatch, met on the schematic: 3.93054 % (at most 6) at ff_0c sample 12; 160 values from 0.00089799 to 3.9305
+ff_0c without mismatch: code 2, high -0.32%, low -0.16%, low-range offset +0.15%
+row trim_dc_mismatch, missed on the schematic: 6.03659 % (at most 6) at ff_85c sample 19; 160 values from 0.0021082 to 6.0366, 1 outside
+ff_85c without mismatch: code 4, high +1.28%, low +1.84%, low-range offset +0.56%
 ```
 
 ## Peak voltages
@@ -149,8 +153,12 @@ The pending list of the project when this datasheet was written:
 vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA cascode devices at the 1-dB step, with the extracted PA cell and the re-tuned pa_match, against 1.6 V (CI run of c0ec23e); the binding compression row, 5.96 dBm at ss_85c, was not traded for it
 
 # Limits met at tt in CI but missed in the recorded corner runs
-trim_mismatch_corners  out of reach after three recorded constructions: the DC trim runs with 20 mismatch samples (make trim-mismatch at 301e43b, extracted PA cell) give 5.69% at tt, 6.66% at ss_85c (2 of 160 values over 6%) and 7.85% at ff_85c (6 over), all worst in the low range; the 10 of 18 share gave 7.50% at ss_85c and 6.05% at ff_85c (f29deea), and 7.80% at ss_85c (d5f09db). The systematic low-range offset is now under 0.5%, and what remains is a random error common to the four cells of a sample (one sigma 1.3 to 2.1%, mean shifted up by 1.3 to 1.9%) between the replica and the PA cells' bias path; doc/trim_mismatch.md
+trim_mismatch_corners  1 of 800 values over 6%: make trim-mismatch at 3846259 (full-size replica, PTAT share from two diode units, steered high-range units; 20 samples a corner, both ranges) gives 4.55% at tt, 4.85% at ss_0c, 4.04% at ss_85c, 3.93% at ff_0c and 6.04% at ff_85c (sample 19, low range); the construction before the steering (12c9949) held all five (4.15, 3.61, 4.72, 4.49 and 4.03%). Two constructions recorded since the loop's error terms were measured; at ff_85c the quantisation (one LSB 4.1%), the comparator's offset (about 0.3% at one sigma) and the low range's +0.56% offset leave no margin; doc/trim_mismatch.md
+
+# Parts of the specification's later work not built yet
+third_range           not built: the third, low-current range (a second range pin, its PMOS count and PTAT share, its own rows)
+combiner_layout       not built: the drawn output combiner (T4 to T6, their resonators and routes, with its own configuration)
 
 # CI run time
-ci_time               three CI runs of the same benches on a clean clone took 135.0 (c0ec23e), 143.1 (2b1815b) and 158.9 (6f6e6fe) minutes of CPU on 8 cores, against the 150 that CI aims at, so the target holds only when the host runs fast; the system bench's 27 runs took 5,155 s and 6,193 s of run time in the first and the last of them. The steps taken (noopiter in the S-parameter operating points, two idle operating points dropped, a ten-cycle tone settle) are in doc/notes/system-cpu-time.md
+ci_time               the CI run of 30458ec on a clean clone took 187.2 minutes of CPU and 29.2 minutes on 8 cores, against the 150 CPU-minutes that CI aims at; three earlier runs of the benches before the full-size replica took 135.0 (c0ec23e), 143.1 (2b1815b) and 158.9 (6f6e6fe). The full-size replica puts a fifth extracted pa_core into every system, sparam and kick run (system 238 to 299 s a run, against 160 to 220 s), and the model and branch benches, which hold no replica, also ran 30 to 45% slower (model 60 to 73 s of CPU against 46 to 53 s), so part of the rise is the host. The steps taken before (noopiter in the S-parameter operating points, two idle operating points dropped, a ten-cycle tone settle) are in doc/notes/system-cpu-time.md
 ```
