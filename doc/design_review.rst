@@ -215,8 +215,9 @@ cases below.
        at the five corners without mismatch.
      - the DC mismatch run (doc/trim_mismatch.md), row tail_trim at every
        corner. The low-range offset is now -0.45 to +0.56% without
-       mismatch. The record at commit b701421 holds 6% at all five
-       corners (3.8 to 4.9%)
+       mismatch. The record at commit 3846259 holds 6% at four corners and
+       misses at ff_85c by 0.04 points on one of 160 values (pending key
+       trim_mismatch_corners)
    * - The system bench makes 27 of the CI runs, and 80% of its time points
        sit at clock edges. Fewer clocks alone leave CI near 30 minutes and
        near the limit on a 2-core machine.
@@ -317,12 +318,11 @@ every corner, a third range, the drawn combiner) had the same kind of review.
        traced to the quantisation (the run without mismatch sits at one
        point of the LSB, the samples spread over it) and to a gain shift of
        the cells that the half-size replica did not share. The replica is
-       now a full PA cell, the PTAT share has two diode units, and the
-       comparator is sized for its offset.
+       now a full PA cell and the PTAT share has two diode units.
      - the error-term tables and make trim-mismatch at all five corners
        (description of the trim with mismatch, note on the mean under
-       mismatch). Worst of 160 values 3.8 to 4.9% at the five corners
-       (commit b701421, with the comparator sized for its offset)
+       mismatch). Worst of 160 values 3.9 to 4.9% at four corners and 6.04%
+       at ff_85c (pending key trim_mismatch_corners)
    * - S21 peaks at 78 GHz at tt and 73 GHz at ss_85c, below the band, and
        at ss_85c the 3-dB bandwidth ends at 85.0 GHz.
      - minor

@@ -55,7 +55,7 @@ Without mismatch the same runs gave the replica 0.61% (ff_85c) and 0.27% (ss_85c
 
 The residual is the largest term. One LSB is 4.11% at ff_85c, so the quantisation alone spreads by 1.19% at one sigma, and 2.89% at ss_85c gives 0.83%. What is left of the residual for the comparator's offset and the DAC's steps is about 0.5% at ff_85c and nothing that shows at ss_85c. The replica comes next, then each cell's own pair and mirror and the PTAT share in the low range. The cells' mean, the target and the sense units are smaller, and the PMOS outputs and the replica's collector ratio are negligible.
 
-The shift of the mean is the residual's (see the note on the mean under mismatch). The run without mismatch ends at one point of the last LSB, -1.32% at ff_85c and -2.15% at ss_85c, while the samples spread over the whole LSB, so the mean moves towards the middle, down at ff_85c and up at ss_85c. The half-LSB leg centres the samples to within about half a point, which is what the row needs. The only other shift is the cells' gain, 0.2 to 0.3% lower under mismatch, which the half-size replica did not share.
+The shift of the mean is the residual's (see the note on the mean under mismatch). The run without mismatch ends at one point of the last LSB, -1.32% at ff_85c and -2.15% at ss_85c, while the samples spread over the whole LSB, so the mean moves towards the middle, down at ff_85c and up at ss_85c. The half-LSB leg centres the samples, which is what the row needs. The only other shift is the cells' gain, 0.2 to 0.3% lower under mismatch, which the half-size replica did not share.
 
 One LSB of the DAC at the final code, from the runs without mismatch at commit 12c9949, with the quantisation's one sigma:
 
@@ -75,13 +75,11 @@ The table asks for three changes. The first two were made at commit 12c9949 (see
 - The PTAT share comes from two diode units against 32 in place of one against 16, so no single VBE sets it.
 - The quantisation stays, because the DAC keeps its 4 bits and its window. It is centred by the half-LSB leg.
 
-The records below found a fourth, the comparator's own offset, which had been taken as small and which a third construction removes.
-
 The full replica draws 26 mA during the search, 36 mW more than the half-size one, and its divider 2.5 mW after it.
 
 ## Records after the fix
 
-`make trim-mismatch` was run on three constructions, each at all five corners with 20 samples and one run without mismatch, both ranges. Each took 40 to 45 minutes with five to seven jobs (`TRIM_JOBS=5` to `7`), from a copy of the tree at its commit.
+`make trim-mismatch` was run on two constructions, each at all five corners with 20 samples and one run without mismatch, both ranges. Each took about 45 minutes with five or six jobs (`TRIM_JOBS=5` and `TRIM_JOBS=6`), from a copy of the tree at its commit.
 
 The first is the full-size replica and the PTAT share from two diode units, with the high-range units still switched at their gates (commit 12c9949):
 
@@ -93,7 +91,7 @@ The first is the full-size replica and the PTAT share from two diode units, with
 | ff_0c | 4.49% | sample 7, low range | -3.99% | -4.49% | 0 | 1 to 2 |
 | ff_85c | 4.03% | sample 15, low range | -3.80% | +4.03% | 0 | 3 to 4 |
 
-The second adds the drain steering of the high-range units (commit 3846259). Its new devices in every bias_out change the order of the mismatch draws, so its samples are new ones:
+The second adds the drain steering of the high-range units (commit 3846259), which is the circuit as it stands. Its new devices in every bias_out change the order of the mismatch draws, so its samples are new ones:
 
 | corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
 |---|---|---|---|---|---|---|
@@ -103,7 +101,7 @@ The second adds the drain steering of the high-range units (commit 3846259). Its
 | ff_0c | 3.93% | sample 12, low range | -3.52% | -3.93% | 0 | 1 to 3 |
 | ff_85c | 6.04% | sample 19, low range | +5.03% | +6.04% | 1 | 3 to 5 |
 
-So the second construction missed 6% at ff_85c by 0.04 points, on one of 160 values, and held at the other four corners.
+So the circuit as it stands misses 6% at ff_85c by 0.04 points, on one of 160 values, and holds at the other four corners. The summary of this run is kept in doc/records/trim_mismatch.txt.
 
 In the failing sample the search ended at code 4, as without mismatch, with the replica 2.9% above its target. The residual was +0.63%, so the replica sat above the comparator's resistive trip point, which only the comparator's own offset can do (about 3 mV on the 0.5 V sense drop). The target term added 0.47 points over its value without mismatch, the cells' gain 0.47 points over the replica's, and the low-range share 0.84 points. Over the 100 samples of the second record, the residual was positive in 8 and reached +0.74%, so the comparator's offset is near 0.3% at one sigma, about twice what its first-stage sizing was chosen for. The kit's figures give 0.9 mV for the input pair and 1.0 mV for its PMOS load, 1.35 mV together or 0.27% of the sense drop, where the sizing counted 0.7 mV.
 
@@ -125,19 +123,7 @@ The error terms of the second record at ff_85c:
 
 The full replica removed the offset between the cells and the replica (0.61% at ff_85c before, 0.03% now) and follows their mean under mismatch. Its own spread did not fall as the square root of 2 predicted. It was 0.38% here and 0.69 to 0.79% in the first record, against 0.66 to 0.73% for the half-size replica, so the 20-sample spread of one cell's gain is itself uncertain by about a third. The PTAT share's spread fell from 0.85% to 0.61% at ff_85c.
 
-The third construction sizes the comparator's input pair and load for 0.5 mV of offset (commit b701421): the pair W = 160 um and L = 3 um, the load W = 80 um and L = 2 um at the W/L of the second stage's PMOS. The devices are the same instances in the same order, so every sample draws the same normal deviates as in the second record, and only the comparator's offset in each sample shrinks, to about 0.4 of its former size. The system bench at tt and ss_85c (`signoff sim signoff/eband_pa.toml system --corner C --samples 0`) still ends at codes 6 and 12, so the larger devices cost no decision within the two clocks. This is the circuit as it stands:
-
-| corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
-|---|---|---|---|---|---|---|
-| tt | 4.55% | sample 10, low range | -3.94% | -4.55% | 0 | 5 to 7 |
-| ss_0c | 4.85% | sample 12, low range | -3.58% | -4.85% | 0 | 9 to 11 |
-| ss_85c | 4.04% | sample 14, low range | +3.60% | +4.04% | 0 | 11 to 13 |
-| ff_0c | 3.93% | sample 12, low range | -3.52% | -3.93% | 0 | 1 to 3 |
-| ff_85c | 3.79% | sample 13, low range | -3.22% | +3.79% | 0 | 3 to 5 |
-
-Every value of the 800 is inside 6%, with 1.15 points to spare at worst (ss_0c). The search now ends above the comparator's resistive trip point in 2 of the 100 samples, by 0.17% at most, against 8 and 0.74% before. The failing sample of the second record now ends one code lower (3), with its tails between -1.06% and +2.19%. The summary of this run is kept in doc/records/trim_mismatch.txt.
-
-What remains at ff_85c is mostly the quantisation. One LSB is 4.1% there, and the run without mismatch ends 0.77% under the trip point, close to the top of its LSB, so the samples sit high, and the low range adds its own offset of +0.56%, the largest of the five corners (+0.32% at ss_85c and -0.45% at ss_0c). A low-range share whose temperature slope cancels those two, and more PTAT diode units (four against 64 did not converge at ss_85c), would add margin.
+What remains at ff_85c is the quantisation. One LSB is 4.1% there, and the run without mismatch ends 0.77% under the trip point, close to the top of its LSB, so the samples sit high (mean +0.70% in the high range and +1.38% in the low range). The low range adds its own offset of +0.56%, the largest of the five corners (+0.32% at ss_85c and -0.45% at ss_0c), and a spread of 1.88% of the four cells' mean then reaches 6% in about one set of 20 samples in several. The row trim_mismatch_corners stays on the pending list with these figures. Two constructions have been recorded since the error terms were measured. The next ones are a comparator with its PMOS load sized for the offset (which costs speed, and the comparator has little to spare, see the note on its speed), more PTAT diode units (four against 64 did not converge at ss_85c), and a low-range share whose temperature slope cancels the +0.56% at ff_85c against the -0.45% at ss_0c.
 
 ## Earlier records
 

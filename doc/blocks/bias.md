@@ -70,7 +70,7 @@ The half-size replica used before (4 unit devices a side and 4 mirror units) sat
 
 ## Comparator
 
-The replica's output runs through 128 parallel rppd units from vcc and itgt through one more such unit, so both sense nodes sit about 0.5 V below vcc and are equal at the target. The first stage is a large hv NMOS pair (W = 160 um, L = 3 um) with a PMOS mirror load (W = 80 um, L = 2 um) and about 200 uA of tail, for 0.5 mV of offset at one sigma, 0.1% of the sense drop. The load counts as much as the pair. With the first sizing (pair 40 by 3 um, load 40 by 1 um) the offset was 1.35 mV, and in the mismatch record of the second construction the search ended above the trip point in 8 of 100 samples and missed 6% once (see the description of the trim with mismatch). A PMOS common-source stage follows, and an hv inverter whose PMOS source is on vdig brings the decision down to vdig, since a 2.5 V high turns that PMOS off. An lv inverter on vdig drives cmp. cmp is high when the replica current is above the threshold, which tells the search to clear the trial bit.
+The replica's output runs through 128 parallel rppd units from vcc and itgt through one more such unit, so both sense nodes sit about 0.5 V below vcc and are equal at the target. The first stage is a large hv NMOS pair (W = 40 um, L = 3 um, for 0.7 mV of offset at one sigma) with a PMOS mirror load and about 200 uA of tail. A PMOS common-source stage follows, and an hv inverter whose PMOS source is on vdig brings the decision down to vdig, since a 2.5 V high turns that PMOS off. An lv inverter on vdig drives cmp. cmp is high when the replica current is above the threshold, which tells the search to clear the trial bit.
 
 The comparator also holds the enable level shifter: an lv inverter on vdig and a cross-coupled hv pair on vcc make en and enb for the replica's switch and the comparator's own bias. While enable is low the bias line is cut and pulled to gnd, and the second stage's output is held low, so cmp rests low instead of floating.
 
