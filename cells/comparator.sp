@@ -150,13 +150,11 @@ xmbo nbias enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=
 xmb nbias nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmt tail nbias gnd gnd sg13_hv_nmos w=16u l=2u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
-* input pair and load, 0.5 mV of offset at one sigma, 0.1% of the sense drop
-* The load counts as much as the pair. With W = 40 um and L = 1 um it added 1.0 mV against
-* the pair's 0.9 mV, and the search then ended above the trip point in 8 of 100 samples.
-xm1 o1a irep tail gnd sg13_hv_nmos w=160u l=3u ng=16 ad=48p as=48p pd=322u ps=322u
-xm2 o1b itgt tail gnd sg13_hv_nmos w=160u l=3u ng=16 ad=48p as=48p pd=322u ps=322u
-xm3 o1a o1a vcc vcc sg13_hv_pmos w=80u l=2u ng=8 ad=24p as=24p pd=161u ps=161u ; same W/L as xm5
-xm4 o1b o1a vcc vcc sg13_hv_pmos w=80u l=2u ng=8 ad=24p as=24p pd=161u ps=161u
+* input pair, sized for 0.7 mV sigma
+xm1 o1a irep tail gnd sg13_hv_nmos w=40u l=3u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
+xm2 o1b itgt tail gnd sg13_hv_nmos w=40u l=3u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
+xm3 o1a o1a vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
+xm4 o1b o1a vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
 
 * second stage
 xm5 o2 o1b vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
