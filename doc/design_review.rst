@@ -322,7 +322,8 @@ every corner, a third range, the drawn combiner) had the same kind of review.
      - the error-term tables and make trim-mismatch at all five corners
        (description of the trim with mismatch, note on the mean under
        mismatch). Worst of 160 values 3.9 to 4.9% at four corners and 6.04%
-       at ff_85c (pending key trim_mismatch_corners)
+       at ff_85c after three recorded constructions (pending key
+       trim_mismatch_corners)
    * - S21 peaks at 78 GHz at tt and 73 GHz at ss_85c, below the band, and
        at ss_85c the 3-dB bandwidth ends at 85.0 GHz.
      - minor

@@ -75,11 +75,13 @@ The table asks for three changes. The first two were made at commit 12c9949 (see
 - The PTAT share comes from two diode units against 32 in place of one against 16, so no single VBE sets it.
 - The quantisation stays, because the DAC keeps its 4 bits and its window. It is centred by the half-LSB leg.
 
+The records below found a fourth, the comparator's own offset, which had been taken as small.
+
 The full replica draws 26 mA during the search, 36 mW more than the half-size one, and its divider 2.5 mW after it.
 
 ## Records after the fix
 
-`make trim-mismatch` was run on two constructions, each at all five corners with 20 samples and one run without mismatch, both ranges. Each took about 45 minutes with five or six jobs (`TRIM_JOBS=5` and `TRIM_JOBS=6`), from a copy of the tree at its commit.
+`make trim-mismatch` was run on three constructions, each at all five corners with 20 samples and one run without mismatch, both ranges. Each took 40 to 45 minutes with five to seven jobs (`TRIM_JOBS=5` to `7`), from a copy of the tree at its commit.
 
 The first is the full-size replica and the PTAT share from two diode units, with the high-range units still switched at their gates (commit 12c9949):
 
@@ -123,7 +125,19 @@ The error terms of the second record at ff_85c:
 
 The full replica removed the offset between the cells and the replica (0.61% at ff_85c before, 0.03% now) and follows their mean under mismatch. Its own spread did not fall as the square root of 2 predicted. It was 0.38% here and 0.69 to 0.79% in the first record, against 0.66 to 0.73% for the half-size replica, so the 20-sample spread of one cell's gain is itself uncertain by about a third. The PTAT share's spread fell from 0.85% to 0.61% at ff_85c.
 
-What remains at ff_85c is the quantisation. One LSB is 4.1% there, and the run without mismatch ends 0.77% under the trip point, close to the top of its LSB, so the samples sit high (mean +0.70% in the high range and +1.38% in the low range). The low range adds its own offset of +0.56%, the largest of the five corners (+0.32% at ss_85c and -0.45% at ss_0c), and a spread of 1.88% of the four cells' mean then reaches 6% in about one set of 20 samples in several. The row trim_mismatch_corners stays on the pending list with these figures. Two constructions have been recorded since the error terms were measured. The next ones are a comparator with its PMOS load sized for the offset (which costs speed, and the comparator has little to spare, see the note on its speed), more PTAT diode units (four against 64 did not converge at ss_85c), and a low-range share whose temperature slope cancels the +0.56% at ff_85c against the -0.45% at ss_0c.
+The third construction sized the comparator's input pair and load for 0.5 mV of offset (commit b701421): the pair W = 160 um and L = 3 um, the load W = 80 um and L = 2 um at the W/L of the second stage's PMOS. The devices were the same instances in the same order, so every sample drew the same normal deviates as in the second record, and only the comparator's offset in each sample shrank, to about 0.4 of its former size. The system bench at tt and ss_85c still ended at codes 6 and 12. Its record:
+
+| corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
+|---|---|---|---|---|---|---|
+| tt | 4.55% | sample 10, low range | -3.94% | -4.55% | 0 | 5 to 7 |
+| ss_0c | 4.85% | sample 12, low range | -3.58% | -4.85% | 0 | 9 to 11 |
+| ss_85c | 4.04% | sample 14, low range | +3.60% | +4.04% | 0 | 11 to 13 |
+| ff_0c | 3.93% | sample 12, low range | -3.52% | -3.93% | 0 | 1 to 3 |
+| ff_85c | 3.79% | sample 13, low range | -3.22% | +3.79% | 0 | 3 to 5 |
+
+Every value of the 800 was inside 6%. The search ended above the trip point in 2 of the 100 samples, by 0.17% at most, and the failing sample of the second record ended one code lower (3), with its tails between -1.06% and +2.19%. But in the CI run of that circuit (commit c6aa23b) the kick bench found no operating point at ff_85c in the high range: with enable low, the comparator's larger first stage left its internal nodes without a defined level, and gmin stepping, source stepping and the transient operating point all failed (see the note on the comparator's operating point). That construction was taken back, so the circuit as it stands is the second, and the row trim_mismatch_corners stays on the pending list after three recorded constructions. The comparator sized for its offset, with its first-stage nodes held while enable is low, is the next step.
+
+What remains at ff_85c besides the comparator is the quantisation. One LSB is 4.1% there, and the run without mismatch ends 0.77% under the trip point, close to the top of its LSB, so the samples sit high, and the low range adds its own offset of +0.56%, the largest of the five corners (+0.32% at ss_85c and -0.45% at ss_0c). A low-range share whose temperature slope cancels those two, and more PTAT diode units (four against 64 did not converge at ss_85c), would add margin.
 
 ## Earlier records
 
