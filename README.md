@@ -73,7 +73,7 @@ Time of one run of each bench, read from the file times of each run folder in th
 | combiner | about 1 s | 5, and 5 more for the planted fault |
 | pa_core (its own configuration) | DRC 15 s, LVS 3 s, tail row 8 s | 3, and the planted layout fault |
 
-The whole `.ci/run` took 29.2 minutes on 8 cores and 187.2 minutes of CPU (user plus system, /usr/bin/time), over the 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The three CI runs before the full-size replica took 135.0, 143.1 and 158.9 minutes of CPU (commits c0ec23e, 2b1815b and 6f6e6fe, the same benches). This change put a fifth extracted pa_core, the replica, into every system, sparam and kick run, added a fourth planted fault (one more logic bench run) and a range pulse to the system bench. The model and branch benches, which hold no replica, also ran 30 to 45% slower than in the run of c0ec23e, so part of the rise is the host's speed. The S-parameter runs went from 179 to 487 s to under 75 s once their operating points skipped plain Newton, which never converges with the extracted PA cells (see the note on the system bench's CPU time for the other steps).
+The whole `.ci/run` took 29.2 minutes on 8 cores and 187.2 minutes of CPU (user plus system, /usr/bin/time), over the 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). A second CI run on a clean clone, of commit e529309 (the same circuits, benches and logic, with a comparator change taken back and the documents written), gave the same results table and SIGNOFF PASS for both configurations in 30.7 minutes and 191.4 minutes of CPU, so the wall time now sits at the 30 minutes that CI aims at. The three CI runs before the full-size replica took 135.0, 143.1 and 158.9 minutes of CPU (commits c0ec23e, 2b1815b and 6f6e6fe, the same benches). This change put a fifth extracted pa_core, the replica, into every system, sparam and kick run, added a fourth planted fault (one more logic bench run) and a range pulse to the system bench. The model and branch benches, which hold no replica, also ran 30 to 45% slower than in the run of c0ec23e, so part of the rise is the host's speed. The S-parameter runs went from 179 to 487 s to under 75 s once their operating points skipped plain Newton, which never converges with the extracted PA cells (see the note on the system bench's CPU time for the other steps).
 
 ## Pins
 
