@@ -21,7 +21,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 30458ec, on 2026-12-20. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 30458ec, on 2026-12-20. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the second CI run named below (e529309, with the same results table), gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@
 
 A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range. The replica that the search compares is itself a PA cell.
 
-Every figure below comes from the CI run of commit 30458ec (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
+Every figure below comes from the CI run of commit e529309 (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations; the same results table as the CI run of 30458ec). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
 
 ## Pins
 
@@ -153,12 +153,12 @@ The pending list of the project when this datasheet was written:
 vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA cascode devices at the 1-dB step, with the extracted PA cell and the re-tuned pa_match, against 1.6 V (CI run of c0ec23e); the binding compression row, 5.96 dBm at ss_85c, was not traded for it
 
 # Limits met at tt in CI but missed in the recorded corner runs
-trim_mismatch_corners  1 of 800 values over 6%: make trim-mismatch at 3846259 (full-size replica, PTAT share from two diode units, steered high-range units; 20 samples a corner, both ranges) gives 4.55% at tt, 4.85% at ss_0c, 4.04% at ss_85c, 3.93% at ff_0c and 6.04% at ff_85c (sample 19, low range); the construction before the steering (12c9949) held all five (4.15, 3.61, 4.72, 4.49 and 4.03%). Two constructions recorded since the loop's error terms were measured; at ff_85c the quantisation (one LSB 4.1%), the comparator's offset (about 0.3% at one sigma) and the low range's +0.56% offset leave no margin; doc/trim_mismatch.md
+trim_mismatch_corners  1 of 800 values over 6%: make trim-mismatch at 3846259, the circuit as it stands (full-size replica, PTAT share from two diode units, steered high-range units; 20 samples a corner, both ranges), gives 4.55% at tt, 4.85% at ss_0c, 4.04% at ss_85c, 3.93% at ff_0c and 6.04% at ff_85c (sample 19, low range). Three constructions recorded since the loop's error terms were measured: before the steering (12c9949) 4.15, 3.61, 4.72, 4.49 and 4.03%; the steering (3846259) as above; and a comparator sized for its offset (b701421) 4.55, 4.85, 4.04, 3.93 and 3.79%, which was taken back because the kick bench lost its operating point at ff_85c in CI (doc/notes/bias-comparator-operating-point.md); doc/trim_mismatch.md
 
 # Parts of the specification's later work not built yet
 third_range           not built: the third, low-current range (a second range pin, its PMOS count and PTAT share, its own rows)
 combiner_layout       not built: the drawn output combiner (T4 to T6, their resonators and routes, with its own configuration)
 
 # CI run time
-ci_time               the CI run of 30458ec on a clean clone took 187.2 minutes of CPU and 29.2 minutes on 8 cores, against the 150 CPU-minutes that CI aims at; three earlier runs of the benches before the full-size replica took 135.0 (c0ec23e), 143.1 (2b1815b) and 158.9 (6f6e6fe). The full-size replica puts a fifth extracted pa_core into every system, sparam and kick run (system 238 to 299 s a run, against 160 to 220 s), and the model and branch benches, which hold no replica, also ran 30 to 45% slower (model 60 to 73 s of CPU against 46 to 53 s), so part of the rise is the host. The steps taken before (noopiter in the S-parameter operating points, two idle operating points dropped, a ten-cycle tone settle) are in doc/notes/system-cpu-time.md
+ci_time               the CI runs of 30458ec and e529309 on a clean clone took 187.2 and 191.4 minutes of CPU and 29.2 and 30.7 minutes on 8 cores, against the 150 CPU-minutes and 30 minutes that CI aims at; three earlier runs of the benches before the full-size replica took 135.0 (c0ec23e), 143.1 (2b1815b) and 158.9 (6f6e6fe). The full-size replica puts a fifth extracted pa_core into every system, sparam and kick run (system 238 to 299 s a run, against 160 to 220 s), and the model and branch benches, which hold no replica, also ran 30 to 45% slower (model 60 to 73 s of CPU against 46 to 53 s), so part of the rise is the host. The steps taken before (noopiter in the S-parameter operating points, two idle operating points dropped, a ten-cycle tone settle) are in doc/notes/system-cpu-time.md
 ```
