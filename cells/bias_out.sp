@@ -63,7 +63,8 @@ xlsb rh rangeb gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=
 xlsc rhb rh vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xlsd rh rhb vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* switch drivers
+* switch drivers, two inverters a side so each steering switch is driven from one side of the
+* level shifter; the second inverter is twice the first to drive the 200 um switch gate
 xpa1 pa rhb vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xpa2 pa rhb gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xpb1 pg pa vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=9.2u ps=17.2u
@@ -78,7 +79,7 @@ xdb2 dg da gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * before the other rises, so db always has a path. A gap of a nanosecond let 0.9 mA charge db
 * toward vcc and took the units out of saturation.
 xsp out pg db db sg13_hv_pmos w=200u l=0.45u ng=20 ad=60p as=60p pd=400u ps=400u ; well on db, 90 mV at ss_85c where out sits at 1.25 V
-xsd dump dg db db sg13_hv_pmos w=200u l=0.45u ng=20 ad=60p as=60p pd=400u ps=400u
+xsd dump dg db db sg13_hv_pmos w=200u l=0.45u ng=20 ad=60p as=60p pd=400u ps=400u ; as xsp, so db sits at the same level in both ranges
 xrdump dump gnd gnd rppd w=4u l=19u ; 1.2 kohm puts dump near out's high-range level, so db moves under 0.1 V
 cwgate dacout gnd 40f ; gate line to the ten units
 

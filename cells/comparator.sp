@@ -150,7 +150,7 @@ xmbo nbias enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=
 xmb nbias nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmt tail nbias gnd gnd sg13_hv_nmos w=16u l=2u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
-* input pair, sized for 0.7 mV sigma
+* input pair, 0.9 mV of offset at one sigma, and the load adds 1.0 mV more (1.35 mV together)
 xm1 o1a irep tail gnd sg13_hv_nmos w=40u l=3u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
 xm2 o1b itgt tail gnd sg13_hv_nmos w=40u l=3u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
 xm3 o1a o1a vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u

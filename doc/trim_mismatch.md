@@ -71,7 +71,7 @@ One LSB of the DAC at the final code, from the runs without mismatch at commit 1
 
 The table asks for three changes. The first two were made at commit 12c9949 (see the bias description):
 
-- The replica is a full PA cell, the drawn pa_core on its own bias_out held in the high range, into 128 sense units. It averages over twice the devices of the half-size replica, so its own spread should fall by about the square root of 2, and its mean follows the cells' under mismatch because it is the same cell. Without mismatch it now sits within 0.1% of the cells at every corner.
+- The replica is a full PA cell, the drawn pa_core on its own bias_out held in the high range, into 128 sense units. It averages over twice the devices of the half-size replica, so its own spread should fall by about the square root of 2, and its mean follows the cells' under mismatch because it is the same cell. Without mismatch its gain now sits within 0.03% of the cells' at every corner, and its tail within 0.2% of theirs (the rest is the PMOS output ratio, 0.14% at ss_85c).
 - The PTAT share comes from two diode units against 32 in place of one against 16, so no single VBE sets it.
 - The quantisation stays, because the DAC keeps its 4 bits and its window. It is centred by the half-LSB leg.
 

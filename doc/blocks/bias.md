@@ -66,11 +66,11 @@ The replica is a pa_core instance, the drawn cell with its extraction, so its pa
 
 The ibias enters through rep_switch, an hv PMOS (W = 240 um) with its well tied to its source on the bias side, on while enb is low. An NMOS in that place starved the replica at ss_85c through its body effect (see the note on the replica switch). With ibias cut, the cell carries no current. Its cascode divider is inside the drawn cell and stays on, 1 mA from vcc (2.5 mW) after the search.
 
-The half-size replica used before (4 unit devices a side and 4 mirror units) sat 0.3 to 0.6% below the cells without mismatch at ss_85c and ff_85c, and its gain spread by 0.7% at one sigma over mismatch against 0.4 to 0.5% for the mean of the four cells. The full cell sits within 0.1% of the cells at every corner (the replica and high-range figures in the table below).
+The half-size replica used before (4 unit devices a side and 4 mirror units) sat 0.3 to 0.6% below the cells without mismatch at ss_85c and ff_85c, and its gain spread by 0.7% at one sigma over mismatch against 0.4 to 0.5% for the mean of the four cells. The full cell's gain sits within 0.03% of the cells' at every corner without mismatch (the error terms of the runs without mismatch in make trim-mismatch at 3846259), and its tail within 0.2% of theirs (the replica and high-range figures in the table below), the rest being the PMOS output ratio, 0.14% at ss_85c.
 
 ## Comparator
 
-The replica's output runs through 128 parallel rppd units from vcc and itgt through one more such unit, so both sense nodes sit about 0.5 V below vcc and are equal at the target. The first stage is a large hv NMOS pair (W = 40 um, L = 3 um, for 0.7 mV of offset at one sigma) with a PMOS mirror load and about 200 uA of tail. A PMOS common-source stage follows, and an hv inverter whose PMOS source is on vdig brings the decision down to vdig, since a 2.5 V high turns that PMOS off. An lv inverter on vdig drives cmp. cmp is high when the replica current is above the threshold, which tells the search to clear the trial bit.
+The replica's output runs through 128 parallel rppd units from vcc and itgt through one more such unit, so both sense nodes sit about 0.5 V below vcc and are equal at the target. The first stage is a large hv NMOS pair (W = 40 um, L = 3 um) with a PMOS mirror load (W = 40 um, L = 1 um) and about 200 uA of tail. The pair was sized for 0.7 mV of offset at one sigma, but the load adds about as much, and the kit's figures give 1.35 mV for the two, 0.27% of the sense drop (see the note on the comparator's operating point for a larger first stage that was tried). A PMOS common-source stage follows, and an hv inverter whose PMOS source is on vdig brings the decision down to vdig, since a 2.5 V high turns that PMOS off. An lv inverter on vdig drives cmp. cmp is high when the replica current is above the threshold, which tells the search to clear the trial bit.
 
 The comparator also holds the enable level shifter: an lv inverter on vdig and a cross-coupled hv pair on vcc make en and enb for the replica's switch and the comparator's own bias. While enable is low the bias line is cut and pulled to gnd, and the second stage's output is held low, so cmp rests low instead of floating.
 
