@@ -56,7 +56,7 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 
 The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 4 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. The system bench drops the range pin inside its search at every corner, and the controller holds it off (see the recorded runs for the same bench with and without the pulse). Over the 20 mismatch samples at tt the worst of the tail values is 4.1%. The DC power after trim is 427.3 mW at tt (85 C), 22.7 mW under the limit. The same system run at tt prints 419.4 mW after trim and 419.8 mW with trim_start held low (27 C), and 492.7 mW during the search, when the full-size replica and the comparator are switched on. The specification holds DC power only after trim at tt. A return from the low to the high range settles within 2% in 8 ns at tt and 9 ns at worst. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). kick_bias is 0.076 at ss_85c against 0.1, because the DAC's gate line now carries the steered units in both ranges. The DC trim runs with 20 mismatch samples at all five corners, outside CI, hold 6% at four corners and miss at ff_85c by 0.04 points on one of 160 values (6.04%, doc/trim_mismatch.md), which stands on the pending list. A comparator sized for its offset held all five corners in the same record, but lost the kick bench's operating point at ff_85c and was taken back (see the note on the comparator's operating point).
+Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). kick_bias is 0.076 at ss_85c against 0.1, up from 0.053 before the replica, PTAT and steering changes of this run. Which of them moved it was not measured; at tt the steering alone took the low range's figure from 0.005 to 0.030 (see the note on the return to the high range). The DC trim runs with 20 mismatch samples at all five corners, outside CI, hold 6% at four corners and miss at ff_85c by 0.04 points on one of 160 values (6.04%, doc/trim_mismatch.md), which stands on the pending list. A comparator sized for its offset held all five corners in the same record, but lost the kick bench's operating point at ff_85c and was taken back (see the note on the comparator's operating point).
 
 Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy (for the model bench, the CPU time that it prints):
 
