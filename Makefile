@@ -12,8 +12,10 @@ CROSSED_JOBS ?= 6
 
 TRIM_CORNERS := tt ss_0c ss_85c ff_0c ff_85c
 TRIM_JOBS ?= 3
+comma := ,
+space := $(empty) $(empty)
 
-.PHONY: all cosim layout layout-png sim test check datasheet pending clean crossed crossed-one power-up slow-ramp trim-mismatch trim-crossed
+.PHONY: all cosim layout layout-png sim test check datasheet pending clean crossed crossed-one power-up slow-ramp trim-mismatch trim-crossed trim-supply
 
 all: cosim layout
 
@@ -128,6 +130,16 @@ trim-mismatch:
 	done > build/trim_mismatch/terms.md; \
 	cat build/trim_mismatch/summary.txt build/trim_mismatch/terms.md; \
 	! grep -q -E 'no row value|no run without|missed' build/trim_mismatch/summary.txt && exit $$status
+
+# DC trim search without mismatch across vcc at the five corners; for each corner the lowest
+# vcc from which the code holds up to 2.375 V goes to build/trim_supply/summary.txt
+TRIM_SUPPLY ?= 2.0,2.025,2.05,2.075,2.1,2.125,2.15,2.175,2.2,2.225,2.25,2.275,2.3,2.325,2.35,2.375,2.5,2.625
+trim-supply: all
+	rm -rf build/trim_supply && mkdir -p build/trim_supply
+	signoff sim corners/trim_mismatch.toml trimdc --corner $(subst $(space),$(comma),$(TRIM_CORNERS)) --samples 0 \
+	  --at vdd=$(TRIM_SUPPLY) -j $(TRIM_JOBS) --out build/trim_supply/runs > build/trim_supply/runs.log 2>&1 || true
+	python3 meas/trim_supply.py build/trim_supply/runs/spec/trimdc --corners $(subst $(space),$(comma),$(TRIM_CORNERS)) \
+	  --supplies $(TRIM_SUPPLY) | tee build/trim_supply/summary.txt
 
 clean:
 	rm -rf build
