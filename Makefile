@@ -98,12 +98,14 @@ crossed-one:
 	  echo "$$bench exit $$? at $(CROSS)" >> ../$$bench.log; \
 	done
 
-# Recorded system runs at tt, outside CI (corners/recorded.toml); each takes tens of minutes
+# Recorded system runs outside CI (corners/recorded.toml); each takes tens of minutes
 power-up: all
 	set -o pipefail; signoff sim corners/recorded.toml power_up --corner tt | tee build/power_up.log
 
+SLOW_RAMP_CORNERS ?= tt,ss_0c,ss_85c,ff_85c
 slow-ramp: all
-	set -o pipefail; signoff sim corners/recorded.toml slow_ramp --corner tt | tee build/slow_ramp.log
+	set -o pipefail; signoff sim corners/recorded.toml slow_ramp --corner $(SLOW_RAMP_CORNERS) -j 4 \
+	  --out build/slow_ramp | tee build/slow_ramp.log
 
 # DC trim search with 20 mismatch samples at each corner, and one run without mismatch for the
 # low range's systematic offset (low-range mean error less high-range mean error); the error

@@ -12,10 +12,13 @@ rvdig vdig_src vdig 1
 iiref 0 iref 50u
 rirefp iref 0 100meg
 
-* A clock over the whole millisecond would cost some 20,000 edges. It runs from 0.8 ms
-* (vcc at 2.0 V, below the ready trip near 2.1 V) to 0.9 ms (2.25 V), and every rise of
-* ready over the whole ramp is counted, so a search that a glitch would start earlier shows.
-vclk clk_src 0 pulse(0 {vdig} 0.8m 1n 1n 49n 100n 1000)
+* A clock over the whole millisecond would cost some 20,000 edges. It runs from vcc at 2.20 V,
+* below the lowest ready trip of the corners, to vcc at 2.36 V and 5 us more, past the highest,
+* and every rise of ready over the whole ramp is counted, so a search that a glitch would start
+* earlier shows.
+.param tclk = {2.2/vdd*1m}
+.param nclk = {floor(((2.36 - 2.2)/vdd*1m + 5u)/100n)}
+vclk clk_src 0 pulse(0 {vdig} {tclk} 1n 1n 49n 100n {nclk})
 rclk clk_src clk 100
 rstart vdig trim_start 1k
 rrange vdig range 1k
@@ -46,6 +49,7 @@ meas tran vcc_at_ready find v(vcc) when v(ready)=$&threshold rise=1
 meas tran ready_fall when v(ready)=$&threshold fall=1
 meas tran ready_last when v(ready)=$&threshold rise=last
 meas tran vcc_at_last find v(vcc) when v(ready)=$&threshold rise=last
+meas tran vcc_at_enable find v(vcc) when v(enable)=$&threshold rise=1
 meas tran done_rise when v(done)=$&threshold rise=1
 meas tran vcc_at_done find v(vcc) when v(done)=$&threshold rise=1
 meas tran code_end find code at=1.01m
@@ -62,6 +66,7 @@ echo "vcc_at_ready = $&vcc_at_ready"
 echo "ready_fall_ms = $&fall_ms"
 echo "ready_last_rise_ms = $&last_ms"
 echo "vcc_at_last_rise = $&vcc_at_last"
+echo "vcc_at_enable = $&vcc_at_enable"
 echo "done_rise_ms = $&done_ms"
 echo "vcc_at_done = $&vcc_at_done"
 echo "code_end = $&code_end"

@@ -229,5 +229,27 @@ echo "low_mean_error_pct = $&mean"
 * Low range against high: the output's low-range share and the cells' gain at half the current
 echo "term_low_share_pct = $&shares"
 echo "term_low_gain_pct = $&gains"
+
+* Tails at the trimmed code over the specified supply, high range, enable low
+alter vrange dc = $high
+alter vvcc dc = 2.375
+op
+let sum = 0
+foreach k $cells
+  foreach j $units
+    let sum = sum - @q.xpa{$k}.xce{$j}.qnpn13g2[ie]
+  end
+end
+set tlow = "$&sum"
+alter vvcc dc = 2.625
+op
+let sum = 0
+foreach k $cells
+  foreach j $units
+    let sum = sum - @q.xpa{$k}.xce{$j}.qnpn13g2[ie]
+  end
+end
+let move = 100 * (sum - $tlow) / $tlow
+echo "tail_supply_move_pct = $&move"
 .endc
 .end

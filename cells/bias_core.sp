@@ -12,8 +12,8 @@ xmc1 na nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u ; 
 xmc2 nc nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
 xqc1 na nb gnd gnd npn13G2 Nx=1 selft=1e-6
 xqc2 nc na nb gnd npn13G2 Nx=1 selft=1e-6
-xrc1 nb gnd gnd rppd w=0.5u l=53.8u ; 28.3k, 25 uA from one VBE less the feed-forward
-xrff vcc nb gnd rhigh w=0.5u l=490u ; 1.3 Mohm, takes 3%/V off the core to cancel the PA cells' own rise with vcc
+xrc1 nb gnd gnd rppd w=0.5u l=52.7u ; 27.7k, 25 uA from one VBE less the feed-forward
+xrff vcc nb gnd rhigh w=0.5u l=300u ; 0.8 Mohm, takes 4.5%/V off the core to cancel the PA cells' own rise with vcc
 xcc na gnd cap_cmim w=12u l=12u ; loop compensation
 
 * start-up, off once na reaches two VBE
