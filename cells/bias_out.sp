@@ -7,52 +7,52 @@
 * that falls with wcs rsil and rises with bcs.
 
 * eight units, both ranges
-xra1 vcc sa1 gnd rppd w=4u l=50.8u
-xma1 out dacout sa1 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xra2 vcc sa2 gnd rppd w=4u l=50.8u
-xma2 out dacout sa2 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xra3 vcc sa3 gnd rppd w=4u l=50.8u
-xma3 out dacout sa3 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xra4 vcc sa4 gnd rppd w=4u l=50.8u
-xma4 out dacout sa4 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xra5 vcc sa5 gnd rppd w=4u l=50.8u
-xma5 out dacout sa5 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xra6 vcc sa6 gnd rppd w=4u l=50.8u
-xma6 out dacout sa6 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xra7 vcc sa7 gnd rppd w=4u l=50.8u
-xma7 out dacout sa7 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xra8 vcc sa8 gnd rppd w=4u l=50.8u
-xma8 out dacout sa8 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
+xra1 vcc sa1 gnd rppd w=4u l=33.9u
+xma1 out dacout sa1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xra2 vcc sa2 gnd rppd w=4u l=33.9u
+xma2 out dacout sa2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xra3 vcc sa3 gnd rppd w=4u l=33.9u
+xma3 out dacout sa3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xra4 vcc sa4 gnd rppd w=4u l=33.9u
+xma4 out dacout sa4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xra5 vcc sa5 gnd rppd w=4u l=33.9u
+xma5 out dacout sa5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xra6 vcc sa6 gnd rppd w=4u l=33.9u
+xma6 out dacout sa6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xra7 vcc sa7 gnd rppd w=4u l=33.9u
+xma7 out dacout sa7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xra8 vcc sa8 gnd rppd w=4u l=33.9u
+xma8 out dacout sa8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 
 * ten more units, high range
 * Their gates stay on dacout in both ranges and their drains are steered instead, so the
 * gate charge never moves and the return to the high range leaves dacout alone.
-xrb1 vcc sb1 gnd rppd w=4u l=50.8u
-xmb1 db dacout sb1 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb2 vcc sb2 gnd rppd w=4u l=50.8u
-xmb2 db dacout sb2 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb3 vcc sb3 gnd rppd w=4u l=50.8u
-xmb3 db dacout sb3 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb4 vcc sb4 gnd rppd w=4u l=50.8u
-xmb4 db dacout sb4 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb5 vcc sb5 gnd rppd w=4u l=50.8u
-xmb5 db dacout sb5 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb6 vcc sb6 gnd rppd w=4u l=50.8u
-xmb6 db dacout sb6 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb7 vcc sb7 gnd rppd w=4u l=50.8u
-xmb7 db dacout sb7 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb8 vcc sb8 gnd rppd w=4u l=50.8u
-xmb8 db dacout sb8 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb9 vcc sb9 gnd rppd w=4u l=50.8u
-xmb9 db dacout sb9 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrb10 vcc sb10 gnd rppd w=4u l=50.8u
-xmb10 db dacout sb10 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
+xrb1 vcc sb1 gnd rppd w=4u l=33.9u
+xmb1 db dacout sb1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb2 vcc sb2 gnd rppd w=4u l=33.9u
+xmb2 db dacout sb2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb3 vcc sb3 gnd rppd w=4u l=33.9u
+xmb3 db dacout sb3 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb4 vcc sb4 gnd rppd w=4u l=33.9u
+xmb4 db dacout sb4 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb5 vcc sb5 gnd rppd w=4u l=33.9u
+xmb5 db dacout sb5 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb6 vcc sb6 gnd rppd w=4u l=33.9u
+xmb6 db dacout sb6 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb7 vcc sb7 gnd rppd w=4u l=33.9u
+xmb7 db dacout sb7 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb8 vcc sb8 gnd rppd w=4u l=33.9u
+xmb8 db dacout sb8 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb9 vcc sb9 gnd rppd w=4u l=33.9u
+xmb9 db dacout sb9 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrb10 vcc sb10 gnd rppd w=4u l=33.9u
+xmb10 db dacout sb10 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 
 * two PTAT units, low range
-xrc1 vcc sc1 gnd rppd w=4u l=50.8u
-xmc1 out gp sc1 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
-xrc2 vcc sc2 gnd rppd w=4u l=50.8u
-xmc2 out gp sc2 vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
+xrc1 vcc sc1 gnd rppd w=4u l=33.9u
+xmc1 out gp sc1 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
+xrc2 vcc sc2 gnd rppd w=4u l=33.9u
+xmc2 out gp sc2 vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 cwout out gnd 50f
 
 * range to vcc level

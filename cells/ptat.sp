@@ -9,8 +9,8 @@
 * The feed enters through the log term at a quarter of the weight of rsil. It is taken from
 * the trimmed distribution, because the core current moved the share by another 1% at
 * ff_0c and ss_85c.
-xrpf vcc spf gnd rppd w=4u l=50.8u
-xmpf np dacout spf vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
+xrpf vcc spf gnd rppd w=4u l=33.9u
+xmpf np dacout spf vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 xqp1_1 np np gnd gnd npn13G2 Nx=1 selft=1e-6 ; two units, so that no single VBE sets the share
 xqp1_2 np np gnd gnd npn13G2 Nx=1 selft=1e-6
 xqp2_1 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
@@ -47,7 +47,7 @@ xqp2_31 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
 xqp2_32 ptg np pe gnd npn13G2 Nx=1 selft=1e-6
 xrp pe gnd gnd rsil w=4u l=474u ; 830 ohm, 87 uA at tt into one PMOS unit
 cwnp np gnd 50f
-xrpd vcc spd gnd rppd w=4u l=50.8u
-xmpd ptg ptg spd vcc sg13_hv_pmos w=71.2u l=1u ng=8 ad=21.4p as=21.4p pd=143.6u ps=143.6u
+xrpd vcc spd gnd rppd w=4u l=33.9u
+xmpd ptg ptg spd vcc sg13_hv_pmos w=35.6u l=1u ng=4 ad=10.7p as=10.7p pd=71.8u ps=71.8u
 
 .ends ptat

@@ -125,8 +125,8 @@ xqh co nr eh gnd npn13G2 Nx=1 selft=1e-6
 xrh eh gnd gnd rppd w=0.5u l=193u ; 2.1 units of resistance give half the current
 
 * distribution diode, one unit of 203 uA at code 6
-xrdd vcc sdd gnd rppd w=4u l=22.5u
-xmdd dacout dacout sdd vcc sg13_hv_pmos w=160u l=1u ng=16 ad=48p as=48p pd=322u ps=322u ; 0.25 V overdrive, for the outputs' and DAC units' headroom at 2.0 V
+xrdd vcc sdd gnd rppd w=4u l=15u
+xmdd dacout dacout sdd vcc sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=161u ps=161u ; 0.35 V overdrive, 0.5 mV sigma
 cwdac dacout gnd 300f ; gate line across the distribution
 
 .ends trim_dac

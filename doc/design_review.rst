@@ -331,3 +331,131 @@ every corner, a third range, the drawn combiner) had the same kind of review.
        resonators are re-centred when the drawn combiner moves them.
      - the sparam bench's S21 across 81 to 86 GHz at every corner, in the
        datasheet
+
+Review of the trim at the edges of the supply and under mismatch
+-----------------------------------------------------------------
+
+The signed-off amplifier was run again from a clean clone, its system bench at
+tt was read as waveforms, and its trim records, comparator and bias outputs
+were read. A reviewer with no part in the plan then worked the revised plan
+and the circuits by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The comparator's tail, first-stage outputs and level-shift node
+       carry no current and have no defined level while enable is low. A
+       comparator sized for 0.5 mV of offset (pair 160 um, load 80 um by
+       2 um) then gave a singular matrix in the kick bench at ff_85c, and
+       today's smaller one leaves 1.35 mV of offset.
+     - serious
+     - Every comparator node gets a defined level with enable low and no
+       current flowing, and only then are the pair and load sized for
+       0.5 mV counting both.
+     - later work on the trim's yield: the kick bench at every corner and
+       make trim-mismatch at five corners in both ranges
+   * - On a 1 ms vcc ramp with trim_start tied high, ready trips at 2.06 to
+       2.12 V at tt and the search ends one code high, so every tail ends
+       2.9 to 3.9% high at 2.5 V. The DC search at 2.05 V ends 1 to 4 codes
+       high at the five corners.
+     - serious
+     - The trim path gets its headroom and a flat supply slope, and ready
+       trips from a temperature-flat level inside the specified supply.
+     - make trim-supply (codes across vcc at five corners), rows
+       ready_rise and ready_fall at every corner, make slow-ramp at tt,
+       ss_0c, ss_85c and ff_85c
+   * - The power-up and slow-ramp records name circuits that were changed
+       since (bias split, full replica, steered units, enable path, range
+       latch).
+     - minor
+     - Both targets run again on the circuit as it stands, each record
+       with its commit.
+     - the recorded runs
+   * - kick_bias at ss_85c in the low range rose from 0.053 to 0.076
+       against 0.1 with the full replica, the two-diode PTAT share and the
+       steered units, and no run names the cause.
+     - minor
+     - The kick bench is run with each change taken back in turn, and the
+       cause is fixed or stated.
+     - later work on the trim's yield: kick_bias at every corner in CI
+   * - The worst of 160 values moves by two points when a change draws new
+       samples. One set of 20 that the project never ran misses 6% at three
+       corners, while the measured one-sigma terms predict a miss in about
+       1% of sets.
+     - serious
+     - The trim is designed to a yield: each term's sigma from 60 samples
+       at the worst corner, a Monte Carlo of the budget checked against
+       every recorded set, and the circuit changed until the 95th
+       percentile of the worst is under 5% at every corner.
+     - later work on the trim's yield: the budget's percentiles and make
+       trim-mismatch on the final circuit
+   * - With the comparator's tail held at gnd while enable is low, irep at
+       vcc and itgt at vcc - 0.5 V turn the pair hard on (about 20 mA), and
+       holding its outputs at vcc would cost about 49 mW, over the power
+       limit.
+     - serious
+     - The tail is held at vcc by a PMOS on en, the first-stage outputs at
+       vcc and o2 at gnd, so no current flows and cmp rests low.
+     - later work on the trim's yield: pdc at tt at 0 and 85 C, the kick
+       bench with enable low, and the comparator's idle current in the DC
+       trim deck
+   * - The ready trip is about 2.9 VBE, so it falls 4.4 mV/K (2.25 V at
+       0 C, 1.92 V at 85 C at tt), and the DAC reference's feed loses its
+       headroom at 2.12 to 2.35 V because a beta helper's VBE is stacked on
+       it. No trip fits both ss_0c and ss_85c.
+     - serious
+     - The DAC reference is a plain diode, the distribution PMOS run at
+       0.25 V of overdrive, rep_switch drops under 20 mV, and a supply
+       feed-forward into the core cancels the PA cells' own rise with vcc.
+       Ready then trips from a bandgap level near 2.3 V.
+     - make trim-supply before and after (description of the trim across
+       the supply), rows ready_rise and ready_fall, the trip over 20
+       mismatch samples at tt
+   * - With 12 mA drivers, every PMOS unit still conducting into a cell or
+       the dump and an 8.7 mA tail, the third range draws about 256 mW
+       against its 250 mW.
+     - serious
+     - The tail is capped at 8.1 mA with 12 mA drivers, or the drivers are
+       halved, or the idle units stop conducting into the dump in that
+       range, with the settling that costs stated.
+     - later work on the third range: its own power row at tt at 0 and
+       85 C
+   * - At ss_85c_pbcs_hv the low range sits 2.46 points above the high
+       range, because its PTAT share follows rsil while the mirror's VBE
+       offset follows the HBT. The third range would reach about 6.6% there
+       before any mismatch.
+     - serious
+     - The third range's compensating current is a VBE difference of
+       npn13G2 units at the pair's and the mirror's densities over rsil, so
+       it follows both.
+     - later work on the third range: make trim-crossed in all three
+       ranges
+   * - The kit's inductor cells extract as devices, so a formula model of
+       L, k and R drops the winding's own 25 fF between windings and 15 fF
+       to the substrate, and its Q of about 40 adds 1 to 2 dB that the part
+       does not have.
+     - serious
+     - Each winding's model carries its plate, fringe and substrate
+       capacitance from the kit's Magic tables and an R for a Q of 12.
+     - later work on the drawn combiner: its own configuration and the
+       combiner bench on the drawn netlist
+   * - Every bench trims and measures at one supply, while at a fixed code
+       the tails moved +1.1% (ss_0c) and +1.5% (ff_0c) from 2.375 to
+       2.625 V.
+     - minor
+     - The DC trim deck prints the tails' move over the supply at the
+       trimmed code, which the feed-forward brings to about zero, and the
+       datasheet states it.
+     - make trim-supply (tail_supply_move_pct at five corners), the
+       datasheet
+   * - A vdig dip after trim_done with the clock stopped resets the code to
+       6 with trim_done low, and nothing searches again until the clock
+       runs.
+     - minor
+     - The datasheet states it, with trim_done as the flag a host reads.
+     - make power-up, whose second dip comes after the clock stops
