@@ -2,6 +2,7 @@
 .include $ROOT/cells/levels/bias.sp
 .param hirange=1
 .param ramp=1u
+.param tfall=1
 
 * stand-in of a core's ibias input: four diode-connected units over rsil
 * Self-heating is off in the stand-ins, because diodes that jump from zero to 1.6 mA
@@ -16,7 +17,7 @@ xr e gnd gnd rsil w=1u l={(rdeg-9)*1.01e-6/7}
 .ends startup_load
 
 * supplies through source resistance
-vsup sup 0 pwl(0 0 {ramp} {vdd})
+vsup sup 0 pwl(0 0 {ramp} {vdd} {tfall} {vdd} {tfall+70u} 2.0)
 rsup sup vcc 0.5
 cdec vcc 0 100p
 vdsup dsup 0 {vdig}
@@ -58,7 +59,7 @@ set num_threads=1
 * 1 us ramp
 alterparam ramp=1u
 reset
-tran 10n 10u 0 100n
+tran 10n 10u 0 50n
 let t90 = -1
 let t95 = -1
 let tready = -1
@@ -86,10 +87,11 @@ if tready > 0
   echo ready_us = $&ready_us
 end
 
-* 100 us ramp
+* 100 us ramp, held, then down to 2.0 V over 70 us
 alterparam ramp=100u
+alterparam tfall=115u
 reset
-tran 50n 110u 0 500n
+tran 50n 190u 0 500n
 let t90 = -1
 let t95 = -1
 let tready = -1
@@ -100,7 +102,7 @@ let v90 = 0.9*vfinal
 let i95 = 0.95*ifinal
 let vhalf = 0.5*vdfinal
 meas tran t90 when v(vcc)=$&v90 rise=1
-meas tran t95 when i(v.xl1.vm)=$&i95 rise=last
+meas tran t95 when i(v.xl1.vm)=$&i95 rise=last to=115u
 meas tran tready when v(ready)=$&vhalf rise=1
 
 * A core already within 5% when vcc reaches 90% has no settling time left. One that
@@ -115,6 +117,18 @@ end
 if tready > 0
   let ready_us = tready*1e6
   echo ready_us = $&ready_us
+end
+
+* vcc trips, at the die
+let trise = -1
+let tdrop = -1
+meas tran trise when v(ready)=$&vhalf rise=1 to=115u
+meas tran tdrop when v(ready)=$&vhalf fall=1 from=115u
+if trise > 0
+  meas tran ready_rise_v find v(vcc) at=$&trise
+end
+if tdrop > 0
+  meas tran ready_fall_v find v(vcc) at=$&tdrop
 end
 .endc
 .end

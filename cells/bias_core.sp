@@ -27,19 +27,62 @@ xmcd2 nr nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
 xmcd3 nr nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
 xmcd4 nr nc vcc vcc sg13_hv_pmos w=20u l=2u ng=2 ad=6p as=6p pd=40.6u ps=40.6u
 xmcr1 rc nc vcc vcc sg13_hv_pmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
-xmcr2 nw nc vcc vcc sg13_hv_pmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 xmcv nvb nc vcc vcc sg13_hv_pmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 
-* ready: core running and vcc above about 2.1 V
+* ready: core running and vcc above about 2.29 V
 xrrc rc gnd gnd rppd w=0.5u l=380u
 xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
-xrd1 vcc nv gnd rppd w=0.5u l=240u
-xrd2 nv gnd gnd rppd w=0.5u l=160u ; divider sets the trip point
-xqv nw nv ne gnd npn13G2 Nx=1 selft=1e-6
-xre1 ne ne2 gnd rppd w=0.5u l=23u
-xre2 ne2 gnd gnd rppd w=0.5u l=15u
-xcnw nw vcc cap_cmim w=18u l=18u ; to vcc, so vok starts low on a fast ramp, and it slows the regenerative edge
-xmh ne2 vok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; hysteresis, about 0.15 V
+
+* vcc divider, 0.46 at the rising trip
+xrd1 vcc nh gnd rppd w=0.5u l=32u ; 3% of the divider, shorted once vcc is good
+xrd2 nh nv gnd rppd w=0.5u l=564u
+xrd3 nv gnd gnd rppd w=0.5u l=509u ; about 4 uA through the divider
+xmh nh nw vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; hysteresis, 60 to 80 mV
+
+* vcc comparator on the bandgap level
+* Both sides have the same twelve units and the collector loads set a 20:1 current ratio,
+* because the kit draws a 10% area on each npn instance, and an area ratio of units would
+* need several times as many units for the same trip spread.
+xqa1 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa2 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa3 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa4 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa5 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa6 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa7 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa8 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa9 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa10 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa11 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa12 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqb1 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb2 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb3 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb4 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb5 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb6 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb7 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb8 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb9 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb10 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb11 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb12 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xr1 nes ne gnd rppd w=0.5u l=373u ; Vt ln 20 at 0.4 uA
+xr2 ne gnd gnd rppd w=0.5u l=76u ; 9 uA at the trip, sized for a trip flat in temperature
+
+* collector loads at 20:1
+xrla vcc nca gnd rhigh w=1u l=64u ; 87 kohm, 0.75 V at the trip
+xrlb vcc ncb gnd rhigh w=0.5u l=643u ; 1.75 Mohm, 20 times xrla
+
+* second stage on the collector difference
+* An NMOS pair compares the two collectors instead of a mirror load on one of them,
+* because an npn saturated on the divider tap draws enough base current to move the trip.
+xmpa npd nca nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 2.5 mV offset, 0.1 mV at the npn pair
+xmpb nw ncb nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmpc npd npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmpd nw npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xrt nt gnd gnd rhigh w=0.5u l=110u ; tail, about 3 uA
+xcnw nw vcc cap_cmim w=5u l=5u ; to vcc, so vok starts low on a fast ramp
 xmvp vok nw vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmvn vok nw gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
