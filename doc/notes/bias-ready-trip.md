@@ -1,0 +1,66 @@
+# Ready trip from a bandgap comparator
+
+The vcc detector in bias_core compares a divider tap of vcc with a bandgap level, so ready rises near 2.29 V at every corner and temperature instead of at about 2.9 VBE. The search then starts only with vcc at or above about 2.27 V at the die, and ready falls again about 70 mV lower. The rc delay from a core copy and the AND with vok are unchanged, so ready still needs the core to be running, and the output stage on vdig is the same.
+
+## Design
+
+A divider of three rppd pieces (575 kohm, about 4 uA) sets the tap at 0.46 of vcc. The tap drives the bases of two groups of twelve npn13G2 units. Group a has its emitters on the common emitter resistor xr2, and group b reaches it through xr1. The collector loads are rhigh at a 20:1 ratio (87 kohm and 1.75 Mohm), so the collectors are equal when group a carries 20 times the current of group b. At that point Vt ln 20 (77 mV) stands across xr1 at about 0.43 uA, and xr2 carries about 9 uA. The tap at the trip is then one VBE of group a plus a PTAT drop of about 0.41 V across xr2, about 1.05 V in all. A 1.2 V level was tried first and rose 1.5 mV/K (see below). Runs at 0 and 85 C put the flat level of these units, at 0.7 uA each, near 1.05 V.
+
+Below the trip group b holds its collector lower than group a's, and above it the order reverses. An NMOS pair (tail of about 1.7 uA through rhigh) compares the two collectors and drives nw through a PMOS mirror. The inverter after nw gives vok as before. While vcc is good, nw is low and the PMOS xmh shorts the top piece of the divider (xrd1, 2.9% of it), which raises the tap and gives the hysteresis.
+
+The current ratio comes from resistors and not from emitter areas, because the kit draws one area factor, agauss(1, 0.1), for each npn instance. The trip moves by the ΔVBE error times about 5.3 (0.41 V of PTAT drop over 77 mV), and then by 1/0.46 at vcc. With equal groups of n units the ΔVBE error is 2.6 mV times the square root of 2/n. An area ratio of units at the same error needs several times as many units, because the unit count grows with the ratio while ln of the ratio grows slowly. Twelve units a side give an estimated 12 mV of trip spread at one sigma from the npn alone. The loads, the pair and the resistors add about 3 mV.
+
+The detector draws about 19 uA at 2.5 V (13 uA in the npn groups, 4.3 uA in the divider, 1.7 uA in the pair). The one it replaces drew about 18 uA (a 12 uA divider and a 6.25 uA core copy, xmcr2, which is gone).
+
+## Start-up
+
+On the 1 us ramp both npn groups begin to conduct near 1.05 V of vcc, when the tap passes one VBE, and from then on group b's collector sits below group a's until the trip, so the pair holds nw high. Below that nothing conducts and the 40 fF cap from nw to vcc keeps nw at vcc. ready rises between 1.05 and 1.49 us on the 1 us ramp at the five corners, with vcc already at its final value.
+
+## Figures
+
+Startup bench, `signoff sim signoff/eband_pa.toml startup --corner tt,ss_0c,ss_85c,ff_0c,ff_85c --samples 0 -j 2` at commit d74b1a8. The trips are vcc at the die, on the 100 us ramp for the rising trip and on a fall from vdd to 2.0 V over 70 us (about 7 mV/us at tt) for the falling trip.
+
+| corner | ready_rise_v (V) | ready_fall_v (V) | hysteresis (mV) | ready_us, 1 us ramp | ready_us, 100 us ramp | settle_us |
+|---|---|---|---|---|---|---|
+| tt | 2.2854 | 2.2122 | 73 | 1.15 | 91.7 | 0 |
+| ss_0c | 2.3003 | 2.2213 | 79 | 1.40 | 97.1 | 0 |
+| ss_85c | 2.3097 | 2.2320 | 78 | 1.49 | 97.5 | 0 |
+| ff_0c | 2.2718 | 2.2057 | 66 | 1.05 | 86.8 | 0 |
+| ff_85c | 2.2684 | 2.2071 | 61 | 1.07 | 86.7 | 0 |
+
+Over 0 to 85 C at tt the trip moves by under 5 mV (scratch deck of bias_core alone on a 11.5 mV/us triangle, 2.3165, 2.3189 and 2.3216 V at 0, 27 and 85 C, before the divider was last set). The spread over the corners is 41 mV, with ss above and ff below tt. We have not separated its causes. The npn's saturation current, through the VBE in the bandgap level, and the npn base current drawn from the divider are the likely ones.
+
+The rows of our own hold the rising trip between 2.24 and 2.34 V and the falling trip between 2.10 and 2.235 V. The lowest hysteresis, 61 mV at ff_85c, stays well above the 3 to 14 mV dip that a code step makes through the source resistance.
+
+## Mismatch
+
+`signoff sim corners/ready_mismatch.toml startup --corner tt -j 2` at commit d74b1a8, 20 fixed-seed samples:
+
+| figure | lowest | highest | mean | sigma |
+|---|---|---|---|---|
+| ready_rise_v | 2.2663 V | 2.3284 V (sample 20) | 2.2839 V | 16.2 mV |
+| ready_fall_v | 2.1936 V | 2.2533 V (sample 20) | 2.2104 V | 15.5 mV |
+| hysteresis | 72.4 mV | 75.1 mV | | |
+
+Every sample holds the rising trip between 2.24 and 2.34 V, and the run's nominal at tt repeats the figures of the table above. The sigma of 16 mV is above the 12 to 13 mV that the estimate gives, which 20 samples do not resolve. The falling trip moves with the rising one, so the hysteresis stays between 72 and 75 mV in every sample, while the falling trip itself passes 2.235 V in sample 20. The ready_fall row judges the corners without mismatch.
+
+With this sigma the highest corner, ss_85c at 2.310 V, reaches 2.359 V at three sigma, a few mV above 2.355 V (2.375 V less the pin drop). More units a side would narrow it, at about 1/sqrt(n), and this has not been run.
+
+## System bench
+
+The trim timeline is unchanged. `signoff sim signoff/eband_pa.toml system --corner tt --samples 0 --at temp=27` and `signoff sim signoff/eband_pa.toml system --corner ss_0c --samples 0` at commit d74b1a8 start the search at 1.10 us and end it at 3.10 us, with trim_code 6 at tt and 9 at ss_0c (12 in the ss_0c run at 85 C), as before. The other three corners and the mismatch samples of the system bench have not been run with the new detector.
+
+## Bench time
+
+The falling ramp adds about 230 time points to the slow run, and the comparator adds about 8 s of CPU a run. One tt run took 48 to 50 s of CPU against 34 s for commit 9f6cd6f, measured side by side with /usr/bin/time on the same host.
+
+## Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| With a PMOS mirror load on the two collectors, vok rose at 1.2 V of vcc on a fast ramp | The mirror's gate rose with vcc through its own gate capacitance, and group b's few nA could not pull it down, so the mirror was off while group a already pulled nw low | Collector loads of rhigh, which need no bias to pull up |
+| With PMOS diode loads under both groups, the hysteresis was 380 mV | The diodes took about 1.5 V of gate voltage, so the npn collectors fell below the tap and the saturated npn drew base current from the divider | rhigh loads at 0.75 V of drop, and an NMOS pair to compare the collectors |
+| The trip rose 1.5 mV/K, from 2.40 V at 0 C to 2.52 V at 85 C | xr2 was sized for a 1.2 V level, above this device's flat level | xr2 cut from 119 to 76 um, about 1.05 V at the tap |
+| The trips lagged the ramp. On the scratch ramp of 11.5 mV/us the rising trip fell from 2.319 to 2.297 V and the hysteresis from 79 to 45 mV when this cap was cut | The 0.5 pF cap on nw, kept from the old detector, which the 1.7 uA pair charges slowly | The cap cut from 18 by 18 to 5 by 5 um, which still holds nw at vcc on the fast ramp |
+| The 1 us ramp at ss_85c stopped at 0.16 us with "timestep too small" in the core's xqc1 | Not found. The run prints the kit's NaN message from an npn thermal node, as the run of 9f6cd6f at ss_85c does, which completes | A step ceiling of 50 ns on the 1 us ramp instead of 100 ns |
+| ready_fall_v was 2.236 V at ss_85c, over its 2.235 V limit | The hysteresis was 74 mV there | xrd1 from 30 to 32 um, with xrd2 shortened to keep the rising trip |
