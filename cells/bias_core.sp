@@ -35,7 +35,7 @@ xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 
 * vcc divider, 0.46 at the rising trip
 xrd1 vcc nh gnd rppd w=0.5u l=32u ; 3% of the divider, shorted once vcc is good
-xrd2 nh nv gnd rppd w=0.5u l=564u
+xrd2 nh nv gnd rppd w=0.5u l=564u ; with xrd3, sets the rising trip
 xrd3 nv gnd gnd rppd w=0.5u l=509u ; about 4 uA through the divider
 xmh nh nw vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; hysteresis, 60 to 80 mV
 
@@ -43,7 +43,7 @@ xmh nh nw vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u 
 * Both sides have the same twelve units and the collector loads set a 20:1 current ratio,
 * because the kit draws a 10% area on each npn instance, and an area ratio of units would
 * need several times as many units for the same trip spread.
-xqa1 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
+xqa1 nca nv ne gnd npn13G2 Nx=1 selft=1e-6 ; 0.7 uA a unit at the trip
 xqa2 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa3 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa4 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
@@ -55,7 +55,7 @@ xqa9 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa10 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa11 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa12 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
-xqb1 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
+xqb1 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6 ; 36 nA a unit at the trip
 xqb2 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
 xqb3 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
 xqb4 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
@@ -78,12 +78,12 @@ xrlb vcc ncb gnd rhigh w=0.5u l=643u ; 1.75 Mohm, 20 times xrla
 * An NMOS pair compares the two collectors instead of a mirror load on one of them,
 * because an npn saturated on the divider tap draws enough base current to move the trip.
 xmpa npd nca nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 2.5 mV offset, 0.1 mV at the npn pair
-xmpb nw ncb nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xmpc npd npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmpd nw npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xrt nt gnd gnd rhigh w=0.5u l=110u ; tail, about 3 uA
+xmpb nw ncb nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; matches xmpa
+xmpc npd npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.85 uA a side, its offset divided by the first gain
+xmpd nw npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; matches xmpc
+xrt nt gnd gnd rhigh w=0.5u l=110u ; tail, about 1.7 uA
 xcnw nw vcc cap_cmim w=5u l=5u ; to vcc, so vok starts low on a fast ramp
-xmvp vok nw vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmvp vok nw vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small inverter, drives one gate
 xmvn vok nw gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ready output on vdig
