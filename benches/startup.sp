@@ -59,6 +59,7 @@ set num_threads=1
 * 1 us ramp
 alterparam ramp=1u
 reset
+* A 100 ns step ceiling stopped this ramp at ss_85c with a timestep too small in the core.
 tran 10n 10u 0 50n
 let t90 = -1
 let t95 = -1
