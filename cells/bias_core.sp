@@ -36,7 +36,7 @@ xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 * vcc divider, 0.46 at the rising trip
 xrd1 vcc nh gnd rppd w=0.5u l=32u ; 3% of the divider, shorted once vcc is good
 xrd2 nh nv gnd rppd w=0.5u l=564u ; with xrd3, sets the rising trip
-xrd3 nv gnd gnd rppd w=0.5u l=509u ; about 4 uA through the divider
+xrd3 nv gnd gnd rppd w=0.5u l=515u ; about 4 uA through the divider
 xmh nh nw vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; hysteresis, 60 to 80 mV
 
 * vcc comparator on the bandgap level

@@ -20,7 +20,7 @@ bias_out is placed five times, once for each PA cell and once for the replica, w
 
 ## Core and ready
 
-The core is a self-biased VBE/rppd reference. A PMOS mirror forces equal currents into two npn branches, and the emitter of the second branch sits on a 29.6 kohm rppd across one VBE of the first, so each branch runs at about 25 uA. While the core is off, a weak PMOS pull-up turns on a long NMOS that pulls the mirror's gate line down. Once the core's collector node reaches two VBE, a third NMOS pulls the pull-up's node low and the long NMOS is cut off. Seven PMOS copies leave the core: four full-size ones (102 uA together) feed the DAC reference, and three quarter-size ones feed the ready delay, the vcc detector and the cascode-base stack of the target mirror.
+The core is a self-biased VBE/rppd reference. A PMOS mirror forces equal currents into two npn branches, and the emitter of the second branch sits on a 27.7 kohm rppd across one VBE of the first, so each branch runs at about 25 uA. A 0.8 Mohm rhigh from vcc into that emitter node takes about 2 uA off the branch at 2.5 V and 4.5%/V of the core current with vcc. The PA cell's own gain rises about 2.9%/V with vcc, because its pair sits under a cascode divider at 0.88 of vcc, and the PMOS copies and outputs add about 1.5%/V, so without the feed-forward the search ended a code high at a low supply (see the description of the trim across the supply). While the core is off, a weak PMOS pull-up turns on a long NMOS that pulls the mirror's gate line down. Once the core's collector node reaches two VBE, a third NMOS pulls the pull-up's node low and the long NMOS is cut off. Seven PMOS copies leave the core: four full-size ones (102 uA together) feed the DAC reference, and three quarter-size ones feed the ready delay, the vcc detector and the cascode-base stack of the target mirror.
 
 Ready is the AND of two conditions. The first is a core copy in a 380 um rppd with a cmim across it, which rises about 100 ns after the core has started. The second comes from an npn whose base sits on a vcc divider and which trips near 2.1 V, with about 0.15 V of hysteresis from an NMOS across part of its emitter resistor. Two stacked hv NMOS, one for each condition, pull down a weak pull-up on vdig, and an lv inverter on vdig drives the ready pin. The detector's collector node has its filter cap to vcc, not to gnd, so on a fast ramp it starts in the "vcc low" state.
 
@@ -28,7 +28,7 @@ Every npn of bias_core, trim_dac, ptat and target runs with selft=1e-6. None of 
 
 ## DAC
 
-The DAC reference is one npn13G2 fed by the four core copies, over 0.235 V of rppd, with an emitter-follower beta helper driving the DAC's base line. Every DAC unit is one npn13G2 over 0.3 V of rppd at about a sixteenth of the reference's density, so it sits Vt ln 16 (72 mV) lower in VBE. A quarter of each unit's degeneration is therefore PTAT, which offsets most of the core's fall with temperature.
+The DAC reference is one diode-connected npn13G2 fed by the four core copies, over 0.235 V of rppd, and its base is the DAC's base line. It had an emitter-follower beta helper, whose VBE put the core copies' knee at 2.1 to 2.35 V (see the note on the trim path's headroom). Every DAC unit is one npn13G2 over 0.3 V of rppd at about a sixteenth of the reference's density, so it sits Vt ln 16 (72 mV) lower in VBE. A quarter of each unit's degeneration is therefore PTAT, which offsets most of the core's fall with temperature.
 
 The DAC output is 24 fixed units plus coded legs of 1, 2, 4 and 8 units on code0 to code3, each with its own lv NMOS switch in its emitter. The current into the distribution diode is (24 + code)/30 of its current at code 6, 203 uA at the target. One LSB is a thirtieth of the core current, so its share of the tail follows the core across the corners. The DC trim deck measures it at the final code from the replica's step to the neighbouring code:
 
@@ -44,7 +44,7 @@ A half-unit leg, one npn with 2.1 units of emitter resistance on the same base l
 
 ## Distribution
 
-The DAC output is the diode of the PMOS distribution, an hv PMOS of W = 80 um over a 4 by 22.5 um rppd. Every output is a group of separate, identical hv PMOS units at 4/9 of the diode (W = 35.6 um, its rppd 9/4 as long), except the driver outputs, whose four units are each 12/13 of the diode. Each unit has its own source resistor, so every fixed ratio is a count of instances.
+The DAC output is the diode of the PMOS distribution, an hv PMOS of W = 80 um over a 4 by 15 um rppd, 0.2 V at 203 uA. The rppd were a half longer until the outputs ran into their knee at 2.0 V at ss_0c. Every output is a group of separate, identical hv PMOS units at 4/9 of the diode (W = 35.6 um, its rppd 9/4 as long), except the driver outputs, whose four units are each 12/13 of the diode. Each unit has its own source resistor, so every fixed ratio is a count of instances.
 
 | output | block | units | current at the target |
 |---|---|---|---|
@@ -64,7 +64,7 @@ iref (50 uA) flows into 16 npn units, each over 0.4 V of rppd, with an emitter-f
 
 The replica is a pa_core instance, the drawn cell with its extraction, so its pair, mirror, ballast and parasitics are those of the four cells. Its ibias comes from its own bias_out, the same 18 units as a cell's high range, with the range input tied to vdig. The collectors of both halves join at the out pin, which carries 26 mA at the target into the comparator's sense units. Its devices keep their self-heating, so they run at the cells' temperature.
 
-The ibias enters through rep_switch, an hv PMOS (W = 240 um) with its well tied to its source on the bias side, on while enb is low. An NMOS in that place starved the replica at ss_85c through its body effect (see the note on the replica switch). With ibias cut, the cell carries no current. Its cascode divider is inside the drawn cell and stays on, 1 mA from vcc (2.5 mW) after the search.
+The ibias enters through rep_switch, an hv PMOS (W = 1920 um, 17 mV at 1.625 mA) with its well tied to its source on the bias side, on while enb is low. An NMOS in that place starved the replica at ss_85c through its body effect (see the note on the replica switch). With ibias cut, the cell carries no current. Its cascode divider is inside the drawn cell and stays on, 1 mA from vcc (2.5 mW) after the search.
 
 The half-size replica used before (4 unit devices a side and 4 mirror units) sat 0.3 to 0.6% below the cells without mismatch at ss_85c and ff_85c, and its gain spread by 0.7% at one sigma over mismatch against 0.4 to 0.5% for the mean of the four cells. The full cell's gain sits within 0.03% of the cells' at every corner without mismatch (the error terms of the runs without mismatch in make trim-mismatch at 3846259), and its tail within 0.2% of theirs (the replica and high-range figures in the table below), the rest being the PMOS output ratio, 0.14% at ss_85c.
 

@@ -64,3 +64,13 @@ The falling ramp adds about 230 time points to the slow run, and the comparator 
 | The trips lagged the ramp. On the scratch ramp of 11.5 mV/us the rising trip fell from 2.319 to 2.297 V and the hysteresis from 79 to 45 mV when this cap was cut | The 0.5 pF cap on nw, kept from the old detector, which the 1.7 uA pair charges slowly | The cap cut from 18 by 18 to 5 by 5 um, which still holds nw at vcc on the fast ramp |
 | The 1 us ramp at ss_85c stopped at 0.16 us with "timestep too small" in the core's xqc1 | Not found. The run prints the kit's NaN message from an npn thermal node, as the run of 9f6cd6f at ss_85c does, which completes | A step ceiling of 50 ns on the 1 us ramp instead of 100 ns |
 | ready_fall_v was 2.236 V at ss_85c, over its 2.235 V limit | The hysteresis was 74 mV there | xrd1 from 30 to 32 um, with xrd2 shortened to keep the rising trip |
+
+After the merge with the trim path's headroom fix, xrd3 went from 509 to 515 um, which lowers the rising trip by about 15 mV. At ss_85c a trip of 2.31 V with three sigma of mismatch (48 mV) would have reached 2.36 V, above the 2.355 V that the die sees at the lowest supply. The startup bench then gave (`signoff sim signoff/eband_pa.toml startup --corner tt,ss_0c,ss_85c,ff_0c,ff_85c --samples 0` at the commit that made the change):
+
+| corner | ready_rise_v | ready_fall_v |
+|---|---|---|
+| tt | 2.271 | 2.199 |
+| ss_0c | 2.286 | 2.208 |
+| ss_85c | 2.295 | 2.218 |
+| ff_0c | 2.258 | 2.192 |
+| ff_85c | 2.254 | 2.193 |
