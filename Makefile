@@ -140,8 +140,8 @@ trim-supply: all
 	rm -rf build/trim_supply && mkdir -p build/trim_supply
 	signoff sim corners/trim_mismatch.toml trimdc --corner $(subst $(space),$(comma),$(TRIM_CORNERS)) --samples 0 \
 	  --at vdd=$(TRIM_SUPPLY) -j $(TRIM_JOBS) --out build/trim_supply/runs > build/trim_supply/runs.log 2>&1 || true
-	python3 meas/trim_supply.py build/trim_supply/runs/spec/trimdc --corners $(subst $(space),$(comma),$(TRIM_CORNERS)) \
-	  --supplies $(TRIM_SUPPLY) | tee build/trim_supply/summary.txt
+	set -o pipefail; python3 meas/trim_supply.py build/trim_supply/runs/spec/trimdc --corners $(subst $(space),$(comma),$(TRIM_CORNERS)) \
+	  --supplies $(TRIM_SUPPLY) --move | tee build/trim_supply/summary.txt
 
 clean:
 	rm -rf build

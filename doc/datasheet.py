@@ -301,6 +301,8 @@ def main(argv):
     parser.add_argument("--run", required=True, help="the run that made the figures, as printed")
     parser.add_argument("--record", default=str(ROOT / "doc" / "records" / "trim_mismatch.txt"),
                         help="summary of make trim-mismatch")
+    parser.add_argument("--supply-record", default=str(ROOT / "doc" / "records" / "trim_supply.txt"),
+                        help="summary of make trim-supply")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.md and its plots")
     args = parser.parse_args(argv[1:])
 
@@ -334,6 +336,9 @@ def build(args):
     record = pathlib.Path(args.record)
     if not record.is_file():
         raise DatasheetError(f"missing {record}")
+    supply_record = pathlib.Path(args.supply_record)
+    if not supply_record.is_file():
+        raise DatasheetError(f"missing {supply_record}")
 
     plot_power(branch, model, plots)
     plot_sparam(runs, plots)
@@ -370,6 +375,12 @@ def build(args):
     mismatch_text = (f"at most {max(value for _, value in mismatch):.2f}% over the {len(mismatch)} values of "
                      f"{len({where for where, _ in mismatch})} samples"
                      if mismatch else "not measured in this run")
+    trips = []
+    for name in ("ready_rise", "ready_fall"):
+        values = [value for _, value in measured.get(name, [])]
+        if not values:
+            raise DatasheetError(f"{name}: not in values.csv")
+        trips.append((min(values), max(values)))
     pending = (ROOT / "signoff" / "pending").read_text()
 
     text = TEMPLATE.format(
@@ -385,6 +396,11 @@ def build(args):
         settle_where=CORNERS[int(np.argmax(settle))],
         mismatch=mismatch_text,
         record=record.read_text().strip(),
+        supply_record=supply_record.read_text().strip(),
+        rise_low=trips[0][0],
+        rise_high=trips[0][1],
+        fall_low=trips[1][0],
+        fall_high=trips[1][1],
         vce_1db=need(dict(measured.get("vce_peak", [])), "ff_0c hirange=1", "vce_peak"),
         peaks="\n".join(peak_lines),
         pending=pending.strip(),
@@ -476,6 +492,16 @@ Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error 
 ```
 {record}
 ```
+
+## Supply during the search
+
+ready rises once vcc passes {rise_low:.3f} to {rise_high:.3f} V over the corners and falls again below {fall_low:.3f} to {fall_high:.3f} V (rows ready_rise and ready_fall, startup bench, vcc at the die), so a search starts only inside the specified supply, even on a slow ramp with trim_start tied high. The DC trim search without mismatch across vcc (make trim-supply, outside CI) keeps each corner's code down to the vcc given below, under the trip, and the tails at the trimmed code move over the specified supply as its column gives:
+
+```
+{supply_record}
+```
+
+A dip of vdig below the power-on reset's level (about 0.9 V) resets the controller. The code returns to 6 and trim_done falls, and the controller searches again only while the clock runs, so a host that stops the clock after trim_done must watch trim_done and run the clock again when it falls (make power-up, the second dip, in the recorded runs).
 
 ## Peak voltages
 

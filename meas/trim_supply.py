@@ -9,6 +9,7 @@ from meas.wrdata import MeasurementError  # noqa: E402
 
 REFERENCE_VDD = 2.375
 CODE = re.compile(r"^trim_code = (\S+)$")
+MOVE = re.compile(r"^tail_supply_move_pct = (\S+)$")
 
 
 def read_code(path):
@@ -30,6 +31,23 @@ def read_code(path):
     if len(codes) != 1:
         raise MeasurementError(f"{path}: {len(codes)} trim_code lines, one expected")
     return codes[0]
+
+
+def read_move(path):
+    """The tails' move from 2.375 to 2.625 V at the run's final code, in percent."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    moves = [match.group(1) for match in map(MOVE.match, map(str.strip, path.read_text().splitlines())) if match]
+    if len(moves) != 1:
+        raise MeasurementError(f"{path}: {len(moves)} tail_supply_move_pct lines, one expected")
+    try:
+        value = float(moves[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: tail_supply_move_pct {moves[0]!r} is not a number") from None
+    if value != value or abs(value) > 100:
+        raise MeasurementError(f"{path}: tail_supply_move_pct {moves[0]} is out of range")
+    return value
 
 
 def lowest_holding(codes):
@@ -73,6 +91,8 @@ def main(argv=None):
     parser.add_argument("runs", help="folder of the sweep's runs, one CORNER_vdd_V folder each")
     parser.add_argument("--corners", required=True)
     parser.add_argument("--supplies", required=True)
+    parser.add_argument("--move", action="store_true",
+                        help="also give the tails' move over the supply at the code found at 2.375 V")
     args = parser.parse_args(argv)
     corners = [c for c in args.corners.split(",") if c]
     supplies = [s for s in args.supplies.split(",") if s]
@@ -81,11 +101,21 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"trim_supply: {error}", file=sys.stderr)
         return 1
-    print("| corner | code at 2.375 V | lowest vcc holding it | " + " | ".join(supplies) + " |")
-    print("|---|---|---|" + "---|" * len(supplies))
-    for corner, reference, lowest, codes in rows:
+    header = "| corner | code at 2.375 V | lowest vcc holding it | "
+    if args.move:
+        try:
+            moves = [read_move(pathlib.Path(args.runs) / f"{corner}_vdd_2.375" / "run.log") for corner in corners]
+        except MeasurementError as error:
+            print(f"trim_supply: {error}", file=sys.stderr)
+            return 1
+        header += "tails 2.375 to 2.625 V at that code | "
+    print(header + " | ".join(supplies) + " |")
+    print("|---|---|---|" + ("---|" if args.move else "") + "---|" * len(supplies))
+    names = {float(supply): supply for supply in supplies}
+    for index, (corner, reference, lowest, codes) in enumerate(rows):
         cells = " | ".join(str(codes[float(s)]) for s in supplies)
-        print(f"| {corner} | {reference} | {lowest:g} V | {cells} |")
+        move = f"{moves[index]:+.2f}% | " if args.move else ""
+        print(f"| {corner} | {reference} | {names[lowest]} V | {move}{cells} |")
     return 0
 
 

@@ -58,3 +58,25 @@ def test_script_exit_status():
     bad = subprocess.run([sys.executable, str(SCRIPT), str(CASES), "--corners", "garbled",
                           "--supplies", "2.0,2.375"], capture_output=True, text=True)
     assert bad.returncode != 0 and "not a number" in bad.stderr
+
+
+def test_supply_move_known_answer_and_bad_values():
+    assert trim_supply.read_move(CASES / "knee_vdd_2.375" / "run.log") == 0.25
+    assert trim_supply.read_move(CASES / "flat_vdd_2.375" / "run.log") == -1.5
+    for name in ("dip_vdd_2.375", "twice_vdd_2.375", "missing_vdd_2.375"):
+        try:
+            trim_supply.read_move(CASES / name / "run.log")
+        except MeasurementError:
+            continue
+        raise AssertionError(f"{name} gave a move")
+
+
+def test_script_with_moves():
+    good = subprocess.run([sys.executable, str(SCRIPT), str(CASES), "--corners", "flat,knee", "--move",
+                           "--supplies", "2.0,2.375"], capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr
+    assert "| knee | 6 | 2.375 V | +0.25% | 8 | 6 |" in good.stdout
+    assert "| flat | 9 | 2.0 V | -1.50% | 9 | 9 |" in good.stdout
+    bad = subprocess.run([sys.executable, str(SCRIPT), str(CASES), "--corners", "dip", "--move",
+                          "--supplies", "2.0,2.375"], capture_output=True, text=True)
+    assert bad.returncode != 0
