@@ -21,7 +21,9 @@ rirefp iref 0 100meg
 * The clock runs only from just before trim_start until the search is over, because its
 * edges cost most of the run's time points. The power-on reset sets code 6 without it.
 * 23 pulses cover 2 synchroniser clocks, 4 of hold, 16 of search and 1 spare.
-vclk clk_src 0 pulse(0 {vdig} 1u 1n 1n 49n 100n 23)
+* The edges are a tanh of a sine, about 1 ns from 10 to 90%, centred where the 1 ns pulse edges
+* were. A pulse's corners are breakpoints, each of which cuts the next step to a tenth.
+bclk clk_src 0 v = {vdig}*0.5*(1 + tanh(35*sin(2*pi*(time - 1.0005e-6)/100e-9)))*(time > 0.975e-6)*(time < 3.275e-6)
 rclk clk_src clk 100
 vstart start_src 0 pwl(0 0 0.95u 0 0.951u {vdig})
 rstart start_src trim_start 1k
