@@ -51,10 +51,12 @@ Each pair below was started together, with the changed deck in a scratch copy of
 | clock edges from a tanh of a sine | system | 279.2 / 266.7 | pdc_mw 419.374 to 419.384, pdc_search_mw 492.704 to 492.743, high-range tails 0.107 to 0.110% | yes (c2f0bed) |
 | trapezoidal integration | system | 274.6 / 225.1 | gain_db 24.758 to 25.013, range_settle_ns 7.600 to 7.200, pdc_mw 419.374 to 419.353, tails 0.107 to 0.102% | no |
 | KLU for the sp sweep only | sparam | 97.8 / 73.0 | none (sparam.dat the same) | no, its operating point fails at ff_85c |
+| KLU and gminfactor=100 for every analysis | sparam | 82.4 / 23.5 | none (sparam.dat the same) | yes (4989544) |
+| gminfactor=30 on KLU | kick | 128.3 / 89.5 | none (6,246 iterations instead of 9,886) | yes (b4144ac) |
 | default solver for the bias run | kick | 126.4 / 202.2 | none | no |
 | 0.5 ps step | branch | 137.0 / 77.4 | gain_db 29.729 to 29.602, psat_dbm 12.040 to 12.008, op1db_dbm 7.828 to 7.833, vce_peak_v 1.696 to 1.691 | no |
 
-The pulse clock's corners were breakpoints, and after each one ngspice starts again from about a tenth of the last step. The clock is now a tanh of a sine, gated to the same 23 cycles, with edges of 1 ns from 10 to 90% centred where the pulse edges were. The run at tt then took 3,274 time points instead of 3,841 (1,334 instead of 1,813 in the search) and 19,765 iterations instead of 20,814. The saving in CPU is smaller than in points, because the points after a breakpoint converge in one or two iterations. The codes, gain_db and pdc_idle_mw are unchanged at tt. The figures that moved did so by at most 80 ppm, under the run's reltol of 1e-4, because the steps fall elsewhere. With this deck, `signoff sim signoff/eband_pa.toml system --corner ss_85c,ff_0c,ff_85c --samples 0 -j 3` gave codes 12, 2 and 4, gain_db 15.799 at ss_85c, the worst tail 1.755% at ff_85c and the untrimmed error -17.593% at ss_85c, as in the CI run of e529309. The mismatch samples have not been run with it.
+The pulse clock's corners were breakpoints, and after each one ngspice starts again from about a tenth of the last step. The clock is now a tanh of a sine, gated to the same 23 cycles, with edges of 1 ns from 10 to 90% centred where the pulse edges were. The run at tt then took 3,274 time points instead of 3,841 (1,334 instead of 1,813 in the search) and 19,765 iterations instead of 20,814. The saving in CPU is smaller than in points, because the points after a breakpoint converge in one or two iterations. The codes, gain_db and pdc_idle_mw are unchanged at tt. The figures that moved did so by at most 80 ppm, under the run's reltol of 1e-4, because the steps fall elsewhere. With this deck, `signoff sim signoff/eband_pa.toml system --corner ss_85c,ff_0c,ff_85c --samples 0 -j 3` gave codes 12, 2 and 4, gain_db 15.799 at ss_85c, the worst tail 1.755% at ff_85c and the untrimmed error -17.593% at ss_85c, as in the CI run of 30458ec. At c2f0bed, `signoff sim signoff/eband_pa.toml system --corner tt,ss_0c --samples 0 -j 3` gave code 6, gain_db 24.758 and pdc_mw 419.38 at tt, pdc_mw 426.6 at 0 C and 427.32 at 85 C (code 8), and code 9 with 393.25 mW at ss_0c. The first two mismatch samples (`signoff sim signoff/eband_pa.toml system --corner tt --samples 2 --at temp=27 -j 2` at c2f0bed, against scratch copies of the same runs with the pulse clock) gave code 6, the same gain_db (24.7994 and 24.6517) and range_settle_ns, tails within 0.004% of each other (largest 1.257 against 1.260%) and pdc_mw 416.118 against 416.103 and 420.16 in both. The other 18 samples have not been run with it.
 
 The power-up tick (vtick) does not hold the step at 5 ns: in the first 0.55 us only 4 of 475 time points fall on its 5 ns grid, and the step reaches 9.5 ns before 0.05 us and 18 ns between 0.3 and 0.5 us. The run does not stop there, at tt or at the corners above, so the tick is left as it is.
 
@@ -62,7 +64,9 @@ Trapezoidal integration cut the system bench's iterations by 21%, but it raises 
 
 KLU for the S-parameter sweep alone (`option klu` in the control block before `sp`, with the search's operating points still on the default solver) cut the sweep from 59.7 to 4.2 s and gave the same sparam.dat. The operating point of sp then needs about 3,000 iterations on KLU, and at ff_85c it failed in both ranges after dynamic gmin stepping, source stepping, true gmin stepping and the transient operating point had each failed (`signoff sim signoff/eband_pa.toml sparam --corner tt,ss_0c,ss_85c,ff_0c,ff_85c --samples 0 -j 3` with that change).
 
-The kick deck's operating points would be 2.5 times cheaper on the default solver, but its transients are not: the 244 points of the bias run took 103 s on it against 10 s on KLU. KLU with `gminsteps=0`, `gminsteps=10` or `pivrel=0.1` lost the operating point, and `optran 0 0 0 100n 10u 0` reached it in 1,941 iterations and 25.1 s, no faster.
+The cost of those operating points on KLU is the gmin stepping. ngspice's dynamic gmin stepping divides the added conductance by up to `gminfactor` (10 by default) after each step that converges, and backs off to a smaller factor after one that does not. On KLU many steps fail, and each operating point of the kick deck at tt takes about 2,400 iterations. With a factor of 100 the kick deck's operating point at tt took 380 iterations and 4.1 s instead of 2,397 and 25.6 s, and every node of it lay within 6 uV (18 ppm) of the one reached with 10. The S-parameter deck, on KLU with gminfactor=100 for the search's operating points, the sp operating point and the sweep, gave the same sparam.dat at tt. With that deck, `signoff sim signoff/eband_pa.toml sparam --corner tt,ss_0c,ss_85c,ff_0c,ff_85c --samples 0 -j 1` ran all ten runs, with codes 6, 9, 12, 2 and 4 in both ranges and the worst figures of the CI run of 30458ec (s21_min_db 15.234 at ss_85c, s11_max_db -11.962 at ff_85c, mu_min 1.0919), in 317 s of CPU together. In the kick deck a factor of 100 lost the operating point at ss_85c in the high range (the same command for kick). A factor of 30 or 50 reached it at all ten corner runs, with 191 to 998 and 354 to 944 iterations (the operating point alone, in scratch copies), so the kick deck takes 30. With it, the same command ran all ten kick runs, with the worst decays of the CI run of 30458ec (kick_cm 0.03761, kick_t4 0.1, kick_halves 0.08353, kick_bias 0.07596), in 822 s of CPU together.
+
+The kick deck's operating points would also be 2.5 times cheaper on the default solver, but its transients are not: the 244 points of the bias run took 103 s on it against 10 s on KLU. KLU with `gminsteps=0` or `gminsteps=10` lost the operating point, with `pivrel=0.1` gmin and source stepping both failed, and `optran 0 0 0 100n 10u 0` reached it in 1,941 iterations and 25.1 s, no faster.
 
 The branch bench's step sets the waveform's sampling of the 83.5 GHz cycles, so no step above 0.25 ps keeps its figures.
 
@@ -80,4 +84,13 @@ Over the 20 samples at about 268 s each (the middle of the CI run's range), that
 
 ## The whole CI
 
-No `signoff run` was made for this note. The README's times a run from the CI run of 30458ec (system 27 runs of 238 to 299 s, sparam 10 of 54 to 111 s, kick 10 of 77 to 178 s, branch 5 of 129 to 168 s, model 10 of 60 to 73 s, startup 5 of 25 to 38 s, logic 3 of 17 s, flow 134 s, combiner 10 of about 1 s, the drawn PA cell about 30 s) add up to about 186 CPU-minutes at the middle of each range, against the 187.2 that run took, and the system bench is about 65% of it. The clock's edges save about 4.5% of each system run, 5.4 CPU-minutes over 27 runs, which would take the 191.4 CPU-minutes of the run of e529309 to about 186 and, with the same share of the work on 8 cores, its 30.7 minutes to about 30. Mismatch samples without the tone would take it to about 171 CPU-minutes, and samples that end at 3.7 us to about 168. Neither reaches 150 CPU-minutes. The larger savings left would move figures or fail a corner, namely trapezoidal integration in the system bench (about 18% of each run) and the S-parameter sweep on KLU, whose operating point would first have to converge at ff_85c.
+No `signoff run` was made for this note. The README's times a run from the CI run of 30458ec (system 27 runs of 238 to 299 s, sparam 10 of 54 to 111 s, kick 10 of 77 to 178 s, branch 5 of 129 to 168 s, model 10 of 60 to 73 s, startup 5 of 25 to 38 s, logic 3 of 17 s, flow 134 s, combiner 10 of about 1 s, the drawn PA cell about 30 s) add up to about 186 CPU-minutes at the middle of each range, against the 187.2 that run took, and the system bench is about 65% of it.
+
+| change | share saved a run | runs | CPU-minutes saved |
+|---|---|---|---|
+| system, clock edges | 4.5% of 268 s | 27 | 5.4 |
+| sparam, KLU and gminfactor=100 | 71% of 82 s | 10 | 9.8 |
+| kick, gminfactor=30 | 30% of 127 s | 10 | 6.4 |
+| total | | | 21.6 |
+
+The shares are those of the pairs at tt, applied to the middle of each bench's range in CI. From the 191.4 CPU-minutes of the run of e529309, that leaves about 170. At the same average use of the 8 cores as in that run (191.4 CPU-minutes in 30.7 minutes, 6.2 cores busy), that would be about 27 minutes, but no wall time was measured. Mismatch samples without the tone would take CI to about 155 CPU-minutes, and samples that end at 3.7 us to about 152. The larger savings left would move figures, namely trapezoidal integration in the system bench (about 18% of each run).
