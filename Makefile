@@ -15,7 +15,7 @@ TRIM_JOBS ?= 3
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all cosim layout layout-png sim test check datasheet pending clean crossed crossed-one power-up slow-ramp trim-mismatch trim-crossed trim-supply
+.PHONY: all cosim layout layout-png sim test check datasheet pending clean crossed crossed-one power-up slow-ramp trim-mismatch trim-crossed trim-supply ready-mismatch
 
 all: cosim layout
 
@@ -142,6 +142,11 @@ trim-supply: all
 	  --at vdd=$(TRIM_SUPPLY) -j $(TRIM_JOBS) --out build/trim_supply/runs > build/trim_supply/runs.log 2>&1 || true
 	set -o pipefail; python3 meas/trim_supply.py build/trim_supply/runs/spec/trimdc --corners $(subst $(space),$(comma),$(TRIM_CORNERS)) \
 	  --supplies $(TRIM_SUPPLY) --move | tee build/trim_supply/summary.txt
+
+# Rising and falling ready trips over 20 mismatch samples at tt (corners/ready_mismatch.toml)
+ready-mismatch: all
+	set -o pipefail; signoff sim corners/ready_mismatch.toml startup --corner tt -j $(TRIM_JOBS) \
+	  --out build/ready_mismatch | tee build/ready_mismatch.log
 
 clean:
 	rm -rf build

@@ -41,10 +41,7 @@ ikbias 0 xdut.xbias.xcore.na pulse(0 20u 30n 0.5n 0.5n 2n 1)
 
 * Trapezoidal integration adds no damping of its own to a ring-down. With gear the RF run
 * also stopped at ss_85c in the low range, at the T4 kick.
-* gminfactor=30: on KLU the default factor of 10 took about 2,400 iterations to each operating
-* point at tt, with the gmin steps failing and shrinking, where 30 takes 190 to 1,000 at the
-* corners. 100 took 380 at tt but lost the operating point at ss_85c in the high range.
-.options method=trap reltol=1e-4 klu gminfactor=30
+.options method=trap reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -106,6 +106,7 @@ These targets run outside CI and their results are recorded:
 | `make trim-mismatch` | the DC trim deck with 20 mismatch samples at all five corners, both ranges, and the loop's error terms | doc/trim_mismatch.md |
 | `make trim-crossed` | the DC trim deck without mismatch at the twelve crossed corners | doc/trim_mismatch.md |
 | `make trim-supply` | the DC trim deck without mismatch across vcc (2.0 to 2.625 V) at all five corners, and the tails' move over the specified supply at the trimmed code | doc/trim_supply.md |
+| `make ready-mismatch` | the startup bench's ready trips over 20 mismatch samples at tt | the note on the ready trip |
 | `make power-up` | the system with vcc first, vdig later, trim_start tied to vdig, a vdig dip, and a second dip after the clock has stopped | doc/recorded_runs.md |
 | `make slow-ramp` | the system on a 1 ms vcc ramp with trim_start high, at tt, ss_0c, ss_85c and ff_85c | doc/recorded_runs.md |
 | `make crossed` | every bench once at twelve corners that cross the supply and the passives against the transistors (corners/crossed.toml) | doc/corners.md |

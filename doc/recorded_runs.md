@@ -4,22 +4,26 @@ Two system-level runs check the power-up cases that the system bench does not co
 
 ## vdig late (`make power-up`)
 
-vcc rises to 2.5 V by 0.3 us and vdig only from 1.0 to 1.2 us. trim_start is tied to vdig through 1 kohm, range is high, and the clock runs at 10 MHz from 0.1 us to the end at 9 us. From 5.0 to 5.3 us vdig dips to 0.5 V, below the reset level of about 0.9 V.
+vcc rises to 2.5 V by 0.3 us and vdig only from 1.0 to 1.2 us. trim_start is tied to vdig through 1 kohm, range is high, and the clock runs at 10 MHz from 0.1 us for 81 cycles, to 8.2 us. From 5.0 to 5.3 us vdig dips to 0.5 V, below the reset level of about 0.9 V, while the clock runs. From 9.0 to 9.3 us it dips again, after the clock has stopped, and the run ends at 12 us.
 
-Runs: `make power-up` at commit f950399 (deck benches/power_up.sp), 374 s of CPU, and again at commit 46188a5 with enable wired inside the amplifier. The second run timed out after 30 minutes on the default solver, and took about 390 s of CPU on KLU, which the deck now uses. Both gave the table below.
+Run: `make power-up` at commit c29a575 (deck benches/power_up.sp, the circuit with the flat supply slope and the bandgap ready trip), about 10 minutes on a busy machine.
 
 | event | time | result |
 |---|---|---|
 | por_n released | 1.59 us | 0.44 us after vdig passes 0.9 V |
 | first trim_done | 3.70 us | code 6 |
-| por_n pulled low by the dip | 5.02 us | code back to 6, trim_done low |
-| por_n released again | 5.75 us | 0.43 us after vdig is back |
+| por_n pulled low by the first dip | 5.02 us | code back to 6, trim_done low |
+| por_n released again | 5.75 us | |
 | second trim_done | 7.90 us | code 6 |
-| end of run | 9 us | trim_done high, code 6 |
+| clock stops | 8.2 us | trim_done high, code 6 |
+| por_n released after the second dip | 9.75 us | code 6, trim_done low |
+| end of run | 12 us | trim_done low, code 6, no third search |
 
-enable rose exactly twice, so each power-up ran one search, and both ended at code 6, the code that the system bench finds at tt. Ready was already high when vdig came up, so each search ended about 2.1 us after por_n rose: two clocks of synchroniser, four of hold and sixteen of search.
+enable rose exactly twice, so each power-up with a running clock ran one search, and both ended at code 6, the code that the system bench finds at tt. The second dip, with the clock stopped, reset the controller: trim_done fell and stayed low to the end, and no search ran, because the controller's hold and search need clock edges. At tt the reset code and the trimmed code are both 6, so only trim_done shows the reset here; at a corner whose code is not 6 the tails would return to their untrimmed values. A host that stops the clock must therefore watch trim_done and run the clock again when it falls, which the datasheet states.
 
-Note that the bridges between d_cosim and the transistor buffers keep their nominal 1.2 V levels while vdig dips, so the buffer outputs are not exact during the dip. The done output showed a spike to 0.61 V at 5.12 us, with its supply at 0.5 V, when the reset reached the controller.
+The bridges between d_cosim and the transistor buffers keep their nominal 1.2 V levels while vdig dips, so the buffer outputs are not exact during a dip.
+
+Earlier runs of the same target, at commits f950399 and 46188a5, on circuits since changed (the bias split, the full replica, the steered units, the enable path and the range latch), gave the same events up to the first 9 us with one dip.
 
 ## Slow vcc ramp (`make slow-ramp`)
 

@@ -51,7 +51,7 @@ Each pair below was started together, with the changed deck in a scratch copy of
 | clock edges from a tanh of a sine | system | 279.2 / 266.7 | pdc_mw 419.374 to 419.384, pdc_search_mw 492.704 to 492.743, high-range tails 0.107 to 0.110% | yes (c2f0bed) |
 | trapezoidal integration | system | 274.6 / 225.1 | gain_db 24.758 to 25.013, range_settle_ns 7.600 to 7.200, pdc_mw 419.374 to 419.353, tails 0.107 to 0.102% | no |
 | KLU for the sp sweep only | sparam | 97.8 / 73.0 | none (sparam.dat the same) | no, its operating point fails at ff_85c |
-| KLU and gminfactor=100 for every analysis | sparam | 82.4 / 23.5 | none (sparam.dat the same) | yes (4989544) |
+| KLU and gminfactor=100 for every analysis | sparam | 82.4 / 23.5 | none (sparam.dat the same) | no, see below |
 | gminfactor=30 on KLU | kick | 128.3 / 89.5 | none (6,246 iterations instead of 9,886) | yes (b4144ac) |
 | default solver for the bias run | kick | 126.4 / 202.2 | none | no |
 | 0.5 ps step | branch | 137.0 / 77.4 | gain_db 29.729 to 29.602, psat_dbm 12.040 to 12.008, op1db_dbm 7.828 to 7.833, vce_peak_v 1.696 to 1.691 | no |
@@ -84,7 +84,7 @@ Over the 20 samples at about 268 s each (the middle of the CI run's range), that
 
 ## The whole CI
 
-No `signoff run` was made for this note. The README's times a run from the CI run of 30458ec (system 27 runs of 238 to 299 s, sparam 10 of 54 to 111 s, kick 10 of 77 to 178 s, branch 5 of 129 to 168 s, model 10 of 60 to 73 s, startup 5 of 25 to 38 s, logic 3 of 17 s, flow 134 s, combiner 10 of about 1 s, the drawn PA cell about 30 s) add up to about 186 CPU-minutes at the middle of each range, against the 187.2 that run took, and the system bench is about 65% of it.
+The estimate below was made before the bias change, with all three savings. No `signoff run` was made for it. The README's times a run from the CI run of 30458ec (system 27 runs of 238 to 299 s, sparam 10 of 54 to 111 s, kick 10 of 77 to 178 s, branch 5 of 129 to 168 s, model 10 of 60 to 73 s, startup 5 of 25 to 38 s, logic 3 of 17 s, flow 134 s, combiner 10 of about 1 s, the drawn PA cell about 30 s) add up to about 186 CPU-minutes at the middle of each range, against the 187.2 that run took, and the system bench is about 65% of it.
 
 | change | share saved a run | runs | CPU-minutes saved |
 |---|---|---|---|
@@ -94,3 +94,7 @@ No `signoff run` was made for this note. The README's times a run from the CI ru
 | total | | | 21.6 |
 
 The shares are those of the pairs at tt, applied to the middle of each bench's range in CI. From the 191.4 CPU-minutes of the run of e529309, that leaves about 170. At the same average use of the 8 cores as in that run (191.4 CPU-minutes in 30.7 minutes, 6.2 cores busy), that would be about 27 minutes, but no wall time was measured. Mismatch samples without the tone would take CI to about 155 CPU-minutes, and samples that end at 3.7 us to about 152. The larger savings left would move figures, namely trapezoidal integration in the system bench (about 18% of each run).
+
+## After the bias change
+
+The gmin factors were chosen on the circuit of 5cf25f8. On the circuit with the flat supply slope (the trim path's headroom and the bandgap ready trip, commit 3fb052c) the same decks lost operating points. The kick deck with a factor of 30 failed at ff_85c in both ranges (the low range's operating point, the high range's bias run), and with 50 ngspice aborted at ss_85c in the high range, while the deck of 5cf25f8 reached its operating points at ss_85c and ff_85c in both ranges (`signoff sim signoff/eband_pa.toml kick --corner C --samples 0`, in scratch copies of the deck for 50 and 10). The other corners were not run with it before CI. The S-parameter deck on KLU with 100 lost its operating point at ff_85c in the low range. A factor that holds on one circuit and fails on the next is not a saving that CI can rest on, so both decks went back to their settings of 5cf25f8, and of the three savings only the clock's stays.
