@@ -9,7 +9,9 @@ rvcc vcc_src vcc 0.1
 vvdig vdig_src 0 pwl(0 0 0.2u {vdig})
 rvdig vdig_src vdig 1
 
-iiref 0 iref 50u
+* The reference comes up with the supply, as a bench reference on the same supply would. A
+* full 50 uA into the pin with vcc at zero stalled the run at 1 ns at ss_0c.
+iiref 0 iref pwl(0 0 0.8m 50u)
 rirefp iref 0 100meg
 
 * A clock over the whole millisecond would cost some 20,000 edges. It runs from vcc at 2.20 V,

@@ -27,29 +27,22 @@ Earlier runs of the same target, at commits f950399 and 46188a5, on circuits sin
 
 ## Slow vcc ramp (`make slow-ramp`)
 
-vcc ramps from 0 to 2.5 V over 1 ms, vdig is up by 0.2 us, and trim_start and range are tied to vdig. A clock over the whole millisecond would cost some 20,000 edges, so it runs at 10 MHz from 0.8 ms (vcc at 2.0 V, below the ready trip) for 500 cycles. Every rise of ready over the whole ramp is counted, so a search that a glitch would start earlier shows up as a second ready rise.
+vcc ramps from 0 to its corner's value over 1 ms through 0.1 ohm, vdig is up by 0.2 us, and trim_start and range are tied to vdig. A clock over the whole millisecond would cost some 20,000 edges, so the 10 MHz clock runs from the time vcc passes 2.20 V, below the lowest ready trip, until 5 us after it passes 2.36 V, above the highest (690 cycles at tt). Every rise of ready and of enable over the whole ramp is counted, so a search that a glitch would start earlier shows up. enable follows trim_start, so it rises with the first clock edge, and the search itself starts four clocks after ready.
 
-Run: `make slow-ramp` at commit f950399 (deck benches/slow_ramp.sp), 26 min of CPU.
+Runs: `make slow-ramp` at commit c29a575 (deck benches/slow_ramp.sp, the circuit with the flat supply slope and the bandgap ready trip), at tt, ss_0c, ss_85c and ff_85c side by side, 60 to SLOWMAX minutes each on a busy machine. The code at full supply is that of the system bench at the same corner (`signoff sim signoff/eband_pa.toml system --corner C --samples 0`, same circuit).
 
-| event | time | vcc | result |
-|---|---|---|---|
-| ready rises | 0.119 us | 0.3 mV | a glitch while vdig comes up, low again at 0.162 us |
-| ready rises | 0.8315 ms | 2.06 V | the bias core's vcc detector trips |
-| trim_done rises | 0.8337 ms | 2.07 V | one search, code 7 |
-| end of run | 1.01 ms | 2.5 V | code 7, cell 1 tail 26.74 mA (+2.9%) |
+| corner | ready rises | vcc at the die | trim_done | vcc at the die | code | system bench's code at full supply | cell 1 tail at the end |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9104 ms | 2.256 V | 0.9125 ms | 2.261 V | 6 | 6 | +0.56% |
+SSROW
+| ss_85c | 0.9660 ms | 2.278 V | 0.9682 ms | 2.279 V | 12 | 12 | -0.61% |
+| ff_85c | 0.8615 ms | 2.241 V | 0.8636 ms | 2.247 V | 4 | 5 | -3.01% |
 
-The search runs once and ends while vcc is still at 2.07 V, 0.3 V under its lowest specified value. It chooses code 7 there, where the system bench finds code 6 at 2.5 V, so the tail ends one LSB high (+2.9% in cell 1, inside the 6% limit). The 43 ns ready glitch at the start comes from the bias block's ready output, whose pull-up on vdig works before vcc exists. It falls inside the power-on reset, which holds the controller until about 0.45 us after vdig passes 0.9 V, so the controller cannot see it whether or not a clock runs. Other vdig ramps were not run.
+At every corner ready rose once after the glitch while vdig comes up (about 0.12 us, inside the power-on reset), and one search ran. The searches ran at 2.25 to 2.28 V, where the old trip of about 2.9 VBE had let them run at 2.06 to 2.13 V.
 
-The run was repeated at commit 46188a5, after enable was wired to the replica and the comparator and the bias got its PTAT share. Ready then rose at 0.856 ms (vcc 2.12 V), after the 500 clock cycles had ended at 0.85 ms, so no search ran and the code stayed at 6 with trim_done low. The clock now runs to 0.9 ms (vcc 2.25 V). `make slow-ramp` at commit 0a2e994 (the circuit of the CI run of 0513662) then took about an hour on a machine busy with other runs:
+At ff_85c the search ended one code below the system bench's code at 2.625 V, so this record misses. The DC trim deck at ff_85c puts code 5 just under the comparator's trip at every supply (the replica 0.37% under it at 2.25 V, 0.76% at 2.5 V and 1.00% at 2.625 V, `signoff sim corners/trim_mismatch.toml trimdc --corner ff_85c --samples 0 --at vdd=2.25,2.5,2.625` at 3fb052c), so the DC search gives 5 at all three. The controller's search in the transient decided code 5 to be above the trip at 2.25 V, and at full supply, with 1.0% of margin, below. Two things meet there. The supply feed-forward over-corrects at ff_85c, where the tails fall 0.38% from 2.375 to 2.625 V at a fixed code against 0.02% at tt, so the residual moves 0.6% between the search's supply and full supply. And the comparator's decision in the transient, two clocks after a code step, differs from the DC one by 0.4 to 1.0% of the replica current at this corner. The tail still ends 3.0% low, inside the 6% limit. The comparator's offset and settling are the next work on the trim's yield,, and a feed-forward whose share follows the PA cell's own slope at each corner would remove the first part.
 
-| event | time | vcc | result |
-|---|---|---|---|
-| ready rises | 0.119 us | 0.3 mV | the same glitch while vdig comes up, low again at 0.162 us |
-| ready rises | 0.856 ms | 2.12 V | the bias core's vcc detector trips |
-| trim_done rises | 0.858 ms | 2.13 V | one search, code 7 |
-| end of run | 1.02 ms | 2.5 V | code 7, cell 1 tail 27.01 mA (+3.9%) |
-
-enable rose once, so one search ran, and the tail ends inside the 6% limit. As before, the search runs at 2.13 V, under the lowest specified supply, and lands one code above the 6 that the system bench finds at 2.5 V.
+Earlier runs of the same target at tt only, at commits f950399 and 0a2e994, on circuits since changed, tripped ready at 2.06 and 2.12 V and ended one code high (code 7, cell 1 +2.9% and +3.9%). At 46188a5 the clock window ended before ready rose and no search ran.
 
 ## Range toggled during the search
 
