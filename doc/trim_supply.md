@@ -22,6 +22,18 @@ The codes climb as vcc falls, one to four codes above the 2.375 V code at 2.05 V
 
 ## After
 
-AFTER_TABLE
+`make trim-supply` at commit c9edcac, the circuit as it stands (doc/records/trim_supply.txt):
+
+| corner | code at 2.375 V | lowest vcc holding it | tails 2.375 to 2.625 V at that code | 2.0 | 2.025 | 2.05 | 2.075 | 2.1 | 2.125 | 2.15 | 2.175 | 2.2 | 2.225 | 2.25 | 2.275 | 2.3 | 2.325 | 2.35 | 2.375 | 2.5 | 2.625 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 2.0 V | +0.02% | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| ss_0c | 9 | 2.0 V | +0.05% | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 |
+| ff_0c | 2 | 2.0 V | +0.26% | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| ff_85c | 5 | 2.0 V | -0.38% | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
+| ss_85c | 12 | 2.075 V (12 also at 2.0 and 2.025 V) | -0.40% | 12 | 12 | no value | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 13 |
+
+Every corner keeps its 2.375 V code down to 2.0 V. At ss_85c the run at 2.05 V found no operating point (gmin and source stepping failed and the transient operating point had not finished after 80 minutes), while 2.0 and 2.025 V gave code 12 like every supply up to 2.5 V. The ready detector's hysteresis loop is the likely cause, as in the S-parameter deck (see the note on its operating point), and the deck now runs plain Newton first, which did not help this run. At 2.625 V, above its corner's own supply, ss_85c ends at code 13.
+
+At a fixed code the tails now move -0.40 to +0.26% from 2.375 to 2.625 V, against +1.1 to +1.5% in the crossed-corner runs before. The feed-forward is set for tt, where the move is +0.02%, and it over-corrects at the hot corners (-0.38% at ff_85c, -0.40% at ss_85c) and under-corrects at ff_0c.
 
 The note on the trim path's headroom gives the causes and the fix: a plain diode for the DAC reference, shorter degeneration for the PMOS distribution, a feed-forward from vcc into the core that cancels the PA cell's own rise with vcc, and a wider replica switch.
