@@ -12,41 +12,36 @@ CODE = re.compile(r"^trim_code = (\S+)$")
 MOVE = re.compile(r"^tail_supply_move_pct = (\S+)$")
 
 
-def read_code(path):
-    """The final code of one run, from its run.log."""
+def read_figure(path, pattern, name):
+    """The one value of a figure in a run.log, as a number."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-    codes = []
-    for line in path.read_text().splitlines():
-        match = CODE.match(line.strip())
-        if match:
-            try:
-                value = float(match.group(1))
-            except ValueError:
-                raise MeasurementError(f"{path}: trim_code {match.group(1)!r} is not a number") from None
-            if value != int(value) or not 0 <= value <= 15:
-                raise MeasurementError(f"{path}: trim_code {match.group(1)} is not a 4-bit code")
-            codes.append(int(value))
-    if len(codes) != 1:
-        raise MeasurementError(f"{path}: {len(codes)} trim_code lines, one expected")
-    return codes[0]
+    found = [match.group(1) for match in map(pattern.match, map(str.strip, path.read_text().splitlines())) if match]
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} {name} lines, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: {name} {found[0]!r} is not a number") from None
+    if value != value:
+        raise MeasurementError(f"{path}: {name} is not a number")
+    return value
+
+
+def read_code(path):
+    """The final code of one run, from its run.log."""
+    value = read_figure(path, CODE, "trim_code")
+    if value != int(value) or not 0 <= value <= 15:
+        raise MeasurementError(f"{path}: trim_code {value:g} is not a 4-bit code")
+    return int(value)
 
 
 def read_move(path):
     """The tails' move from 2.375 to 2.625 V at the run's final code, in percent."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    moves = [match.group(1) for match in map(MOVE.match, map(str.strip, path.read_text().splitlines())) if match]
-    if len(moves) != 1:
-        raise MeasurementError(f"{path}: {len(moves)} tail_supply_move_pct lines, one expected")
-    try:
-        value = float(moves[0])
-    except ValueError:
-        raise MeasurementError(f"{path}: tail_supply_move_pct {moves[0]!r} is not a number") from None
-    if value != value or abs(value) > 100:
-        raise MeasurementError(f"{path}: tail_supply_move_pct {moves[0]} is out of range")
+    value = read_figure(path, MOVE, "tail_supply_move_pct")
+    if abs(value) > 100:
+        raise MeasurementError(f"{path}: tail_supply_move_pct {value:g} is out of range")
     return value
 
 
