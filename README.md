@@ -21,14 +21,14 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 30458ec, on 2026-12-20. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the second CI run named below (e529309, with the same results table), gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit bd7d355, on 2026-12-21. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
-| system_typical | at least 10 | dB | 24.76 | 24.76 (tt) | met | schematic, PA cell extracted |
-| system_corners | at least 10 | dB | 24.76 | 15.8 (ss_85c) | met | schematic, PA cell extracted |
-| s21 | at least 10 | dB | 24.27 | 15.23 (ss_85c hirange=1) | met | schematic, PA cell extracted |
-| s11 | at most -7 | dB | -16.97 | -11.96 (ff_85c hirange=1) | met | schematic, PA cell extracted |
+| system_typical | at least 10 | dB | 24.77 | 24.77 (tt) | met | schematic, PA cell extracted |
+| system_corners | at least 10 | dB | 24.77 | 15.81 (ss_85c) | met | schematic, PA cell extracted |
+| s21 | at least 10 | dB | 24.28 | 15.25 (ss_85c hirange=1) | met | schematic, PA cell extracted |
+| s11 | at most -7 | dB | -16.97 | -11.98 (ff_85c hirange=1) | met | schematic, PA cell extracted |
 | mu | at least 1.05 |  | 1.092 | 1.092 (tt hirange=0) | met | schematic, PA cell extracted |
 | branch_op1db | at least 5 | dBm | 7.828 | 5.963 (ss_85c hirange=1) | met | schematic, PA cell extracted |
 | vce_peak | at most 1.6 | V | 1.696 | 1.82 (ff_0c hirange=1) | missed (stretch) | schematic, PA cell extracted |
@@ -38,11 +38,11 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | op1db_low | at least 2 | dBm | 3.105 | 2.059 (ss_85c) | met | model, from runs with the PA cell extracted |
 | model_agreement | at most 1 | dB | 0.2556 | 0.9475 (ff_85c) | met | model, from runs with the PA cell extracted |
 | psat | at least 12.5 | dBm | 15.78 | 15.78 (tt) | met (stretch) | model, from runs with the PA cell extracted |
-| tail_trim | at most 6 | % | 0.107 | 1.755 (ff_85c) | met | schematic, PA cell extracted |
-| tail_trim_mismatch | at most 6 | % | 4.108 | 4.108 (tt sample 16) | met | schematic, PA cell extracted |
-| untrimmed | reported | % | 0.207 | -17.59 (ss_85c) | reported (stretch) | schematic, PA cell extracted |
-| pdc | at most 450 | mW | 427.3 | 427.3 (tt temp=85) | met | schematic, PA cell extracted |
-| startup | at most 5 | us | 0 | 0.0187 (ss_0c) | met | schematic |
+| tail_trim | at most 6 | % | 0.463 | 1.535 (ff_85c) | met | schematic, PA cell extracted |
+| tail_trim_mismatch | at most 6 | % | 3.783 | 3.783 (tt sample 13) | met | schematic, PA cell extracted |
+| untrimmed | reported | % | 0.561 | -18.1 (ss_85c) | reported (stretch) | schematic, PA cell extracted |
+| pdc | at most 450 | mW | 419.4 | 419.4 (tt temp=85) | met | schematic, PA cell extracted |
+| startup | at most 5 | us | 0 | 0 (tt) | met | schematic |
 | logic_bench | at most 0 |  | 0 | 0 (tt) | met | RTL |
 | logic_reset | at most 0 |  | 0 | 0 (tt) | met | RTL |
 | flow_setup | at least 0 | ns | 8.587 | 8.587 (tt) | met | routed netlist |
@@ -50,30 +50,34 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | flow_route | at most 0 |  | 0 | 0 (tt) | met | routed netlist |
 | kick_cm (own) | at most 0.3 |  | 0.02966 | 0.03761 (ss_85c hirange=0) | met | schematic, PA cell extracted |
 | kick_t4 (own) | at most 0.3 |  | 0.1 | 0.1 (tt hirange=0) | met | schematic, PA cell extracted |
-| kick_halves (own) | at most 0.3 |  | 0.0776 | 0.08353 (ff_0c hirange=0) | met | schematic, PA cell extracted |
-| kick_bias (own) | at most 0.1 |  | 0.04597 | 0.07596 (ss_85c hirange=0) | met | schematic, PA cell extracted |
+| kick_halves (own) | at most 0.3 |  | 0.07718 | 0.08353 (ff_0c hirange=0) | met | schematic, PA cell extracted |
+| kick_bias (own) | at most 0.1 |  | 0.02507 | 0.04684 (ss_85c hirange=0) | met | schematic, PA cell extracted |
 | trim_window (own) | at least 1 and at most 14 |  | 6 | 2 (ff_0c) | met | schematic, PA cell extracted |
+| ready_rise (own) | at least 2.24 and at most 2.34 | V | 2.271 | 2.254 (ff_85c) | met | schematic |
+| ready_fall (own) | at least 2.1 and at most 2.235 | V | 2.199 | 2.192 (ff_0c) | met | schematic |
 
-The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 4 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. The system bench drops the range pin inside its search at every corner, and the controller holds it off (see the recorded runs for the same bench with and without the pulse). Over the 20 mismatch samples at tt the worst of the tail values is 4.1%. The DC power after trim is 427.3 mW at tt (85 C), 22.7 mW under the limit. The same system run at tt prints 419.4 mW after trim and 419.8 mW with trim_start held low (27 C), and 492.7 mW during the search, when the full-size replica and the comparator are switched on. The specification holds DC power only after trim at tt. A return from the low to the high range settles within 2% in 8 ns at tt and 9 ns at worst. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
+The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 5 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike (ff_85c was at 4 before the bias change of this run). The system bench drops the range pin inside its search at every corner, and the controller holds it off. Over the 20 mismatch samples at tt the worst of the tail values is 3.8%. The DC power after trim is 420.8 mW at tt at 27 C, 416.0 mW at 0 C and 419.4 mW at 85 C, 30.6 mW under the limit, and 493.4 mW during the search, when the full-size replica and the comparator are switched on. The specification holds DC power only after trim at tt. A return from the low to the high range settles within 2% in 7 ns at tt and 10 ns at worst. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). kick_bias is 0.076 at ss_85c against 0.1, up from 0.053 before the replica, PTAT and steering changes of this run. Which of them moved it was not measured; at tt the steering alone took the low range's figure from 0.005 to 0.030 (see the note on the return to the high range). The DC trim runs with 20 mismatch samples at all five corners, outside CI, hold 6% at four corners and miss at ff_85c by 0.04 points on one of 160 values (6.04%, doc/trim_mismatch.md), which stands on the pending list. A comparator sized for its offset held all five corners in the same record, but lost the kick bench's operating point at ff_85c and was taken back (see the note on the comparator's operating point).
+Ready rises once vcc at the die passes 2.254 to 2.295 V over the corners and falls below 2.192 to 2.218 V (rows ready_rise and ready_fall), so the trim never searches below the specified supply. The DC trim search keeps each corner's code from 2.0 V up to 2.375 V, and the tails move -0.40 to +0.26% at the trimmed code over 2.375 to 2.625 V (doc/trim_supply.md). On a 1 ms supply ramp the search ends at the system bench's code at tt and ss_85c and one code low at ff_85c (doc/recorded_runs.md, pending key slow_ramp_ff_85c). kick_bias is 0.047 at ss_85c against 0.1, down from 0.076, because the distribution's shorter degeneration speeds up the DAC line.
+
+Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). The DC trim runs with 20 mismatch samples at all five corners (doc/trim_mismatch.md) were recorded on the circuit before this run's bias change and stand on the pending list.
 
 Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy (for the model bench, the CPU time that it prints):
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 238 to 299 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| sparam | 54 to 111 s | 10 |
-| kick | 77 to 178 s | 10 |
-| branch | 129 to 168 s | 5 |
-| model | 60 to 73 s of CPU | 5, and 5 more for the planted combiner fault |
-| startup | 25 to 38 s | 5 |
-| logic | 17 s | 1, and 2 more for the planted logic faults |
-| flow | 134 s | 1 |
-| combiner | about 1 s | 5, and 5 more for the planted fault |
-| pa_core (its own configuration) | DRC 15 s, LVS 3 s, tail row 8 s | 3, and the planted layout fault |
+| system | 189 to 300 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 440 to 1117 s | 10 |
+| kick | 59 to 115 s | 10 |
+| branch | 148 to 177 s | 5 |
+| model | from its own run folders, not read for this table | 5, and 5 more for the planted combiner fault |
+| startup | 31 to 37 s | 5 |
+| logic | not read for this table | 1, and 2 more for the planted logic faults |
+| flow | not read for this table | 1 |
+| combiner | under 1 s | 5, and 5 more for the planted fault |
+| pa_core (its own configuration) | not read for this table | 3, and the planted layout fault |
 
-The whole `.ci/run` took 29.2 minutes on 8 cores and 187.2 minutes of CPU (user plus system, /usr/bin/time), over the 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). A second CI run on a clean clone, of commit e529309 (the same circuits, benches and logic, with a comparator change taken back and the documents written), gave the same results table and SIGNOFF PASS for both configurations in 30.7 minutes and 191.4 minutes of CPU, so the wall time now sits at the 30 minutes that CI aims at. The three CI runs before the full-size replica took 135.0, 143.1 and 158.9 minutes of CPU (commits c0ec23e, 2b1815b and 6f6e6fe, the same benches). This change put a fifth extracted pa_core, the replica, into every system, sparam and kick run, added a fourth planted fault (one more logic bench run) and a range pulse to the system bench. The model and branch benches, which hold no replica, also ran 30 to 45% slower than in the run of c0ec23e, so part of the rise is the host's speed. The S-parameter runs went from 179 to 487 s to under 75 s once their operating points skipped plain Newton, which never converges with the extracted PA cells (see the note on the system bench's CPU time for the other steps).
+The whole `.ci/run` took 38.2 minutes on 8 cores and 248.8 minutes of CPU (user plus system, /usr/bin/time), over the 30 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). One make slow-ramp run at ss_0c shared the machine for the whole of it. The rise from 191.4 CPU-minutes (e529309) is the S-parameter bench: its operating points run plain Newton before gmin stepping again, because the new ready detector's hysteresis loop made the stepping fail at ss_85c, and each run went from 54 to 111 s to 440 to 1117 s (see the note on that operating point). The bench clock of the system bench is now a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
 
 ## Pins
 

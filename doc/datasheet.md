@@ -4,7 +4,7 @@
 
 A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range. The replica that the search compares is itself a PA cell.
 
-Every figure below comes from the CI run of commit e529309 (bash .ci/run on a clean clone with an empty HOME, 2026-12-20; SIGNOFF PASS for both configurations; the same results table as the CI run of 30458ec). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
+Every figure below comes from the CI run of commit bd7d355 (bash .ci/run on a clean clone, empty HOME, 2026-12-21). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
 
 ## Pins
 
@@ -42,10 +42,10 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 
 | row | limit | unit | tt | worst | where | margin | status | from |
 |---|---|---|---|---|---|---|---|---|
-| system_typical | ≥ 10 | dB | 24.76 | 24.76 | tt | 14.76 | met | schematic, extracted PA cell |
-| system_corners | ≥ 10 | dB | 24.76 | 15.8 | ss_85c | 5.799 | met | schematic, extracted PA cell |
-| s21 | ≥ 10 | dB | 24.27 | 15.23 | ss_85c hirange=1 | 5.234 | met | schematic, extracted PA cell |
-| s11 | ≤ -7 | dB | -16.97 | -11.96 | ff_85c hirange=1 | 4.962 | met | schematic, extracted PA cell |
+| system_typical | ≥ 10 | dB | 24.77 | 24.77 | tt | 14.77 | met | schematic, extracted PA cell |
+| system_corners | ≥ 10 | dB | 24.77 | 15.81 | ss_85c | 5.812 | met | schematic, extracted PA cell |
+| s21 | ≥ 10 | dB | 24.28 | 15.25 | ss_85c hirange=1 | 5.249 | met | schematic, extracted PA cell |
+| s11 | ≤ -7 | dB | -16.97 | -11.98 | ff_85c hirange=1 | 4.98 | met | schematic, extracted PA cell |
 | mu | ≥ 1.05 |  | 1.092 | 1.092 | tt hirange=0 | 0.0419 | met | schematic, extracted PA cell |
 | branch_op1db | ≥ 5 | dBm | 7.828 | 5.963 | ss_85c hirange=1 | 0.9629 | met | schematic, extracted PA cell |
 | vce_peak | ≤ 1.6 | V | 1.696 | 1.82 | ff_0c hirange=1 | -0.2196 | missed (stretch) | schematic, extracted PA cell |
@@ -55,11 +55,11 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 | op1db_low | ≥ 2 | dBm | 3.105 | 2.059 | ss_85c | 0.059 | met | model, from schematic runs with the extracted PA cell |
 | model_agreement | ≤ 1 | dB | 0.2556 | 0.9475 | ff_85c | 0.0525 | met | model, from schematic runs with the extracted PA cell |
 | psat | ≥ 12.5 | dBm | 15.78 | 15.78 | tt | 3.28 | met (stretch) | model, from schematic runs with the extracted PA cell |
-| tail_trim | ≤ 6 | % | 0.107 | 1.755 | ff_85c | 4.245 | met | schematic, extracted PA cell |
-| tail_trim_mismatch | ≤ 6 | % | 4.108 | 4.108 | tt sample 16 | 1.892 | met | schematic, extracted PA cell |
-| untrimmed | reported | % | 0.207 | -17.59 | ss_85c |  | reported (stretch) | schematic, extracted PA cell |
-| pdc | ≤ 450 | mW | 427.3 | 427.3 | tt temp=85 | 22.68 | met | schematic, extracted PA cell |
-| startup | ≤ 5 | us | 0 | 0.0187 | ss_0c | 4.981 | met | schematic |
+| tail_trim | ≤ 6 | % | 0.463 | 1.535 | ff_85c | 4.465 | met | schematic, extracted PA cell |
+| tail_trim_mismatch | ≤ 6 | % | 3.783 | 3.783 | tt sample 13 | 2.217 | met | schematic, extracted PA cell |
+| untrimmed | reported | % | 0.561 | -18.1 | ss_85c |  | reported (stretch) | schematic, extracted PA cell |
+| pdc | ≤ 450 | mW | 419.4 | 419.4 | tt temp=85 | 30.56 | met | schematic, extracted PA cell |
+| startup | ≤ 5 | us | 0 | 0 | tt | 5 | met | schematic |
 | logic_bench | ≤ 0 |  | 0 | 0 | tt | 0 | met | RTL |
 | logic_reset | ≤ 0 |  | 0 | 0 | tt | 0 | met | RTL |
 | flow_setup | ≥ 0 | ns | 8.587 | 8.587 | tt | 8.587 | met | routed netlist |
@@ -67,9 +67,11 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 | flow_route | ≤ 0 |  | 0 | 0 | tt | 0 | met | routed netlist |
 | kick_cm (own) | ≤ 0.3 |  | 0.02966 | 0.03761 | ss_85c hirange=0 | 0.2624 | met | schematic, extracted PA cell |
 | kick_t4 (own) | ≤ 0.3 |  | 0.1 | 0.1 | tt hirange=0 | 0.2 | met | schematic, extracted PA cell |
-| kick_halves (own) | ≤ 0.3 |  | 0.0776 | 0.08353 | ff_0c hirange=0 | 0.2165 | met | schematic, extracted PA cell |
-| kick_bias (own) | ≤ 0.1 |  | 0.04597 | 0.07596 | ss_85c hirange=0 | 0.02404 | met | schematic, extracted PA cell |
+| kick_halves (own) | ≤ 0.3 |  | 0.07718 | 0.08353 | ff_0c hirange=0 | 0.2165 | met | schematic, extracted PA cell |
+| kick_bias (own) | ≤ 0.1 |  | 0.02507 | 0.04684 | ss_85c hirange=0 | 0.05316 | met | schematic, extracted PA cell |
 | trim_window (own) | ≥ 1 and ≤ 14 |  | 6 | 2 | ff_0c | 1 | met | schematic, extracted PA cell |
+| ready_rise (own) | ≥ 2.24 and ≤ 2.34 | V | 2.271 | 2.254 | ff_85c | 0.01437 | met | schematic |
+| ready_fall (own) | ≥ 2.1 and ≤ 2.235 | V | 2.199 | 2.218 | ss_85c | 0.0168 | met | schematic |
 
 The DRC count of flow_route leaves out the kit's density rules, which are judged on the whole chip after its fill. A block of logic alone fails every one of them, and the routed controller's GDS gives exactly one error for each density rule and no other (see the trim logic's description).
 
@@ -103,17 +105,17 @@ The search runs once trim_start and ready have been high for the controller's ho
 
 | corner | conditions | untrimmed error (%) | final code | DC power after trim (mW) | during the search (mW) | trim_start low (mW) |
 |---|---|---|---|---|---|---|
-| tt | tt, 2.5 V, 27 C | +0.2 | 6 | 419.4 | 492.7 | 419.8 |
-| ss_0c | ss, 2.375 V, 0 C, wcs passives | -10.8 | 9 | 393.2 | 457.7 | 356.7 |
-| ss_85c | ss, 2.375 V, 85 C, wcs passives | -17.6 | 12 | 398.9 | 444.5 | 331.3 |
-| ff_0c | ff, 2.625 V, 0 C, bcs passives | +17.1 | 2 | 438.0 | 568.4 | 511.6 |
-| ff_85c | ff, 2.625 V, 85 C, bcs passives | +9.4 | 4 | 444.7 | 556.2 | 479.7 |
+| tt | tt, 2.5 V, 27 C | +0.6 | 6 | 420.8 | 493.4 | 420.8 |
+| ss_0c | ss, 2.375 V, 0 C, wcs passives | -8.9 | 9 | 400.8 | 465.6 | 363.9 |
+| ss_85c | ss, 2.375 V, 85 C, wcs passives | -18.1 | 12 | 395.4 | 440.7 | 329.1 |
+| ff_0c | ff, 2.625 V, 0 C, bcs passives | +16.6 | 2 | 436.5 | 565.3 | 509.3 |
+| ff_85c | ff, 2.625 V, 85 C, bcs passives | +4.9 | 5 | 443.3 | 533.3 | 460.4 |
 
 The untrimmed error is the mean of the four tails at code 6 against 26 mA. DC power is taken at the supply pins. The specification holds DC power after trim at the typical corner only, where it is also run at 0 and 85 C (see the pdc row).
 
-A return from the low to the high range leaves the tails more than 2% off their trimmed value for 8 ns at tt and at most 9 ns (at ss_0c), read from the system bench's time points, which are up to 20 ns apart there. A change of the range pin during a search reaches the bias only at trim_done, because the controller holds it.
+A return from the low to the high range leaves the tails more than 2% off their trimmed value for 7 ns at tt and at most 10 ns (at ff_0c), read from the system bench's time points, which are up to 20 ns apart there. A change of the range pin during a search reaches the bias only at trim_done, because the controller holds it.
 
-Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is at most 4.11% over the 160 values of 20 samples (row tail_trim_mismatch). The DC trim deck with 20 samples at each of the five corners (make trim-mismatch, outside CI) recorded:
+Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is at most 3.78% over the 159 values of 20 samples (row tail_trim_mismatch). The DC trim deck with 20 samples at each of the five corners (make trim-mismatch, outside CI) recorded:
 
 ```
 # Written by make trim-mismatch (build/trim_mismatch/summary.txt) at commit 3846259, extracted PA cell, 6 jobs; copied here for doc/datasheet.py
@@ -128,6 +130,23 @@ ff_0c without mismatch: code 2, high -0.32%, low -0.16%, low-range offset +0.15%
 row trim_dc_mismatch, missed on the schematic: 6.03659 % (at most 6) at ff_85c sample 19; 160 values from 0.0021082 to 6.0366, 1 outside
 ff_85c without mismatch: code 4, high +1.28%, low +1.84%, low-range offset +0.56%
 ```
+
+## Supply during the search
+
+ready rises once vcc passes 2.254 to 2.295 V over the corners and falls again below 2.192 to 2.218 V (rows ready_rise and ready_fall, startup bench, vcc at the die), so a search starts only inside the specified supply, even on a slow ramp with trim_start tied high. The DC trim search without mismatch across vcc (make trim-supply, outside CI) keeps each corner's code down to the vcc given below, under the trip, and the tails at the trimmed code move over the specified supply as its column gives:
+
+```
+# Written by make trim-supply at commit c9edcac (meas/trim_supply.py on its runs). ss_85c at 2.05 V found no operating point, so its row is the script's output without that supply, with the runs at 2.0 and 2.025 V read from their logs. Copied here for doc/datasheet.py.
+| corner | code at 2.375 V | lowest vcc holding it | tails 2.375 to 2.625 V at that code | 2.0 | 2.025 | 2.05 | 2.075 | 2.1 | 2.125 | 2.15 | 2.175 | 2.2 | 2.225 | 2.25 | 2.275 | 2.3 | 2.325 | 2.35 | 2.375 | 2.5 | 2.625 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 2.0 V | +0.02% | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| ss_0c | 9 | 2.0 V | +0.05% | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 |
+| ff_0c | 2 | 2.0 V | +0.26% | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| ff_85c | 5 | 2.0 V | -0.38% | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
+| ss_85c | 12 | 2.075 V (12 also at 2.0 and 2.025 V) | -0.40% | 12 | 12 | no value | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 13 |
+```
+
+A dip of vdig below the power-on reset's level (about 0.9 V) resets the controller. The code returns to 6 and trim_done falls, and the controller searches again only while the clock runs, so a host that stops the clock after trim_done must watch trim_done and run the clock again when it falls (make power-up, the second dip, in the recorded runs).
 
 ## Peak voltages
 
@@ -153,12 +172,15 @@ The pending list of the project when this datasheet was written:
 vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA cascode devices at the 1-dB step, with the extracted PA cell and the re-tuned pa_match, against 1.6 V (CI run of c0ec23e); the binding compression row, 5.96 dBm at ss_85c, was not traded for it
 
 # Limits met at tt in CI but missed in the recorded corner runs
-trim_mismatch_corners  1 of 800 values over 6%: make trim-mismatch at 3846259, the circuit as it stands (full-size replica, PTAT share from two diode units, steered high-range units; 20 samples a corner, both ranges), gives 4.55% at tt, 4.85% at ss_0c, 4.04% at ss_85c, 3.93% at ff_0c and 6.04% at ff_85c (sample 19, low range). Three constructions recorded since the loop's error terms were measured: before the steering (12c9949) 4.15, 3.61, 4.72, 4.49 and 4.03%; the steering (3846259) as above; and a comparator sized for its offset (b701421) 4.55, 4.85, 4.04, 3.93 and 3.79%, which was taken back because the kick bench lost its operating point at ff_85c in CI (doc/notes/bias-comparator-operating-point.md); doc/trim_mismatch.md
+trim_mismatch_corners  1 of 800 values over 6%: make trim-mismatch at 3846259 gives 4.55% at tt, 4.85% at ss_0c, 4.04% at ss_85c, 3.93% at ff_0c and 6.04% at ff_85c (sample 19, low range). Three constructions recorded since the loop's error terms were measured: before the steering (12c9949) 4.15, 3.61, 4.72, 4.49 and 4.03%; the steering (3846259) as above; and a comparator sized for its offset (b701421) 4.55, 4.85, 4.04, 3.93 and 3.79%, which was taken back because the kick bench lost its operating point at ff_85c in CI (doc/notes/bias-comparator-operating-point.md); doc/trim_mismatch.md. The bias has changed since (the trim path's headroom, the supply feed-forward and the bandgap ready trip), so this record no longer names the circuit as it stands; make trim-mismatch on it (started at 3fb052c) finished tt only, 4.36% worst of 160 values (sample 2), code 6 without mismatch, before it was stopped to free the machine for CI; the other four corners have not been run on it
+
+# Recorded runs that miss
+slow_ramp_ff_85c       make slow-ramp at c29a575 ends at code 4 at ff_85c, where the system bench finds code 5 at 2.625 V (cell 1 tail -3.0% at the end, inside 6%). The DC search puts code 5 only 0.37% under the comparator's trip at 2.25 V, where the ramp's search runs, and 1.0% under it at 2.625 V, and the transient search decided it above the trip there; the feed-forward over-corrects at ff_85c (tails -0.38% from 2.375 to 2.625 V at a fixed code) and the comparator's transient decision differs from the DC one; doc/recorded_runs.md
 
 # Parts of the specification's later work not built yet
 third_range           not built: the third, low-current range (a second range pin, its PMOS count and PTAT share, its own rows)
 combiner_layout       not built: the drawn output combiner (T4 to T6, their resonators and routes, with its own configuration)
 
 # CI run time
-ci_time               the CI runs of 30458ec and e529309 on a clean clone took 187.2 and 191.4 minutes of CPU and 29.2 and 30.7 minutes on 8 cores, against the 150 CPU-minutes and 30 minutes that CI aims at; three earlier runs of the benches before the full-size replica took 135.0 (c0ec23e), 143.1 (2b1815b) and 158.9 (6f6e6fe). The full-size replica puts a fifth extracted pa_core into every system, sparam and kick run (system 238 to 299 s a run, against 160 to 220 s), and the model and branch benches, which hold no replica, also ran 30 to 45% slower (model 60 to 73 s of CPU against 46 to 53 s), so part of the rise is the host. The steps taken before (noopiter in the S-parameter operating points, two idle operating points dropped, a ten-cycle tone settle) are in doc/notes/system-cpu-time.md
+ci_time               the CI run of bd7d355 on a clean clone took 248.8 minutes of CPU and 38.2 minutes on 8 cores (one make slow-ramp run shared the machine), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range; the runs of 30458ec and e529309 took 187.2 and 191.4. The rise is the S-parameter bench (54 to 111 s a run before, 440 to 1117 s now), whose operating points run plain Newton first again since the bandgap ready detector made gmin stepping fail at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
 ```
