@@ -108,7 +108,7 @@ All figures are from the DC trim deck (benches/trim_dc.sp), which holds the bias
 | ff_0c | 2 | +17.18% | -0.39% | -0.32% | -0.16% |
 | ff_85c | 4 | +9.50% | +1.20% | +1.28% | +1.84% |
 
-Every corner ends between codes 1 and 14, as the trim_window row asks. The low range sits within 0.56% of the high range at every corner. The runs with mismatch, the error terms of the loop and their spread are in the description of the trim with mismatch.
+These runs predate the supply feed-forward, the plain-diode DAC reference and the shorter distribution rppd. On the circuit as it stands the codes at 2.375 V are 6, 9, 12, 2 and 5 (`make trim-supply` at c9edcac, see the description of the trim across the supply), so ff_85c moved up one code, and the system bench's untrimmed and trimmed figures are in the README's results. Every corner ends between codes 1 and 14, as the trim_window row asks. The low range sits within 0.56% of the high range at every corner. The runs with mismatch, the error terms of the loop and their spread are in the description of the trim with mismatch.
 
 The startup bench ramps vcc in 1 us and in 100 us into the bias level with diode loads on every output. At commit 3846259 (`signoff sim signoff/eband_pa.toml startup --corner C --samples 0`) every output settled with its ramp, settle_us 0.019 us at ss_0c and 0 at ff_85c, and ready rose 1.24 us into the fast ramp at ss_0c and 0.86 us at ff_85c. CI runs it at every corner.
 
