@@ -29,7 +29,7 @@ Earlier runs of the same target, at commits f950399 and 46188a5, on circuits sin
 
 vcc ramps from 0 to its corner's value over 1 ms through 0.1 ohm, vdig is up by 0.2 us, and trim_start and range are tied to vdig. A clock over the whole millisecond would cost some 20,000 edges, so the 10 MHz clock runs from the time vcc passes 2.20 V, below the lowest ready trip, until 5 us after it passes 2.36 V, above the highest (690 cycles at tt). Every rise of ready and of enable over the whole ramp is counted, so a search that a glitch would start earlier shows up. enable follows trim_start, so it rises with the first clock edge, and the search itself starts four clocks after ready.
 
-Runs: `make slow-ramp` at commit c29a575 (deck benches/slow_ramp.sp, the circuit with the flat supply slope and the bandgap ready trip), at tt, ss_85c and ff_85c side by side, 60 to 62 minutes each on a busy machine. At ss_0c that run stopped at 1 ns (timestep too small in the target mirror's helper, with 50 uA into iref and vcc still at zero), so the deck's reference now ramps with the supply, reaching 50 uA at 0.8 ms, below every trip, and ss_0c ran alone at commit c25a021 (about 75 minutes, beside the CI run). The code at full supply is that of the system bench at the same corner (`signoff sim signoff/eband_pa.toml system --corner C --samples 0`, same circuit).
+Runs: `make slow-ramp` at commit c29a575 (deck benches/slow_ramp.sp, the circuit with the flat supply slope and the bandgap ready trip), at tt, ss_85c and ff_85c side by side, 60 to 62 minutes each on a busy machine. At ss_0c that run stopped at 1 ns (timestep too small in the target mirror's helper, with 50 uA into iref and vcc still at zero), so the deck's reference now ramps with the supply, reaching 50 uA at 0.8 ms, below every trip, and ss_0c ran alone at commit c25a021 (63 minutes, most of it beside the CI run). The code at full supply is that of the system bench at the same corner (`signoff sim signoff/eband_pa.toml system --corner C --samples 0`, same circuit).
 
 | corner | ready rises | vcc at the die | trim_done | vcc at the die | code | system bench's code at full supply | cell 1 tail at the end |
 |---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ The search measures the replica at whatever vcc the die sees while it runs. On a
 
 ## The sweep
 
-`make trim-supply` runs the DC trim deck (benches/trim_dc.sp, as in the description of the trim with mismatch) without mismatch at the five corners and at 18 supplies from 2.0 to 2.625 V, 25 mV apart below 2.375 V. meas/trim_supply.py reads each run's final code and gives, for each corner, the code at 2.375 V and the lowest vcc from which every supply up to 2.375 V gives that code. A code that comes back lower down does not count. Each run at 2.375 V also steps its supply from 2.375 to 2.625 V at its final code and prints the mean tail's move (`tail_supply_move_pct`), which is the part of the error that a supply moved after the search adds. Runs take one to two minutes each, about 40 minutes with three at a time.
+`make trim-supply` runs the DC trim deck (benches/trim_dc.sp, as in the description of the trim with mismatch) without mismatch at the five corners and at 18 supplies from 2.0 to 2.625 V, 25 mV apart below 2.375 V. meas/trim_supply.py reads each run's final code and gives, for each corner, the code at 2.375 V and the lowest vcc from which every supply up to 2.375 V gives that code. A code that comes back lower down does not count. Each run at 2.375 V also steps its supply from 2.375 to 2.625 V at its final code and prints the mean tail's move (`tail_supply_move_pct`), which is the part of the error that a supply moved after the search adds. A run takes one to two minutes on an idle thread. The record below took about two hours with two runs at a time on a machine busy with other runs.
 
 ## Before
 
@@ -32,7 +32,7 @@ The codes climb as vcc falls, one to four codes above the 2.375 V code at 2.05 V
 | ff_85c | 5 | 2.0 V | -0.38% | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
 | ss_85c | 12 | 2.075 V (12 also at 2.0 and 2.025 V) | -0.40% | 12 | 12 | no value | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 13 |
 
-Every corner keeps its 2.375 V code down to 2.0 V. At ss_85c the run at 2.05 V found no operating point (gmin and source stepping failed and the transient operating point had not finished after 80 minutes), while 2.0 and 2.025 V gave code 12 like every supply up to 2.5 V. The ready detector's hysteresis loop is the likely cause, as in the S-parameter deck (see the note on its operating point), and the deck now runs plain Newton first, which did not help this run. At 2.625 V, above its corner's own supply, ss_85c ends at code 13.
+Every corner keeps its 2.375 V code down to 2.0 V. At ss_85c the run at 2.05 V found no operating point (gmin and source stepping failed and the transient operating point had not finished after 80 minutes), while 2.0 and 2.025 V gave code 12 like every supply up to 2.5 V. The ready detector's hysteresis loop is the likely cause, as in the S-parameter deck (see the note on its operating point), and the deck now runs plain Newton first. A run of that point with it failed its gmin stepping as well and was stopped before it ended, so it gave no code either. At 2.625 V, above its corner's own supply, ss_85c ends at code 13.
 
 At a fixed code the tails now move -0.40 to +0.26% from 2.375 to 2.625 V, against +1.1 to +1.5% in the crossed-corner runs before. The feed-forward is set for tt, where the move is +0.02%, and it over-corrects at the hot corners (-0.38% at ff_85c, -0.40% at ss_85c) and under-corrects at ff_0c.
 
