@@ -461,3 +461,13 @@ and the circuits by hand.
      - minor
      - The datasheet states it, with trim_done as the flag a host reads.
      - make power-up, whose second dip comes after the clock stops
+   * - The slow ramp's search at ff_85c ended at code 4 against 5 at full
+       supply. Code 5 sat 1.7 mV of sense under the threshold at 2.245 V,
+       and the comparator took 200 ns to decide it after 16 mV the other
+       way, against the 200 ns between a code step and the sample.
+     - serious
+     - The comparator's tail doubled and its second stage halved in width,
+       so 1 mV decides within 80 ns at 2.24 V at every corner, with its
+       trip within 0.25 mV of balance.
+     - the comparator bench (rows cmp_decide and cmp_trip in CI), make
+       slow-ramp at ff_85c
