@@ -29,10 +29,9 @@ vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 xdut rfin rfout vcc vdig 0 iref code0 code1 code2 code3 range ready cmp enable eband_pa
 
 * The default solver, because KLU lost the operating point of one trial code at ss_85c.
-* Plain Newton runs first although it seldom converges here. Going straight to gmin stepping
-* saved most of each op, but with the ready detector's hysteresis loop the stepping then
-* failed at ss_85c in the low range, and plain Newton's last point gets it through.
-.options method=gear reltol=1e-4
+* noopiter skips plain Newton, which never converges here (the npn13G2 thermal nodes blow
+* up on its first steps) and whose failed iterations were most of each op.
+.options method=gear reltol=1e-4 noopiter
 
 .csparam vdig_level = {vdig}
 
