@@ -35,8 +35,8 @@ xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 
 * vcc divider, 0.46 at the rising trip
 xrd1 vcc nh gnd rppd w=5u l=32u ; 3% of the divider, shorted once vcc is good
-xrd2 nh nv gnd rppd w=5u l=569u ; with xrd3, sets the rising trip
-xrd3 nv gnd gnd rppd w=5u l=510u ; about 40 uA, 14 kohm at the tap
+xrd2 nh nv gnd rppd w=5u l=571u ; with xrd3, sets the rising trip
+xrd3 nv gnd gnd rppd w=5u l=508u ; about 40 uA, 14 kohm at the tap
 xmh nh nhg vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ad=12p as=12p pd=86u ps=86u ; about 0.2 kohm on, an eighth of xrd1
 
 * hysteresis switch drive
@@ -85,13 +85,19 @@ xrg nca ncg gnd rhigh w=2u l=611u ; 415 kohm, so gmin pulls both gates of the pa
 * second stage on the collector difference
 * An NMOS pair compares the two collectors instead of a mirror load on one of them,
 * because an npn saturated on the divider tap draws enough base current to move the trip.
-xmpa npd ncg nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 2.5 mV offset, 0.1 mV at the npn pair
-xmpb nw ncb nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; matches xmpa
+xmpa ngood ncg nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 2.5 mV offset, 0.1 mV at the npn pair
+xmpb npd ncb nt gnd sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; matches xmpa
 xmpc npd npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.85 uA a side, its offset divided by the first gain
-xmpd nw npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; matches xmpc
+xmpd ngood npd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; matches xmpc
 xrt nt gnd gnd rhigh w=0.5u l=110u ; tail, about 1.7 uA
-xcnw nw vcc cap_cmim w=5u l=5u ; to vcc, so vok starts low on a fast ramp
-xmvp vok nw vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small inverter, drives one gate
+xcng ngood gnd cap_cmim w=5u l=5u ; so vok starts low on a fast ramp
+
+* output, ngood high once vcc is good
+* The mirror's diode is on the side that conducts when vcc is good. Below about 1.5 V the
+* diode leaves its own side of the pair no headroom, so ngood then reads "vcc low".
+xmwp nw ngood vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small inverters
+xmwn nw ngood gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmvp vok nw vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small inverter, drives two gates
 xmvn vok nw gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ready output on vdig
