@@ -34,10 +34,10 @@ xrrc rc gnd gnd rppd w=0.5u l=380u
 xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 
 * vcc divider, 0.46 at the rising trip
-xrd1 vcc nh gnd rppd w=5u l=32u ; 3% of the divider, shorted once vcc is good
-xrd2 nh nv gnd rppd w=5u l=571u ; with xrd3, sets the rising trip
+xrd1 vcc nh gnd rppd w=5u l=35u ; 3% of the divider, shorted once vcc is good
+xrd2 nh nv gnd rppd w=5u l=568u ; with xrd3, sets the rising trip
 xrd3 nv gnd gnd rppd w=5u l=508u ; about 40 uA, 14 kohm at the tap
-xmh nh nhg vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ad=12p as=12p pd=86u ps=86u ; about 0.2 kohm on, an eighth of xrd1
+xmh nh nhg vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ad=12p as=12p pd=86u ps=86u ; about 0.2 kohm on, a ninth of xrd1
 
 * hysteresis switch drive
 * The switch's gate is held low by gmin and pulled up only by 60 nA, less than any
@@ -95,8 +95,8 @@ xcng ngood gnd cap_cmim w=5u l=5u ; so vok starts low on a fast ramp
 * output, ngood high once vcc is good
 * The mirror's diode is on the side that conducts when vcc is good. Below about 1.5 V the
 * diode leaves its own side of the pair no headroom, so ngood then reads "vcc low".
-xmwp nw ngood vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small inverters
-xmwn nw ngood gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmwp nw ngood vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; threshold near 1.5 V, between the two levels of ngood
+xmwn nw ngood gnd gnd sg13_hv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; long, ngood rests near 0.9 V when vcc is low
 xmvp vok nw vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small inverter, drives two gates
 xmvn vok nw gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
