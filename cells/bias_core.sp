@@ -35,8 +35,8 @@ xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 
 * vcc divider, 0.46 at the rising trip
 xrd1 vcc nh gnd rppd w=5u l=35u ; 3% of the divider, shorted once vcc is good
-xrd2 nh nv gnd rppd w=5u l=566u ; with xrd3, sets the rising trip
-xrd3 nv gnd gnd rppd w=5u l=510u ; about 40 uA, 14 kohm at the tap
+xrd2 nh nv gnd rppd w=5u l=568u ; with xrd3, sets the rising trip
+xrd3 nv gnd gnd rppd w=5u l=508u ; about 40 uA, 14 kohm at the tap
 xmh nh nhg vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ad=12p as=12p pd=86u ps=86u ; about 0.2 kohm on, a ninth of xrd1
 
 * hysteresis switch drive
