@@ -4,21 +4,33 @@ The vcc detector in bias_core compares a divider tap of vcc with a bandgap level
 
 ## Design
 
-A divider of three rppd pieces (575 kohm, about 4 uA) sets the tap at 0.46 of vcc. The tap drives the bases of two groups of twelve npn13G2 units. Group a has its emitters on the common emitter resistor xr2, and group b reaches it through xr1. The collector loads are rhigh at a 20:1 ratio (87 kohm and 1.75 Mohm), so the collectors are equal when group a carries 20 times the current of group b. At that point Vt ln 20 (77 mV) stands across xr1 at about 0.43 uA, and xr2 carries about 9 uA. The tap at the trip is then one VBE of group a plus a PTAT drop of about 0.41 V across xr2, about 1.05 V in all. A 1.2 V level was tried first and rose 1.5 mV/K (see below). Runs at 0 and 85 C put the flat level of these units, at 0.7 uA each, near 1.05 V.
+A divider of three rppd pieces (56 kohm, about 45 uA) sets the tap at 0.46 of vcc. The tap drives the bases of two groups of twelve npn13G2 units. Group a has its emitters on the common emitter resistor xr2, and group b reaches it through xr1. The collector loads are rhigh at a 20:1 ratio (22 and 437 kohm), so the collectors are equal when group a carries 20 times the current of group b. At that point Vt ln 20 (77 mV) stands across xr1 at about 1.7 uA, and xr2 carries about 36 uA. The tap at the trip is then one VBE of group a plus a PTAT drop of about 0.41 V across xr2, about 1.05 V in all. A 1.2 V level was tried first and rose 1.5 mV/K (see below). Runs at 0 and 85 C put the flat level of these units, at 0.7 uA each, near 1.05 V. The currents were later raised fourfold (see below), and DC sweeps of the cell alone at 0, 27 and 85 C then put the flat trip at xr2 = 75 um on 2 um width, which keeps the level near 1.05 V.
 
-Below the trip group b holds its collector lower than group a's, and above it the order reverses. An NMOS pair (tail of about 1.7 uA through rhigh) compares the two collectors and drives nw through a PMOS mirror. The inverter after nw gives vok as before. While vcc is good, nw is low and the PMOS xmh shorts the top piece of the divider (xrd1, 2.9% of it), which raises the tap and gives the hysteresis.
+Below the trip group b holds its collector lower than group a's, and above it the order reverses. An NMOS pair (tail of about 2 uA through rhigh) compares the two collectors into a PMOS mirror, whose output ngood is high when vcc is good. Two small inverters after ngood give nw and vok. While vcc is good, vok pulls the gate of the PMOS xmh low, and xmh shorts the top piece of the divider (xrd1, 3.2% of it), which raises the tap and gives the hysteresis.
 
 The current ratio comes from resistors and not from emitter areas, because the kit draws one area factor, agauss(1, 0.1), for each npn instance. The trip moves by the ΔVBE error times about 5.3 (0.41 V of PTAT drop over 77 mV), and then by 1/0.46 at vcc. With equal groups of n units the ΔVBE error is 2.6 mV times the square root of 2/n. An area ratio of units at the same error needs several times as many units, because the unit count grows with the ratio while ln of the ratio grows slowly. Twelve units a side give an estimated 12 mV of trip spread at one sigma from the npn alone. The loads, the pair and the resistors add about 3 mV.
 
-The detector draws about 19 uA at 2.5 V (13 uA in the npn groups, 4.3 uA in the divider, 1.7 uA in the pair). The one it replaces drew about 18 uA (a 12 uA divider and a 6.25 uA core copy, xmcr2, which is gone).
+The detector draws about 96 uA at 2.5 V and tt (49 uA in the npn groups, 45 uA in the divider, 2.5 uA in the pair), by an operating point of the cell alone. The first version drew 19 uA, and the one before it about 18 uA. The currents were raised so that a simulator's gmin stepping finds the operating point (see the note on the S-parameter operating point).
 
 ## Start-up
 
-On the 1 us ramp both npn groups begin to conduct near 1.05 V of vcc, when the tap passes one VBE, and from then on group b's collector sits below group a's until the trip, so the pair holds nw high. Below that nothing conducts and the 40 fF cap from nw to vcc keeps nw at vcc. ready rises between 1.05 and 1.49 us on the 1 us ramp at the five corners, with vcc already at its final value.
+On the 1 us ramp both npn groups begin to conduct near 1.05 V of vcc, when the tap passes one VBE, and from then on group b's collector sits below group a's until the trip, so the pair holds ngood low. Below that nothing conducts and the 40 fF cap from ngood to gnd keeps ngood low. Up to about 1.5 V the mirror's diode leaves the "vcc good" side of the pair no headroom, so ngood reads "vcc low" whatever the collectors say, and the inverter after it switches near 1.5 V, well above the 0.9 V at which ngood rests then. ready rises between 0.98 and 1.21 us on the 1 us ramp at the five corners, with vcc already at its final value.
 
 ## Figures
 
-Startup bench, `signoff sim signoff/eband_pa.toml startup --corner tt,ss_0c,ss_85c,ff_0c,ff_85c --samples 0 -j 2` at commit d74b1a8. The trips are vcc at the die, on the 100 us ramp for the rising trip and on a fall from vdd to 2.0 V over 70 us (about 7 mV/us at tt) for the falling trip.
+Startup bench, `signoff sim signoff/eband_pa.toml startup --corner tt,ss_0c,ss_85c,ff_0c,ff_85c --samples 0 -j 1 --out build/su` at commit 6d97f18. The trips are vcc at the die, on the 100 us ramp for the rising trip and on a fall from vdd to 2.0 V over 70 us (about 7 mV/us at tt) for the falling trip.
+
+| corner | ready_rise_v (V) | ready_fall_v (V) | hysteresis (mV) | ready_us, 1 us ramp | ready_us, 100 us ramp | settle_us |
+|---|---|---|---|---|---|---|
+| tt | 2.2887 | 2.2041 | 85 | 1.05 | 91.8 | 0 |
+| ss_0c | 2.3021 | 2.2152 | 87 | 1.20 | 97.2 | 0 |
+| ss_85c | 2.3065 | 2.2187 | 88 | 1.21 | 97.3 | 0 |
+| ff_0c | 2.2784 | 2.1973 | 81 | 0.98 | 87.1 | 0 |
+| ff_85c | 2.2753 | 2.1944 | 81 | 0.98 | 86.9 | 0 |
+
+The corner spread of the rising trip is 31 mV. At ss_85c the trip of 2.307 V with three sigma of mismatch (42 mV at the sigma below) reaches 2.349 V, 6 mV under the die's 2.355 V at the lowest supply. DC sweeps of the cell alone give 2.264 to 2.290 V, and the bench adds 11 to 17 mV on its 25 mV/us ramp. The inverter after the pair switches near 1.5 V, midway between the two levels of ngood. With a plain inverter, which switched near 0.9 V at ff_85c, close to the low level of ngood, the spread was 54 mV (the same command at f636991).
+
+The first version of the detector (4 uA divider, 13 uA in the npn groups, switch gate on the comparator output) gave, at commit d74b1a8 with `-j 2`:
 
 | corner | ready_rise_v (V) | ready_fall_v (V) | hysteresis (mV) | ready_us, 1 us ramp | ready_us, 100 us ramp | settle_us |
 |---|---|---|---|---|---|---|
@@ -34,7 +46,15 @@ The rows of our own hold the rising trip between 2.24 and 2.34 V and the falling
 
 ## Mismatch
 
-`signoff sim corners/ready_mismatch.toml startup --corner tt -j 2` at commit d74b1a8, 20 fixed-seed samples:
+`signoff sim corners/ready_mismatch.toml startup --corner tt --samples 20 -j 2 --out build/rm` at commit 1ec697a, 20 fixed-seed samples:
+
+| figure | lowest | highest | mean | sigma |
+|---|---|---|---|---|
+| ready_rise_v | 2.2556 V (sample 3) | 2.3153 V (sample 20) | 2.2834 V | 14.1 mV |
+| ready_fall_v | 2.1719 V (sample 3) | 2.2296 V (sample 20) | 2.1988 V | 13.6 mV |
+| hysteresis | 83.7 mV | 85.7 mV | | |
+
+Every sample holds the rising trip between 2.24 and 2.34 V, and the nominal run at tt repeats the figures of the table above. The first version gave, with `signoff sim corners/ready_mismatch.toml startup --corner tt -j 2` at commit d74b1a8:
 
 | figure | lowest | highest | mean | sigma |
 |---|---|---|---|---|
@@ -64,6 +84,10 @@ The falling ramp adds about 230 time points to the slow run, and the comparator 
 | The trips lagged the ramp. On the scratch ramp of 11.5 mV/us the rising trip fell from 2.319 to 2.297 V and the hysteresis from 79 to 45 mV when this cap was cut | The 0.5 pF cap on nw, kept from the old detector, which the 1.7 uA pair charges slowly | The cap cut from 18 by 18 to 5 by 5 um, which still holds nw at vcc on the fast ramp |
 | The 1 us ramp at ss_85c stopped at 0.16 us with "timestep too small" in the core's xqc1 | Not found. The run prints the kit's NaN message from an npn thermal node, as the run of 9f6cd6f at ss_85c does, which completes | A step ceiling of 50 ns on the 1 us ramp instead of 100 ns |
 | ready_fall_v was 2.236 V at ss_85c, over its 2.235 V limit | The hysteresis was 74 mV there | xrd1 from 30 to 32 um, with xrd2 shortened to keep the rising trip |
+| At ff_0c ready pulsed high at 1.33 V on the 100 us ramp (commit 411da7f) | The mirror's diode was on the pair's "vcc low" side. Below about 1.5 V that side had no headroom, so the output read "vcc good" while the core's ready copy came up | The diode moved to the "vcc good" side, with one more inverter (f636991) |
+| The rising trip spread over 54 mV of the corners, 2.241 V at ff_85c (f636991) | The inverter after the pair switched near 0.9 V at ff_85c, close to the 0.83 V low level of its input | The inverter skewed to a 1.5 V threshold (6d97f18) |
+| Gmin stepping failed in the S-parameter and DC trim decks | The hysteresis loop folded the solution as gmin came down | See the note on the S-parameter operating point |
+| With xrd3 at 510 um (f9cb56e) the startup run at ss_85c stopped at the rising trip, at 96.9 us, with "timestep too small" at the core's na after the kit's npn thermal NaN message | Not found | xrd3 kept at 508 um, whose run passed |
 
 After the merge with the trim path's headroom fix, xrd3 went from 509 to 515 um, which lowers the rising trip by about 15 mV. At ss_85c a trip of 2.31 V with three sigma of mismatch (48 mV) would have reached 2.36 V, above the 2.355 V that the die sees at the lowest supply. The startup bench then gave (`signoff sim signoff/eband_pa.toml startup --corner tt,ss_0c,ss_85c,ff_0c,ff_85c --samples 0` at the commit that made the change):
 
