@@ -34,10 +34,12 @@ xrrc rc gnd gnd rppd w=0.5u l=380u
 xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 
 * vcc divider, 0.46 at the rising trip
-xrd1 vcc nh gnd rppd w=5u l=35u ; 3% of the divider, shorted once vcc is good
-xrd2 nh nv gnd rppd w=5u l=568u ; with xrd3, sets the rising trip
-xrd3 nv gnd gnd rppd w=5u l=508u ; about 40 uA, 14 kohm at the tap
-xmh nh nhg vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ad=12p as=12p pd=86u ps=86u ; about 0.2 kohm on, a ninth of xrd1
+* The divider stays near 4 uA. At 40 uA the kick bench lost its operating point at ss_85c
+* on KLU, although the same deck converged on the default solver.
+xrd1 vcc nh gnd rppd w=0.5u l=35u ; 3% of the divider, shorted once vcc is good
+xrd2 nh nv gnd rppd w=0.5u l=564u ; with xrd3, sets the rising trip
+xrd3 nv gnd gnd rppd w=0.5u l=513u ; about 4 uA, 143 kohm at the tap
+xmh nh nhg vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; on-resistance small beside xrd1
 
 * hysteresis switch drive
 * The switch's gate is held low by gmin and pulled up only by 60 nA, less than any
@@ -50,7 +52,7 @@ xmhn nhg vok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.
 * Both sides have the same twelve units and the collector loads set a 20:1 current ratio,
 * because the kit draws a 10% area on each npn instance, and an area ratio of units would
 * need several times as many units for the same trip spread.
-xqa1 nca nv ne gnd npn13G2 Nx=1 selft=1e-6 ; 2.8 uA a unit at the trip
+xqa1 nca nv ne gnd npn13G2 Nx=1 selft=1e-6 ; 0.7 uA a unit at the trip
 xqa2 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa3 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa4 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
@@ -62,7 +64,7 @@ xqa9 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa10 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa11 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
 xqa12 nca nv ne gnd npn13G2 Nx=1 selft=1e-6
-xqb1 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6 ; 0.14 uA a unit at the trip
+xqb1 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6 ; 36 nA a unit at the trip
 xqb2 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
 xqb3 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
 xqb4 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
@@ -74,13 +76,13 @@ xqb9 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
 xqb10 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
 xqb11 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
 xqb12 ncb nv nes gnd npn13G2 Nx=1 selft=1e-6
-xr1 nes ne gnd rppd w=2u l=373u ; Vt ln 20 at 1.7 uA
-xr2 ne gnd gnd rppd w=2u l=75u ; 36 uA at the trip, sized for a trip flat in temperature
+xr1 nes ne gnd rppd w=0.5u l=373u ; Vt ln 20 at 0.4 uA
+xr2 ne gnd gnd rppd w=0.5u l=76u ; 9 uA at the trip, sized for a trip flat in temperature
 
 * collector loads at 20:1
-xrla vcc nca gnd rhigh w=4u l=64u ; 22 kohm, 0.75 V at the trip
-xrlb vcc ncb gnd rhigh w=2u l=643u ; 437 kohm, 20 times xrla
-xrg nca ncg gnd rhigh w=2u l=611u ; 415 kohm, so gmin pulls both gates of the pair alike
+xrla vcc nca gnd rhigh w=1u l=64u ; 87 kohm, 0.75 V at the trip
+xrlb vcc ncb gnd rhigh w=0.5u l=643u ; 1.75 Mohm, 20 times xrla
+xrg nca ncg gnd rhigh w=0.5u l=611u ; 1.66 Mohm, so gmin pulls both gates of the pair alike
 
 * second stage on the collector difference
 * An NMOS pair compares the two collectors instead of a mirror load on one of them,
