@@ -38,7 +38,7 @@ xcrc rc gnd cap_cmim w=18u l=18u ; ready delay, about 100 ns
 * on KLU, although the same deck converged on the default solver.
 xrd1 vcc nh gnd rppd w=0.5u l=35u ; 3% of the divider, shorted once vcc is good
 xrd2 nh nv gnd rppd w=0.5u l=564u ; with xrd3, sets the rising trip
-xrd3 nv gnd gnd rppd w=0.5u l=513u ; about 4 uA, 143 kohm at the tap
+xrd3 nv gnd gnd rppd w=0.5u l=517u ; about 4 uA, 143 kohm at the tap
 xmh nh nhg vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; on-resistance small beside xrd1
 
 * hysteresis switch drive
