@@ -22,7 +22,7 @@ bias_out is placed five times, once for each PA cell and once for the replica, w
 
 The core is a self-biased VBE/rppd reference. A PMOS mirror forces equal currents into two npn branches, and the emitter of the second branch sits on a 27.7 kohm rppd across one VBE of the first, so each branch runs at about 25 uA. A 0.8 Mohm rhigh from vcc into that emitter node takes about 2 uA off the branch at 2.5 V and 4.5%/V of the core current with vcc. The PA cell's own gain rises about 2.9%/V with vcc, because its pair sits under a cascode divider at 0.88 of vcc, and the PMOS copies and outputs add about 1.5%/V, so without the feed-forward the search ended a code high at a low supply (see the description of the trim across the supply). While the core is off, a weak PMOS pull-up turns on a long NMOS that pulls the mirror's gate line down. Once the core's collector node reaches two VBE, a third NMOS pulls the pull-up's node low and the long NMOS is cut off. Six PMOS copies leave the core: four full-size ones (102 uA together) feed the DAC reference, and two quarter-size ones feed the ready delay and the cascode-base stack of the target mirror.
 
-Ready is the AND of two conditions. The first is a core copy in a 380 um rppd with a cmim across it, which rises about 100 ns after the core has started. The second is a bandgap comparator on vcc. A divider of about 40 uA puts 0.46 of vcc on the bases of two groups of twelve npn13G2 units, one group through its own emitter resistor, both into a common one, with rhigh collector loads at 20:1. The collectors cross where Vt ln 20 stands across the group's own resistor, which puts the rising trip near 2.29 V at every temperature (2.275 to 2.307 V over the corners). An NMOS pair compares the two collectors into a PMOS mirror whose diode sits on the side that conducts when vcc is good, so the comparator reads "vcc low" while it has too little headroom to compare, below about 1.5 V. While vcc is good a wide PMOS shorts 3.2% of the divider, which gives 80 to 88 mV of hysteresis. Its gate is not the comparator's output but a node pulled down by an NMOS on vok and up by 60 nA from the core, which keeps the hysteresis loop from folding the operating point while a simulator steps gmin (see the note on the S-parameter operating point). Two stacked hv NMOS, one for each condition, pull down a weak pull-up on vdig, and an lv inverter on vdig drives the ready pin. The comparator's output node has its filter cap to gnd, so on a fast ramp it starts in the "vcc low" state. The detector draws about 95 uA (see the note on the ready trip).
+Ready is the AND of two conditions. The first is a core copy in a 380 um rppd with a cmim across it, which rises about 100 ns after the core has started. The second is a bandgap comparator on vcc. A divider of about 4 uA puts 0.46 of vcc on the bases of two groups of twelve npn13G2 units, one group through its own emitter resistor, both into a common one, with rhigh collector loads at 20:1. The collectors cross where Vt ln 20 stands across the group's own resistor, which puts the rising trip near 2.28 V at every temperature (2.263 to 2.302 V over the corners whose startup runs completed). An NMOS pair compares the two collectors into a PMOS mirror whose diode sits on the side that conducts when vcc is good, so the comparator reads "vcc low" while it has too little headroom to compare, below about 1.5 V. While vcc is good a PMOS shorts 3% of the divider, which gives about 90 to 100 mV of hysteresis on the startup bench's ramps. Its gate is not the comparator's output but a node pulled down by an NMOS on vok and up by 60 nA from the core, which keeps the hysteresis loop from folding the operating point while a simulator steps gmin (see the note on the S-parameter operating point). Two stacked hv NMOS, one for each condition, pull down a weak pull-up on vdig, and an lv inverter on vdig drives the ready pin. The comparator's output node has its filter cap to gnd, so on a fast ramp it starts in the "vcc low" state. The detector draws about 20 uA. A 40 uA divider made gmin stepping quicker but cost the kick bench its operating point at ss_85c on KLU, so the divider and the npn groups run at their first currents (see the note on the S-parameter operating point). At commit 192091c the startup runs at tt and ff_85c stop where ready rises, so this version of the detector is not signed off (see the note on the ready trip).
 
 Every npn of bias_core, trim_dac, ptat and target runs with selft=1e-6. None of them dissipates enough to matter, and the full rth gave NaN thermal nodes during start-up. We do not use selft=0, because in ngspice 45 an npn with rth = 0 takes the temperature of the last self-heating npn evaluated (see the note on the rth = 0 temperature error).
 
@@ -81,7 +81,7 @@ The comparator also holds the enable level shifter: an lv inverter on vdig and a
 | bias | iref | in | 50 uA trim target |
 | bias | code0 to code3 | in, vdig logic | DAC code from the controller's output buffers |
 | bias | range | in, vdig logic | 1 selects the high range, from the controller's range latch |
-| bias | ready | out, vdig logic | core running and vcc above about 2.29 V |
+| bias | ready | out, vdig logic | core running and vcc above about 2.28 V |
 | bias | ipa1 to ipa4 | out | PA cell ibias |
 | bias | idrv1 to idrv4 | out | driver ibias |
 | bias | irep | out | replica ibias |
