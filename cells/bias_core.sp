@@ -42,11 +42,14 @@ xrd3 nv gnd gnd rppd w=0.5u l=517u ; about 4 uA, 143 kohm at the tap
 xmh nh nhg vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; on-resistance small beside xrd1
 
 * hysteresis switch drive
+* The switch turns on slowly, because its regenerative step at the trip stopped the startup
+* bench on the kit's npn thermal NaN at tt and ff_85c.
 * The switch's gate is held low by gmin and pulled up only by 60 nA, less than any
 * comparator node carries. Gmin stepping therefore keeps the switch on until the comparator
 * has settled, and never crosses the fold of the hysteresis loop.
 xmhp nhg nc vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u ; a 1/400 copy of the core branch
-xmhn nhg vok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmhn nhg vok gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u ; weak, with xchg turns xmh on over a few hundred ns
+xchg nhg vcc cap_cmim w=20u l=20u ; to vcc, so the switch starts off on a fast ramp
 
 * vcc comparator on the bandgap level
 * Both sides have the same twelve units and the collector loads set a 20:1 current ratio,
