@@ -144,11 +144,11 @@ xrt vcc itgt gnd rppd w=4u l=37.1u
 cwrep irep gnd 50f ; route from the replica
 
 * bias, cut while en is low
-xrbias vcc nbs gnd rppd w=0.5u l=62u ; about 30 uA into xmb, which the tail and second stage copy
+xrbias vcc nbs gnd rppd w=0.5u l=62u ; about 40 uA into xmb at 2.5 V, which the tail and second stage copy
 xmbs nbs en nbias gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbo nbias enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmb nbias nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
-xmt tail nbias gnd gnd sg13_hv_nmos w=64u l=2u ng=8 ad=19.2p as=19.2p pd=128.6u ps=128.6u ; 0.24 mA, so 1 mV decides within 80 ns at 2.24 V, with the load still under 0.45 V + VT
+xmt tail nbias gnd gnd sg13_hv_nmos w=64u l=2u ng=8 ad=19.2p as=19.2p pd=128.6u ps=128.6u ; 0.33 mA at tt, so 1 mV decides within 80 ns at 2.24 V, with the load still under 0.45 V + VT
 
 * input pair, 0.9 mV of offset at one sigma, and the load adds 1.0 mV more (1.35 mV together)
 xm1 o1a irep tail gnd sg13_hv_nmos w=40u l=3u ng=4 ad=12p as=12p pd=80.6u ps=80.6u

@@ -466,7 +466,8 @@ and the circuits by hand.
        and the comparator took 200 ns to decide it after 16 mV the other
        way, against the 200 ns between a code step and the sample.
      - serious
-     - The comparator's tail doubled and its second stage halved in width,
+     - The comparator's tail raised from 0.12 to 0.33 mA and its second
+       stage halved in width,
        so 1 mV decides within 80 ns at 2.24 V at every corner, with its
        trip within 0.25 mV of balance.
      - the comparator bench (rows cmp_decide and cmp_trip in CI), make
