@@ -144,11 +144,11 @@ xrt vcc itgt gnd rppd w=4u l=37.1u
 cwrep irep gnd 50f ; route from the replica
 
 * bias, cut while en is low
-xrbias vcc nbs gnd rppd w=0.5u l=62u ; about 40 uA into xmb at 2.5 V, which the tail and second stage copy
+xrbias vcc nbs gnd rppd w=0.5u l=31u
 xmbs nbs en nbias gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbo nbias enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmb nbias nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
-xmt tail nbias gnd gnd sg13_hv_nmos w=64u l=2u ng=8 ad=19.2p as=19.2p pd=128.6u ps=128.6u ; 0.33 mA at tt, so 1 mV decides within 80 ns at 2.24 V, with the load still under 0.45 V + VT
+xmt tail nbias gnd gnd sg13_hv_nmos w=16u l=2u ng=2 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
 * input pair, 0.9 mV of offset at one sigma, and the load adds 1.0 mV more (1.35 mV together)
 xm1 o1a irep tail gnd sg13_hv_nmos w=40u l=3u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
@@ -157,8 +157,8 @@ xm3 o1a o1a vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
 xm4 o1b o1a vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
 
 * second stage
-xm5 o2 o1b vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=40.6u ps=40.6u ; half of xm4, so it loads o1b half as much
-xm6 o2 nbias gnd gnd sg13_hv_nmos w=16u l=2u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u ; a quarter of the tail, what xm5 carries at balance
+xm5 o2 o1b vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=12p as=12p pd=80.6u ps=80.6u
+xm6 o2 nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 
 * o2 is held low while off, so cmp rests low instead of floating
 xmoo o2 enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u

@@ -466,9 +466,10 @@ and the circuits by hand.
        and the comparator took 200 ns to decide it after 16 mV the other
        way, against the 200 ns between a code step and the sample.
      - serious
-     - The comparator's tail raised from 0.12 to 0.33 mA and its second
-       stage halved in width,
-       so 1 mV decides within 80 ns at 2.24 V at every corner, with its
-       trip within 0.25 mV of balance.
-     - the comparator bench (rows cmp_decide and cmp_trip in CI), make
-       slow-ramp at ff_85c
+     - A comparator with its tail raised from 0.12 to 0.33 mA and its
+       second stage halved decided 1 mV within 80 ns at 2.24 V and ended
+       the ramp at ff_85c at code 5, but the kick and S-parameter decks
+       lost operating points with it in CI, so it was taken back until the
+       comparator is held at defined levels while idle (R34).
+     - open: later work on the trim's yield, then a comparator bench and
+       make slow-ramp at ff_85c

@@ -6,7 +6,7 @@ Two system-level runs check the power-up cases that the system bench does not co
 
 vcc rises to 2.5 V by 0.3 us and vdig only from 1.0 to 1.2 us. trim_start is tied to vdig through 1 kohm, range is high, and the clock runs at 10 MHz from 0.1 us for 81 cycles, to 8.2 us. From 5.0 to 5.3 us vdig dips to 0.5 V, below the reset level of about 0.9 V, while the clock runs. From 9.0 to 9.3 us it dips again, after the clock has stopped, and the run ends at 12 us.
 
-Run: `make power-up` at commit d263cde (deck benches/power_up.sp, the circuit with the flat supply slope, the bandgap ready trip and the faster trim comparator), about 10 minutes on a busy machine. The run at c29a575, before the comparator's change, gave the same events to the 0.01 us of the table.
+Run: `make power-up` at commit c29a575 (deck benches/power_up.sp, the circuit with the flat supply slope and the bandgap ready trip), about 10 minutes on a busy machine.
 
 | event | time | result |
 |---|---|---|
@@ -29,18 +29,18 @@ Earlier runs of the same target, at commits f950399 and 46188a5, on circuits sin
 
 vcc ramps from 0 to its corner's value over 1 ms through 0.1 ohm, vdig is up by 0.2 us, and trim_start and range are tied to vdig. A clock over the whole millisecond would cost some 20,000 edges, so the 10 MHz clock runs from the time vcc passes 2.20 V, below the lowest ready trip, until 5 us after it passes 2.36 V, above the highest (690 cycles at tt). Every rise of ready and of enable over the whole ramp is counted, so a search that a glitch would start earlier shows up. enable follows trim_start, so it rises with the first clock edge, and the search itself starts four clocks after ready.
 
-Runs: `make slow-ramp SLOW_RAMP_CORNERS=tt,ss_0c,ss_85c` at commit d263cde and `signoff sim corners/recorded.toml slow_ramp --corner ff_85c --samples 0` at commit cd003a0, the same circuit (deck benches/slow_ramp.sp, the circuit with the flat supply slope, the bandgap ready trip and the faster trim comparator), the four side by side, 51 to 62 minutes each on a machine busy with other runs. The deck's reference ramps with the supply, reaching 50 uA at 0.8 ms, below every trip, because a run with 50 uA into iref while vcc was still at zero stopped at 1 ns at ss_0c (timestep too small in the target mirror's helper). The code at full supply is that of the system bench at the same corner (`signoff sim signoff/eband_pa.toml system --corner C --samples 0`, codes 6, 9, 12 and 5 on this circuit at tt, ss_0c, ss_85c and ff_85c).
+Runs: `make slow-ramp` at commit c29a575 (deck benches/slow_ramp.sp, the circuit with the flat supply slope and the bandgap ready trip), at tt, ss_85c and ff_85c side by side, 60 to 62 minutes each on a busy machine. At ss_0c that run stopped at 1 ns (timestep too small in the target mirror's helper, with 50 uA into iref and vcc still at zero), so the deck's reference now ramps with the supply, reaching 50 uA at 0.8 ms, below every trip, and ss_0c ran alone at commit c25a021 (63 minutes, most of it beside the CI run). The code at full supply is that of the system bench at the same corner (`signoff sim signoff/eband_pa.toml system --corner C --samples 0`, same circuit).
 
 | corner | ready rises | vcc at the die | trim_done | vcc at the die | code | system bench's code at full supply | cell 1 tail at the end |
 |---|---|---|---|---|---|---|---|
 | tt | 0.9104 ms | 2.256 V | 0.9125 ms | 2.261 V | 6 | 6 | +0.56% |
 | ss_0c | 0.9632 ms | 2.270 V | 0.9653 ms | 2.273 V | 9 | 9 | +0.93% |
 | ss_85c | 0.9660 ms | 2.278 V | 0.9682 ms | 2.279 V | 12 | 12 | -0.61% |
-| ff_85c | 0.8615 ms | 2.241 V | 0.8637 ms | 2.247 V | 5 | 5 | +0.95% |
+| ff_85c | 0.8615 ms | 2.241 V | 0.8636 ms | 2.247 V | 4 | 5 | -3.01% |
 
-At every corner ready rose once after the glitch while vdig comes up (about 0.12 us, inside the power-on reset), and one search ran. The searches ran at 2.25 to 2.28 V, where the old trip of about 2.9 VBE had let them run at 2.06 to 2.13 V. Every search ended at its corner's code at full supply.
+At every corner ready rose once after the glitch while vdig comes up (about 0.12 us, inside the power-on reset), and one search ran. The searches ran at 2.25 to 2.28 V, where the old trip of about 2.9 VBE had let them run at 2.06 to 2.13 V.
 
-The same runs at c29a575 and c25a021, before the comparator's change, gave the same events at tt, ss_0c and ss_85c, and at ff_85c code 4 (cell 1 tail -3.0%). The DC trim deck at ff_85c puts code 5 just under the comparator's trip at every supply (the replica 0.37% under it at 2.25 V, 0.76% at 2.5 V and 1.00% at 2.625 V, `signoff sim corners/trim_mismatch.toml trimdc --corner ff_85c --samples 0 --at vdd=2.25,2.5,2.625` at 3fb052c), and the comparator of the first cut took 200 ns to decide a code that close after a step from the other side, as long as the time from the code step to the sample of cmp (see the note on the comparator's decision time).
+At ff_85c the search ended one code below the system bench's code at 2.625 V, so this record misses. The DC trim deck at ff_85c puts code 5 just under the comparator's trip at every supply (the replica 0.37% under it at 2.25 V, 0.76% at 2.5 V and 1.00% at 2.625 V, `signoff sim corners/trim_mismatch.toml trimdc --corner ff_85c --samples 0 --at vdd=2.25,2.5,2.625` at 3fb052c), so the DC search gives 5 at all three. The controller's search in the transient decided code 5 to be above the trip at 2.25 V, and at full supply, with 1.0% of margin, below. Two things meet there. The supply feed-forward over-corrects at ff_85c, where the tails fall 0.38% from 2.375 to 2.625 V at a fixed code against 0.02% at tt, so the residual moves 0.6% between the search's supply and full supply. And the comparator's decision in the transient, two clocks after a code step, differs from the DC one by 0.4 to 1.0% of the replica current at this corner. The tail still ends 3.0% low, inside the 6% limit. The comparator's offset and settling are the next work on the trim's yield,, and a feed-forward whose share follows the PA cell's own slope at each corner would remove the first part.
 
 Earlier runs of the same target at tt only, at commits f950399 and 0a2e994, on circuits since changed, tripped ready at 2.06 and 2.12 V and ended one code high (code 7, cell 1 +2.9% and +3.9%). At 46188a5 the clock window ended before ready rose and no search ran.
 

@@ -37,17 +37,3 @@ Every corner keeps its 2.375 V code down to 2.0 V. At ss_85c the run at 2.05 V f
 At a fixed code the tails now move -0.40 to +0.26% from 2.375 to 2.625 V, against +1.1 to +1.5% in the crossed-corner runs before. The feed-forward is set for tt, where the move is +0.02%, and it over-corrects at the hot corners (-0.38% at ff_85c, -0.40% at ss_85c) and under-corrects at ff_0c.
 
 The note on the trim path's headroom gives the causes and the fix: a plain diode for the DAC reference, shorter degeneration for the PMOS distribution, a feed-forward from vcc into the core that cancels the PA cell's own rise with vcc, and a wider replica switch.
-
-## Check with the faster trim comparator
-
-The comparator's tail was doubled after the record above (commit cd003a0), which moves its trip by at most 0.24 mV of sense (0.05% of the replica current, see the note on its decision time). The whole sweep was not run again. With plain Newton ahead of the stepping a run took 10 to 15 minutes on the machine busy with the slow-ramp records, so the 90 runs would have taken over three hours, and a sweep started on this circuit was stopped after five runs (tt from 2.0 to 2.1 V, code 6 at each). The two ends that matter were run instead, `signoff sim corners/trim_mismatch.toml trimdc --corner tt,ss_0c,ss_85c,ff_0c,ff_85c --samples 0 --at vdd=2.0,2.375` at commit 2a10974 (the circuit of cd003a0):
-
-| corner | code at 2.0 V | code at 2.375 V | tails 2.375 to 2.625 V at that code |
-|---|---|---|---|
-| tt | 6 | 6 | +0.02% |
-| ss_0c | 9 | 9 | +0.05% |
-| ss_85c | 12 | 12 | -0.40% |
-| ff_0c | 2 | 2 | +0.26% |
-| ff_85c | 5 | 5 | -0.38% |
-
-Every code and every move is that of the record above. The supplies in between were not run on this circuit.

@@ -70,9 +70,7 @@ The half-size replica used before (4 unit devices a side and 4 mirror units) sat
 
 ## Comparator
 
-The replica's output runs through 128 parallel rppd units from vcc and itgt through one more such unit, so both sense nodes sit about 0.5 V below vcc and are equal at the target. The first stage is a large hv NMOS pair (W = 40 um, L = 3 um) with a PMOS mirror load (W = 40 um, L = 1 um) and 0.33 mA of tail at tt and 2.5 V, eight units of a 42 uA reference. The pair was sized for 0.7 mV of offset at one sigma, but the load adds about as much, and the kit's figures give 1.35 mV for the two, 0.27% of the sense drop (see the note on the comparator's operating point for a larger first stage that was tried). A PMOS common-source stage of half the load's width follows, at a quarter of the tail, and an hv inverter whose PMOS source is on vdig brings the decision down to vdig, since a 2.5 V high turns that PMOS off. An lv inverter on vdig drives cmp. cmp is high when the replica current is above the threshold, which tells the search to clear the trial bit.
-
-The search samples cmp two clocks (200 ns) after each code step, and the replica takes up to about 70 ns of that to cross the threshold. The comparator bench (benches/comparator.sp, rows cmp_decide and cmp_trip) steps the replica current from 13 mV of sense above the threshold to 1 mV under it, and from 22 mV under to 1 mV above, at 2.24 and 2.625 V: the later decision takes 51 to 77 ns over the corners, and the trip sits within -0.24 to +0.05 mV of balance. With half this tail and a second stage as wide as the load, a code 0.37% under the threshold at ff_85c was read as above it in the slow-ramp record (see the note on the comparator's decision time). The comparator draws about 0.46 mA at tt while enable is high.
+The replica's output runs through 128 parallel rppd units from vcc and itgt through one more such unit, so both sense nodes sit about 0.5 V below vcc and are equal at the target. The first stage is a large hv NMOS pair (W = 40 um, L = 3 um) with a PMOS mirror load (W = 40 um, L = 1 um) and about 200 uA of tail. The pair was sized for 0.7 mV of offset at one sigma, but the load adds about as much, and the kit's figures give 1.35 mV for the two, 0.27% of the sense drop (see the note on the comparator's operating point for a larger first stage that was tried). A PMOS common-source stage follows, and an hv inverter whose PMOS source is on vdig brings the decision down to vdig, since a 2.5 V high turns that PMOS off. An lv inverter on vdig drives cmp. cmp is high when the replica current is above the threshold, which tells the search to clear the trial bit.
 
 The comparator also holds the enable level shifter: an lv inverter on vdig and a cross-coupled hv pair on vcc make en and enb for the replica's switch and the comparator's own bias. While enable is low the bias line is cut and pulled to gnd, and the second stage's output is held low, so cmp rests low instead of floating.
 

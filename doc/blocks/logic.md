@@ -19,7 +19,7 @@ With ready already high, the clock edges after trim_start rises are:
 | 14, 18 | bits 2 and 1 decided, next trial bit set |
 | 22 | bit 0 decided, done rises, enable falls |
 
-A search therefore takes 22 clock periods (2.2 us at 10 MHz), and the bias, the replica and the comparator have two clock periods (200 ns) from each code change to the sample of cmp. The comparator decides 1 mV of sense (0.22% of the replica current) within 51 to 77 ns at 2.24 and 2.625 V over the corners (the comparator bench, row cmp_decide). In a scratch copy of the system bench at ff_85c with 2.245 V at the die, the replica crossed the threshold about 70 ns after a step to a code 1.7 mV under it, and the comparator of the first cut then took until 200 ns, which read that code wrongly (the note on the comparator's decision time).
+A search therefore takes 22 clock periods (2.2 us at 10 MHz), and the bias, the replica and the comparator have two clock periods (200 ns) from each code change to the sample of cmp. That settling has not been measured on today's bias and replica.
 
 If the synchronised trim_start or ready falls at any time, the controller returns to code 6 with done low, so a search cut short leaves the nominal code. enable follows trim_start alone. It stays high while trim_start is high and done is low, even while ready is low, and a fall of ready after the search therefore switches the replica and the comparator on again for the next search. trim_start may be tied to vdig. The controller then runs one search after every power-on reset, and again whenever ready falls and rises.
 
