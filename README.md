@@ -21,7 +21,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit bd7d355, on 2026-12-21. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 3ff54fa, on 2026-12-21. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 
 The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 5 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike (ff_85c was at 4 before the bias change of this run). The system bench drops the range pin inside its search at every corner, and the controller holds it off. Over the 20 mismatch samples at tt the worst of the tail values is 3.8%. The DC power after trim is 420.8 mW at tt at 27 C, 416.0 mW at 0 C and 419.4 mW at 85 C, 30.6 mW under the limit, and 493.4 mW during the search, when the full-size replica and the comparator are switched on. The specification holds DC power only after trim at tt. A return from the low to the high range settles within 2% in 7 ns at tt and 10 ns at worst. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Ready rises once vcc at the die passes 2.254 to 2.295 V over the corners and falls below 2.192 to 2.218 V (rows ready_rise and ready_fall), so the trim never searches below the specified supply. The DC trim search keeps each corner's code from 2.0 V up to 2.375 V, and the tails move -0.40 to +0.26% at the trimmed code over 2.375 to 2.625 V (doc/trim_supply.md). On a 1 ms supply ramp the search ends at the system bench's code at tt, ss_0c and ss_85c and one code low at ff_85c (doc/recorded_runs.md, pending key slow_ramp_ff_85c). kick_bias is 0.047 at ss_85c against 0.1, down from 0.076. The distribution's shorter degeneration is the likely cause, since a version with wider PMOS units instead slowed the same line and gave 0.225, but the changes of this run were not taken back one at a time to show it.
+Ready rises once vcc at the die passes 2.254 to 2.295 V over the corners and falls below 2.192 to 2.218 V (rows ready_rise and ready_fall), so the trim never searches below the specified supply. The DC trim search keeps each corner's code from 2.0 V up to 2.375 V, and the tails move -0.40 to +0.26% at the trimmed code over 2.375 to 2.625 V (doc/trim_supply.md). On a 1 ms supply ramp the search ends at the system bench's code at tt, ss_0c and ss_85c and one code low at ff_85c (doc/recorded_runs.md, pending key slow_ramp_ff_85c), because the comparator takes about 200 ns to decide a code 0.37% from its threshold. A comparator with a larger tail fixed that ramp but lost operating points of the kick and S-parameter benches in CI and was taken back (see the note on the comparator's decision time). kick_bias is 0.047 at ss_85c against 0.1, down from 0.076. The distribution's shorter degeneration is the likely cause, since a version with wider PMOS units instead slowed the same line and gave 0.225, but the changes of this run were not taken back one at a time to show it.
 
 Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). The DC trim runs with 20 mismatch samples at all five corners (doc/trim_mismatch.md) were recorded on the circuit before this run's bias change and stand on the pending list.
 
@@ -66,18 +66,18 @@ Time of one run of each bench, read from the file times of each run folder in th
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 189 to 300 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| sparam | 440 to 1117 s | 10 |
-| kick | 59 to 115 s | 10 |
-| branch | 148 to 177 s | 5 |
+| system | 264 to 311 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 364 to 1044 s | 10 |
+| kick | 82 to 156 s | 10 |
+| branch | 93 to 142 s | 5 |
 | model | from its own run folders, not read for this table | 5, and 5 more for the planted combiner fault |
-| startup | 31 to 37 s | 5 |
+| startup | 51 to 65 s | 5 |
 | logic | not read for this table | 1, and 2 more for the planted logic faults |
 | flow | not read for this table | 1 |
 | combiner | under 1 s | 5, and 5 more for the planted fault |
 | pa_core (its own configuration) | not read for this table | 3, and the planted layout fault |
 
-The whole `.ci/run` took 38.2 minutes on 8 cores and 248.8 minutes of CPU (user plus system, /usr/bin/time), over the 30 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). One make slow-ramp run at ss_0c shared the machine for the whole of it. The rise from 191.4 CPU-minutes (e529309) is the S-parameter bench: its operating points run plain Newton before gmin stepping again, because the new ready detector's hysteresis loop made the stepping fail at ss_85c, and each run went from 54 to 111 s to 440 to 1117 s (see the note on that operating point). The bench clock of the system bench is now a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
+The whole `.ci/run` took 40.9 minutes on 8 cores and 287.5 minutes of CPU (user plus system, /usr/bin/time), with nothing else running, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The S-parameter bench takes 107 of them: its operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c, and each run takes 364 to 1044 s against 54 to 111 s before that detector (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The same circuit took 232.5 CPU-minutes and 32.6 minutes in the CI run of 2efcd5b, so the host's speed moves these figures by a fifth from run to run. The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
 
 ## Pins
 
