@@ -77,7 +77,7 @@ Time of one run of each bench, read from the file times of each run folder in th
 | combiner | under 1 s | 5, and 5 more for the planted fault |
 | pa_core (its own configuration) | not read for this table | 3, and the planted layout fault |
 
-The whole `.ci/run` took 40.9 minutes on 8 cores and 287.5 minutes of CPU (user plus system, /usr/bin/time), with nothing else running, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The S-parameter bench takes 107 of them: its operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c, and each run takes 364 to 1044 s against 54 to 111 s before that detector (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The same circuit took 232.5 CPU-minutes and 32.6 minutes in the CI run of 2efcd5b, so the host's speed moves these figures by a fifth from run to run. The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
+The whole `.ci/run` took 40.9 minutes on 8 cores and 287.5 minutes of CPU (user plus system, /usr/bin/time), with nothing else running, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The S-parameter bench's ten runs add up to 107 minutes by their file times: its operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c, and each run takes 364 to 1044 s against 54 to 111 s before that detector (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The same circuit took 232.5 CPU-minutes and 32.6 minutes in the CI run of 2efcd5b, so the host's speed moves these figures by about a quarter from run to run. The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
 
 ## Pins
 

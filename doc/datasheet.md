@@ -182,5 +182,5 @@ third_range           not built: the third, low-current range (a second range pi
 combiner_layout       not built: the drawn output combiner (T4 to T6, their resonators and routes, with its own configuration)
 
 # CI run time
-ci_time               the CI run of 3ff54fa on a clean clone took 287.5 minutes of CPU and 40.9 minutes on 8 cores with nothing else running (the same circuit took 232.5 and 32.6 in the run of 2efcd5b), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range; the runs of 30458ec and e529309 took 187.2 and 191.4. The S-parameter bench is 107 CPU-minutes of it (364 to 1044 s a run, 54 to 111 s before the bandgap ready detector), because its operating points run plain Newton first since that detector's hysteresis folds the solution along gmin stepping at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; three ready detectors that gmin stepping can follow (doc/notes/sparam-ready-detector-op.md), which gave the S-parameter deck noopiter at 45 to 146 s a run but each lost another bench's run (the kick deck's operating point at ss_85c, or the startup bench's runs on the kit's npn thermal NaN), so none is on main; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
+ci_time               the CI run of 3ff54fa on a clean clone took 287.5 minutes of CPU and 40.9 minutes on 8 cores with nothing else running (the same circuit took 232.5 and 32.6 in the run of 2efcd5b), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range; the runs of 30458ec and e529309 took 187.2 and 191.4. The S-parameter bench's ten runs add up to 107 minutes by their file times (364 to 1044 s a run, 54 to 111 s before the bandgap ready detector), because its operating points run plain Newton first since that detector's hysteresis folds the solution along gmin stepping at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; three ready detectors that gmin stepping can follow (doc/notes/sparam-ready-detector-op.md), which gave the S-parameter deck noopiter at 45 to 146 s a run but each lost another bench's run (the kick deck's operating point at ss_85c, or the startup bench's runs on the kit's npn thermal NaN), so none is on main; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
 ```
