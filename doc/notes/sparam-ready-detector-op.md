@@ -14,7 +14,7 @@ Three detectors were built on a side branch, which main's history holds through 
 
 | version | front end | S-parameter deck, noopiter | kick deck | startup bench and mismatch |
 |---|---|---|---|---|
-| 8230930 | 40 uA divider, npn groups at four times the current | all ten runs at 6d97f18 (xrd3 2 um shorter), codes and figures as before, 99 to 146 s of CPU for the five runs measured | no operating point at ss_85c in the high range (KLU, every stepping failed) | rows met, 20 samples at tt 2.256 to 2.315 V |
+| 8230930 | 40 uA divider, npn groups at four times the current | all ten runs at 6d97f18 (the same circuit), codes and figures as before, 99 to 146 s of CPU for the five runs measured | no operating point at ss_85c in the high range (KLU, every stepping failed) | rows met, 20 samples at tt 2.256 to 2.315 V |
 | 192091c | the first divider and npn currents, trip set again (xrd1 35 um, xrd3 517 um) | all ten runs at ae3d941 (xrd3 513 um), same codes and figures, 45 to 133 s | all ten runs at ae3d941 | tt and ff_85c stopped where ready rises ("timestep too small" after the kit's npn thermal NaN) |
 | 1bc2f65 | as 192091c, with the switch turned on over a few hundred ns by a weak pull-down and a cap to vcc | not run | not run | rows met at every corner (rise 2.263 to 2.302 V, fall 2.174 to 2.204 V); 2 of 20 mismatch samples at tt stopped on the same NaN in the target's xqvb2, one at the trip and one at 0.67 us in the fast ramp |
 
