@@ -2,7 +2,7 @@
 
 `make slow-ramp` at c29a575 ended at code 4 at ff_85c, where the system bench finds code 5. Its search ran at 2.245 V at the die, where the DC trim deck puts code 5 only 0.37% (1.7 mV of sense) under the comparator's threshold. A scratch copy of the system bench at ff_85c with vdd at 2.265 V (2.245 V at the die) showed the cause: cmp fell 199.9 ns after the step to code 5, and the clock edge that samples it came 197.8 ns after the step, so the search read the replica as above the threshold.
 
-The first stage ran 61 uA a side into o1b, which carries the gate of a 40 um second-stage PMOS. After a decision on 13 to 22 mV of sense, o1b sits several hundred mV from the second stage's threshold, and 1 mV of input pulls it back with a fraction of a microampere. A 1 mV decision after a large opposite input took 130 to 278 ns at 2.24 V over the five corners, and 150 to 200 ns at tt and ff_85c.
+The first stage ran 61 uA a side into o1b, which carries the gate of a 40 um second-stage PMOS. After a decision on 13 to 22 mV of sense, o1b sits several hundred mV from the second stage's threshold, and 1 mV of input pulls it back with a fraction of a microampere. A 1 mV decision after a large opposite input took 157 to 278 ns at 2.24 V and 130 to 197 ns at 2.625 V over the five corners (the comparator bench of cd003a0 with this cell in place).
 
 The faster version (commit cd003a0) ran its tail at 0.33 mA at tt and 2.5 V (eight units of a 42 uA reference instead of two of 61 uA, 0.12 mA), with the second-stage PMOS half as wide and its sink at a quarter of the tail. The comparator bench of that commit (benches/comparator.sp) decided 1 mV in 51 to 77 ns at 2.24 and 2.625 V at every corner, and its trip sat within -0.24 to +0.05 mV of balance. That comparator drew about 0.46 mA at tt while enable is high, against 0.25 mA before, inside its 0.5 mA budget (operating points of the cell alone at 2.5 V, with the sense units carrying the target current).
 
