@@ -175,12 +175,12 @@ vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA c
 trim_mismatch_corners  1 of 800 values over 6%: make trim-mismatch at 3846259 gives 4.55% at tt, 4.85% at ss_0c, 4.04% at ss_85c, 3.93% at ff_0c and 6.04% at ff_85c (sample 19, low range). Three constructions recorded since the loop's error terms were measured: before the steering (12c9949) 4.15, 3.61, 4.72, 4.49 and 4.03%; the steering (3846259) as above; and a comparator sized for its offset (b701421) 4.55, 4.85, 4.04, 3.93 and 3.79%, which was taken back because the kick bench lost its operating point at ff_85c in CI (doc/notes/bias-comparator-operating-point.md); doc/trim_mismatch.md. The bias has changed since (the trim path's headroom, the supply feed-forward and the bandgap ready trip), so this record no longer names the circuit as it stands; make trim-mismatch on it (started at 3fb052c) finished tt only, 4.36% worst of 160 values (sample 2), code 6 without mismatch, before it was stopped to free the machine for CI; the other four corners have not been run on it
 
 # Recorded runs that miss
-slow_ramp_ff_85c       make slow-ramp at c29a575 ends at code 4 at ff_85c, where the system bench finds code 5 at 2.625 V (cell 1 tail -3.0% at the end, inside 6%). Code 5 sits 1.7 mV of sense (0.37%) under the comparator's threshold at 2.245 V, where the ramp's search runs, and the comparator took 200 ns to decide it after the step from code 6, as long as the time to the sample of cmp (a scratch copy of the system bench at ff_85c with 2.245 V at the die). A comparator with its tail at 0.33 mA instead of 0.12 mA (cd003a0) decided 1 mV within 80 ns at 2.24 V and ended this ramp at code 5, but was taken back when the kick and S-parameter decks lost operating points with it in the CI run of 16fe5db; doc/recorded_runs.md, doc/notes/trim-comparator-decision-time.md
+slow_ramp_ff_85c       make slow-ramp at c29a575 ends at code 4 at ff_85c, where the system bench finds code 5 at 2.625 V (cell 1 tail -3.0% at the end, inside 6%). Code 5 sits 1.7 mV of sense (0.37%) under the comparator's threshold at 2.245 V, where the ramp's search runs, and the comparator took 200 ns to decide it after the step from code 6, as long as the time to the sample of cmp (a scratch copy of the system bench's run deck of the CI run of 2efcd5b, at ff_85c with 2.245 V at the die). A comparator with its tail at 0.33 mA instead of 0.12 mA (cd003a0) decided 1 mV within 80 ns at 2.24 V and ended this ramp at code 5, but was taken back when the kick and S-parameter decks lost operating points with it in the CI run of 16fe5db; doc/recorded_runs.md, doc/notes/trim-comparator-decision-time.md
 
 # Parts of the specification's later work not built yet
 third_range           not built: the third, low-current range (a second range pin, its PMOS count and PTAT share, its own rows)
 combiner_layout       not built: the drawn output combiner (T4 to T6, their resonators and routes, with its own configuration)
 
 # CI run time
-ci_time               the CI run of 3ff54fa on a clean clone took 287.5 minutes of CPU and 40.9 minutes on 8 cores with nothing else running (the same circuit took 232.5 and 32.6 in the run of 2efcd5b), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range; the runs of 30458ec and e529309 took 187.2 and 191.4. The S-parameter bench's ten runs add up to 107 minutes by their file times (364 to 1044 s a run, 54 to 111 s before the bandgap ready detector), because its operating points run plain Newton first since that detector's hysteresis folds the solution along gmin stepping at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; three ready detectors that gmin stepping can follow (doc/notes/sparam-ready-detector-op.md), which gave the S-parameter deck noopiter at 45 to 146 s a run but each lost another bench's run (the kick deck's operating point at ss_85c, or the startup bench's runs on the kit's npn thermal NaN), so none is on main; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
+ci_time               the CI run of 3ff54fa on a clean clone took 287.5 minutes of CPU and 40.9 minutes on 8 cores with nothing else running (the same circuit took 232.5 and 32.6 in the run of 2efcd5b), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range; the runs of 30458ec and e529309 took 187.2 and 191.4. The S-parameter bench's ten runs add up to 107 minutes by their file times (364 to 1044 s a run, 54 to 111 s before the bandgap ready detector), because its operating points run plain Newton first since that detector's hysteresis folds the solution along gmin stepping at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; three ready detectors that gmin stepping can follow (doc/notes/sparam-ready-detector-op.md), the first two of which gave the S-parameter deck noopiter at 45 to 146 s a run (the third was not run on it), but each lost another bench's run (the kick deck's operating point at ss_85c, or the startup bench's runs on the kit's npn thermal NaN), so none is on main; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
 ```

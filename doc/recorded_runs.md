@@ -40,7 +40,7 @@ Runs: `make slow-ramp` at commit c29a575 (deck benches/slow_ramp.sp, the circuit
 
 At every corner ready rose once after the glitch while vdig comes up (about 0.12 us, inside the power-on reset), and one search ran. The searches ran at 2.25 to 2.28 V, where the old trip of about 2.9 VBE had let them run at 2.06 to 2.13 V.
 
-At ff_85c the search ended one code below the system bench's code at 2.625 V, so this record misses. The DC trim deck at ff_85c puts code 5 just under the comparator's trip at every supply (the replica 0.37% under it at 2.25 V, 0.76% at 2.5 V and 1.00% at 2.625 V, `signoff sim corners/trim_mismatch.toml trimdc --corner ff_85c --samples 0 --at vdd=2.25,2.5,2.625` at 3fb052c), so the DC search gives 5 at all three. The controller's search in the transient decided code 5 to be above the trip at 2.25 V, and at full supply, with 1.0% of margin, below. Two things meet there. The supply feed-forward over-corrects at ff_85c, where the tails fall 0.38% from 2.375 to 2.625 V at a fixed code against 0.02% at tt, so the residual moves 0.6% between the search's supply and full supply. And the comparator's decision in the transient, two clocks after a code step, differs from the DC one by 0.4 to 1.0% of the replica current at this corner. The tail still ends 3.0% low, inside the 6% limit. A scratch copy of the system bench at ff_85c with 2.245 V at the die then showed the comparator's part: cmp fell 199.9 ns after the step to code 5, 2 ns after the edge that samples it. A comparator that decides 1 mV within 80 ns ended this ramp at code 5 but lost operating points of other benches and was taken back (see the note on the comparator's decision time), and a feed-forward whose share follows the PA cell's own slope at each corner would remove the supply's part.
+At ff_85c the search ended one code below the system bench's code at 2.625 V, so this record misses. The DC trim deck at ff_85c puts code 5 just under the comparator's trip at every supply (the replica 0.37% under it at 2.25 V, 0.76% at 2.5 V and 1.00% at 2.625 V, `signoff sim corners/trim_mismatch.toml trimdc --corner ff_85c --samples 0 --at vdd=2.25,2.5,2.625` at 3fb052c), so the DC search gives 5 at all three. The controller's search in the transient decided code 5 to be above the trip at 2.25 V, and at full supply, with 1.0% of margin, below. Two things meet there. The supply feed-forward over-corrects at ff_85c, where the tails fall 0.38% from 2.375 to 2.625 V at a fixed code against 0.02% at tt, so the residual moves 0.6% between the search's supply and full supply. And the transient search read code 5 as above the trip where the DC search read it as below. The tail still ends 3.0% low, inside the 6% limit. A scratch copy of the system bench's run deck of the CI run of 2efcd5b, at ff_85c with 2.245 V at the die, then showed the comparator's part: cmp fell 199.9 ns after the step to code 5, 2 ns after the edge that samples it. A comparator that decides 1 mV within 80 ns (commit cd003a0) ended this ramp at code 5 but lost operating points of other benches and was taken back (see the note on the comparator's decision time), and a feed-forward whose share follows the PA cell's own slope at each corner would remove the supply's part.
 
 Earlier runs of the same target at tt only, at commits f950399 and 0a2e994, on circuits since changed, tripped ready at 2.06 and 2.12 V and ended one code high (code 7, cell 1 +2.9% and +3.9%). At 46188a5 the clock window ended before ready rose and no search ran.
 

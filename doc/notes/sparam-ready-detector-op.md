@@ -8,7 +8,7 @@ Three deck settings were tried at ss_85c in the low range, each in a scratch cop
 
 ## Detectors that gmin stepping can follow, tried and not taken
 
-The cause was found on bias_core alone at ss_85c and 2.375 V. A B source on every node of the cell drew v(node) times a control voltage, and a DC sweep of that control from 1 mS down to zero followed the solution as gmin stepping does. The tap (143 kohm) and group a's collector (87 kohm) reached their own voltages first, and group b's collector (1.75 Mohm) and emitter node (194 kohm) a decade of conductance later. Meanwhile the pair read "vcc low", its output opened the hysteresis switch, and at about 20 nS the loop jumped back, the tap by 28 mV in one step of 0.02 decades. That fold was there at every code and corner.
+The cause was found on bias_core alone, with the detector of 2efcd5b, at ss_85c and 2.375 V, in a scratch deck. A B source on every node of the cell drew v(node) times a control voltage, and a DC sweep of that control from 1 mS down to zero followed the solution as gmin stepping does. The tap (143 kohm) and group a's collector (87 kohm) reached their own voltages first, and group b's collector (1.75 Mohm) and emitter node (194 kohm) a decade of conductance later. Meanwhile the pair read "vcc low", its output opened the hysteresis switch, and at about 20 nS the loop jumped back, the tap by 28 mV in one step of 0.02 decades. That fold was there at every code and corner.
 
 Three detectors were built on a side branch, which main's history holds through a merge that keeps main's tree. Each holds the hysteresis switch's gate (nhg) low through gmin, pulled down by an NMOS on vok and up by 60 nA from a 1/400 copy of the core branch, so the switch stays on until gmin is below about 0.1 uS and the loop never changes state on the way down. Each also has a gate resistor in front of xmpa (415 kohm in the first, 1.66 Mohm in the others), so gmin pulls both gates of the pair alike, the mirror's diode on the "vcc good" side (without it ready pulsed high at 1.33 V on the slow ramp at ff_0c), and an inverter skewed to 1.5 V after the pair.
 
