@@ -443,7 +443,7 @@ Every figure below comes from the {run}. "schematic, extracted PA cell" means th
 | iref | 50 uA |
 | trim clock | up to {clock:g} MHz, no lower limit |
 
-The trim logic is static, so the clock has no lower limit. Its upper limit is set by the bias loop and not by the logic. The comparator must answer a new code within two clocks (the controller samples cmp two clocks after each trial bit), and the bias core settles to 10% of a disturbance within 150 ns (row kick_bias), which 10 MHz allows. The routed controller meets timing at 50 MHz (rows flow_setup and flow_hold).
+The trim logic is static, so the clock has no lower limit. Its upper limit is set by the bias loop and not by the logic. The comparator must answer a new code within three clocks (the controller samples cmp three clocks after each trial bit), and the bias core settles to 10% of a disturbance within 150 ns (row kick_bias), which 10 MHz allows. The routed controller meets timing at 50 MHz (rows flow_setup and flow_hold).
 
 The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs passives), and ff_0c and ff_85c (2.625 V, bcs passives).
 

@@ -201,10 +201,10 @@ cases below.
        bit is judged on the code before it, and the search ends at code 8
        at tt.
      - serious
-     - cmp is sampled two clocks after the trial bit is set and the bit is
-       decided two clocks later, four clocks a bit.
+     - cmp is sampled three clocks after the trial bit is set and the bit
+       is decided a clock later, four clocks a bit.
      - the system bench's trim_code against the DC search; row logic_bench
-       (switch point swept with cmp lagging 1.5 clocks)
+       (switch point swept with cmp lagging 2.5 clocks)
    * - With N = 8 and a low-range ratio exact at tt, the low-range tail
        keeps a systematic offset of about +3% at ss_85c and -3% at ff_85c,
        which adds to the mismatch at those corners.

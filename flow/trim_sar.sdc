@@ -17,7 +17,7 @@ set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
 # Asynchronous inputs
-# trim_start, ready and cmp each land on the first stage of a two-stage synchroniser, range on the range
+# trim_start and ready each land on the first stage of a two-stage synchroniser, cmp on its single stage, range on the range
 # latch, and por_n is the asynchronous reset. Its release is not synchronised, which is safe because run
 # stays low for two clocks after it, so a register that leaves reset one edge late changes nothing. Each
 # keeps a bound of half a period to its registers, and no hold or removal check.
@@ -34,6 +34,6 @@ create_generated_clock -name range_gate -source [get_ports clk] -edges {1 3 5} $
 # Outputs
 # code, done, enable and range_hold go through buffers to static loads (DAC switches, enable level shifter,
 # range switches, trim_done pin).
-# The bias has two clocks from a code change to the sample of cmp, so half a period is left outside.
+# The bias has three clocks from a code change to the sample of cmp, so half a period is left outside.
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

@@ -1,7 +1,7 @@
 // Successive-approximation trim of the PA bias. The controller sits at code 6 while
 // por_n, trim_start or ready is low, and holds it for a few clocks after they rise so the
 // replica and comparator, switched on by enable, can settle. The search then runs from the
-// MSB at four clocks a bit, deciding each bit on a cmp sampled two clocks after the bit was
+// MSB at four clocks a bit, deciding each bit on a cmp sampled three clocks after the bit was
 // set, and done holds the result until trim_start or ready falls. range reaches the bias
 // through a latch that holds it while enable is high, so that a range change cannot disturb
 // the replica during a search.
@@ -25,19 +25,23 @@ module trim_sar #(
   typedef enum logic [1:0] {Hold, Search, Finished} state_t;
 
   // Input synchronisers
+  // cmp has one stage, which samples it three clocks after the trial bit was set. The code
+  // register reads that stage a clock later, so a metastable sample has the whole clock to settle
+  // that a second stage would give it, and the comparator gets 300 ns instead of 200 ns to answer
+  // a code near its threshold at the lowest search supply.
   logic [1:0] start_sync;
   logic [1:0] ready_sync;
-  logic [1:0] cmp_sync;
+  logic       cmp_sync;
 
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) begin
       start_sync <= '0;
       ready_sync <= '0;
-      cmp_sync   <= '0;
+      cmp_sync   <= 1'b0;
     end else begin
       start_sync <= {start_sync[0], trim_start};
       ready_sync <= {ready_sync[0], ready};
-      cmp_sync   <= {cmp_sync[0], cmp};
+      cmp_sync   <= cmp;
     end
   end
 
@@ -47,7 +51,7 @@ module trim_sar #(
   // Search
   // count[3:2] walks the bits from the MSB and count[1:0] the four clocks of each. The bit
   // is decided when count[1:0] is 3, on the edge that sets the next trial bit. By then
-  // cmp_sync[1] holds the cmp that the first stage sampled two clocks after the trial bit was set.
+  // cmp_sync holds the cmp that it sampled three clocks after the trial bit was set.
   state_t     state;
   logic [3:0] count;
   logic [1:0] bit_index;
@@ -79,7 +83,7 @@ module trim_sar #(
         Search: begin
           count <= count + 4'd1;
           if (deciding) begin
-            if (cmp_sync[1]) code[bit_index] <= 1'b0;
+            if (cmp_sync) code[bit_index] <= 1'b0;
             if (bit_index == 2'd0) state <= Finished;
             else code[bit_index - 2'd1] <= 1'b1;
           end

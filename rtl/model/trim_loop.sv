@@ -2,7 +2,7 @@
 module trim_loop #(
   parameter real ReplicaOffsetPct    = 0.0,    // replica tail against the cells' own
   parameter real ComparatorOffsetPct = 0.0,    // threshold against 65/16 of iref, offset included
-  parameter real CmpDelayNs          = 150.0,  // code change to cmp, 1.5 periods of the trim clock
+  parameter real CmpDelayNs          = 250.0,  // code change to cmp, 2.5 periods of the trim clock, under the sample at three
   parameter real SettleNs            = 300.0,  // replica and comparator after enable rises
   parameter real ReadyDelayNs        = 100.0,  // core start-up to ready
   parameter real TailMa              = 26.0,   // PA tail at the target, high range

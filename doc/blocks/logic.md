@@ -4,9 +4,9 @@ The trim controller (trim_sar, SystemVerilog) runs a 4-bit successive-approximat
 
 ## Controller
 
-After reset the code is 6, done is low and enable is low. trim_start, ready and cmp each pass a two-stage synchroniser. Once the synchronised trim_start is high, enable rises, and once ready is high as well the controller holds code 6 for four clocks (HoldClocks), so that the replica and the comparator can settle after enable has switched them on. The search then sets the MSB and takes four clocks a bit. The first synchroniser stage samples cmp two clocks after the trial bit was set, and two clocks later the bit is cleared if cmp was high, on the same edge that sets the next trial bit. After the LSB, done rises, enable falls and the code holds. The clock may stop from then on.
+After reset the code is 6, done is low and enable is low. trim_start and ready each pass a two-stage synchroniser, and cmp a single stage. Once the synchronised trim_start is high, enable rises, and once ready is high as well the controller holds code 6 for four clocks (HoldClocks), so that the replica and the comparator can settle after enable has switched them on. The search then sets the MSB and takes four clocks a bit. cmp's stage samples it three clocks after the trial bit was set, and one clock later the bit is cleared if cmp was high, on the same edge that sets the next trial bit. That stage is the only register between the comparator and the code, and the code register reads it a whole clock after it sampled, which is the settling time that a second stage would give a metastable sample. A second stage would instead take a clock from the comparator's 300 ns or add a clock to every bit. After the LSB, done rises, enable falls and the code holds. The clock may stop from then on.
 
-The four clocks a bit are needed because of the synchroniser's latency. A schedule that read cmp_sync one clock after the settle would judge each bit on the code before it.
+The four clocks a bit leave three for the bias, the replica and the comparator, and one for the sample to settle. A schedule of three clocks a bit would read cmp two clocks after the code changed, which the comparator does not meet for a code within a few mV of its threshold at the lowest search supply (below).
 
 With ready already high, the clock edges after trim_start rises are:
 
@@ -14,12 +14,12 @@ With ready already high, the clock edges after trim_start rises are:
 |---|---|
 | 2 | trim_start through its synchroniser, enable rises, hold starts |
 | 6 | end of hold, code 8 (trial bit 3) |
-| 8 | cmp sampled for bit 3 |
+| 9 | cmp sampled for bit 3 |
 | 10 | bit 3 decided, trial bit 2 set |
 | 14, 18 | bits 2 and 1 decided, next trial bit set |
 | 22 | bit 0 decided, done rises, enable falls |
 
-A search therefore takes 22 clock periods (2.2 us at 10 MHz), and the bias, the replica and the comparator have two clock periods (200 ns) from each code change to the sample of cmp. That settling has not been measured on today's bias and replica.
+A search therefore takes 22 clock periods (2.2 us at 10 MHz), and the bias, the replica and the comparator have three clock periods (300 ns) from each code change to the sample of cmp. With two (200 ns) the slow ramp's search at ff_85c ended one code low: code 5 sat 1.7 mV of sense under the threshold at 2.245 V, and cmp fell 199.9 ns after the step to it, 2 ns after the sample (doc/notes/trim-comparator-decision-time.md). A comparator bench with the replica as an ideal current stepped in 20 ns, on this comparator at 2.24 V, decided 1 mV after 13 or 22 mV the other way in 157 to 278 ns over the five corners, the slowest at ss_85c, so a code within about 1 mV of the threshold can still be decided wrongly at ss_85c near the lowest rising trip (one LSB of code, inside the trim's window).
 
 If the synchronised trim_start or ready falls at any time, the controller returns to code 6 with done low, so a search cut short leaves the nominal code. enable follows trim_start alone. It stays high while trim_start is high and done is low, even while ready is low, and a fall of ready after the search therefore switches the replica and the comparator on again for the next search. trim_start may be tied to vdig. The controller then runs one search after every power-on reset, and again whenever ready falls and rises.
 
@@ -50,7 +50,7 @@ enable is the latch's gate, so it comes straight from a register. The register i
 |---|---|---|---|
 | start_sync | 2 | 0 | trim_start synchroniser |
 | ready_sync | 2 | 0 | ready synchroniser |
-| cmp_sync | 2 | 0 | cmp synchroniser |
+| cmp_sync | 1 | 0 | cmp's sampling stage |
 | state | 2 | Hold | Hold, Search or Finished |
 | count | 4 | 0 | clocks of the hold, then bit (count[3:2]) and clock in the bit (count[1:0]) |
 | code | 4 | 6 | DAC code |
@@ -108,12 +108,12 @@ The model (rtl/model/trim_loop.sv) writes the loop in units of each current's ta
 | PA tail | 26 mA × (1 + spread) × DAC, times 0.5 in the low range |
 | replica | (1 + spread) × (1 + replica offset) × DAC |
 | threshold | (1 + comparator offset) + (1 + spread)/60, only the second term without iref |
-| cmp | high when the replica is more than 1e-6 above the threshold, 150 ns (1.5 clocks) after the code changes |
+| cmp | high when the replica is more than 1e-6 above the threshold, 250 ns (2.5 clocks) after the code changes |
 | settling | for 300 ns after enable rises cmp shows the wrong decision, and it is low while enable is low |
 | range dip | for 150 ns after the range input rises, replica and tails at a quarter, and cmp low at once unless a quarter of the replica is above the threshold |
 | ready | rises 100 ns after vcc is good, falls at once |
 
-The spread is the untrimmed tail error at code 6. It is an input, so the bench can sweep it, while the offsets, the delays and the range ratio are parameters. The half-unit leg hangs on the DAC's base line, so its half LSB follows the spread. The model's range input is range_hold, as the bias sees it. The replica never changes range, so range moves the PA tail and not cmp, except for the dip of a return to the high range. The dip reaches cmp without the 150 ns lag of a code step, as in the failing case of design review R22, where a rise 100 ns before a sample turns that sample low. Since the bench moves its inputs 10 ns after an edge, a rise one clock before a sample clock is the one that corrupts a bit.
+The spread is the untrimmed tail error at code 6. It is an input, so the bench can sweep it, while the offsets, the delays and the range ratio are parameters. The half-unit leg hangs on the DAC's base line, so its half LSB follows the spread. The model's range input is range_hold, as the bias sees it. The replica never changes range, so range moves the PA tail and not cmp, except for the dip of a return to the high range. The dip reaches cmp without the 250 ns lag of a code step, as in the failing case of design review R22, where a rise 100 ns before a sample turns that sample low. Since the bench moves its inputs 10 ns after an edge, a rise one clock before a sample clock is the one that corrupts a bit.
 
 With no offsets, cmp is high at every code above the switch point s = 30/(1 + spread) − 23.5. The search keeps the largest code whose cmp is low, so it must end at s rounded down, at 0 when s is below 0, and at 15 when s is 15 or more. A switch point exactly on a code is a tie, which the model reads as low, so the search ends on that code. For example, a spread of −17.6% gives s = 12.91 and code 12, and +17% gives s = 2.14 and code 2. Inside the range the trimmed tail is then within half an LSB of its target.
 
@@ -126,7 +126,7 @@ Each case checks the code, trim_done and enable at the points given, and every m
 | case | stimulus | what must happen |
 |---|---|---|
 | start_tied_high | trim_start high from time zero, por_n released after 3 clocks, ready 4 clocks later, s = 9.25 | code 6 with trim_done and enable low under por_n, enable high with code 6 while ready is low, code 9 with trim_done high and enable low 22 clocks after ready, held for 200 clocks with one trim_done rise |
-| switch_point_-1.00 to switch_point_16.00 (69 cases) | s in quarter-LSB steps, cmp 1.5 clocks behind the code | the code of the rule above after 22 clocks, enable high from clock 2 until trim_done, tail within half an LSB for s from 0 to 15, code held for 4 clocks |
+| switch_point_-1.00 to switch_point_16.00 (69 cases) | s in quarter-LSB steps, cmp 2.5 clocks behind the code | the code of the rule above after 22 clocks, enable high from clock 2 until trim_done, tail within half an LSB for s from 0 to 15, code held for 4 clocks |
 | start_dropped | trim_start low at clock 12, high again 7 clocks later, s = 9.25 | enable low 2 clocks after the fall, code 6 with trim_done low 3 clocks after it, then code 9 after 22 clocks |
 | range_toggled | range low at clock 7, high at 13, low at 17, s = 9.25 | code 9 after 22 clocks, low-range tail within half an LSB of 13 mA |
 | clock_stopped | clock held low for 5 us after clock 11, s = 3.5 | nothing moves while the clock is stopped, code 3 after 22 clocks |
@@ -202,11 +202,11 @@ The flow repairs setup and hold at the slow and the fast corner in one session. 
 
 The trim clock runs at 10 MHz, but flow/trim_sar.sdc constrains it at 50 MHz (20 ns), so the datasheet can give a clock range up to 50 MHz. It adds 0.2 ns of setup and 0.05 ns of hold uncertainty and a 5% derate, early and late, on every cell and net. The flow repairs with the same SDC.
 
-trim_start, ready and cmp are asynchronous and each lands on the first stage of its synchroniser, range lands on the range latch, and por_n is the asynchronous reset. These five pins get a bound of 10 ns to their registers and the latch (set_max_delay -ignore_clock_latency) and no hold or removal check. The release of por_n is not synchronised inside the controller. This is safe because run stays low for two clocks after the release, and while run is low every register is loaded with its reset value, so a register that leaves reset one edge after another changes nothing.
+trim_start, ready and cmp are asynchronous and each lands on the first stage of its synchroniser (cmp's only stage), range lands on the range latch, and por_n is the asynchronous reset. These five pins get a bound of 10 ns to their registers and the latch (set_max_delay -ignore_clock_latency) and no hold or removal check. The release of por_n is not synchronised inside the controller. This is safe because run stays low for two clocks after the release, and while run is low every register is loaded with its reset value, so a register that leaves reset one edge after another changes nothing.
 
 The range latch (an sg13g2_dllrq_1, transparent while its GATE_N is low) needs a clock at its gate, or check_setup reports an unclocked latch pin and an unconstrained endpoint at its D and at range_hold. Its gate is the enable register, which only moves on rising edges of clk, so the SDC puts a generated clock (range_gate) on the latch's GATE_N pin with edges 1, 3 and 5 of clk. The latch then closes on one rising edge of clk and opens on a later one, and the clock's latency includes the enable register's clock-to-output delay, which the timer traces from clk (see the note on the range latch in the flow). The latch's D is bounded by the 10 ns of the asynchronous inputs, and range_hold is timed from the opening edge against the output budget below. The clock tree builder finds range_gate on the enable net and leaves it alone, because the enable port's buffer already drives that net.
 
-code, done, enable and range_hold each drive one sg13g2_buf_2 (2.6 fF) and its wire, modelled as a 10 fF load. They get an output delay of half a period, which leaves 10 ns for the path from the clock pin. The bias and the comparator have two clocks after each code change in any case. The inputs are driven by sg13g2_buf_1, as in the trim_logic wrapper.
+code, done, enable and range_hold each drive one sg13g2_buf_2 (2.6 fF) and its wire, modelled as a 10 fF load. They get an output delay of half a period, which leaves 10 ns for the path from the clock pin. The bias and the comparator have three clocks after each code change in any case. The inputs are driven by sg13g2_buf_1, as in the trim_logic wrapper.
 
 ### Timing and violations
 
