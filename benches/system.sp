@@ -27,9 +27,10 @@ bclk clk_src 0 v = {vdig}*0.5*(1 + tanh(35*sin(2*pi*(time - 1.0005e-6)/100e-9)))
 rclk clk_src clk 100
 vstart start_src 0 pwl(0 0 0.95u 0 0.951u {vdig})
 rstart start_src trim_start 1k
-* High range, with a low pulse from 1.6 to 2.2 us inside the search that the controller
-* must hold off, then low from 3.4 to 3.7 us and high again for the tone
-vrange range_src 0 pwl(0 {vdig} 1.6u {vdig} 1.601u 0 2.2u 0 2.201u {vdig} 3.4u {vdig} 3.401u 0 3.7u 0 3.701u {vdig})
+* High range, with a low pulse from 1.6 to 2.1 us inside the search that the controller
+* must hold off, its rise 100 ns before cmp is sampled for the second bit (2.2 us), then low
+* from 3.4 to 3.7 us and high again for the tone
+vrange range_src 0 pwl(0 {vdig} 1.6u {vdig} 1.601u 0 2.1u 0 2.101u {vdig} 3.4u {vdig} 3.401u 0 3.7u 0 3.701u {vdig})
 rrange range_src range 1k
 
 * RF ports: 50 ohm source and load, the tone from 4 us

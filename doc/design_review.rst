@@ -278,7 +278,8 @@ every corner, a third range, the drawn combiner) had the same kind of review.
      - row logic_bench (range edges at every clock of a search, after
        trim_done and with the clock stopped), planted fault
        logic_no_range_hold, and the system bench, which drops range for
-       0.6 us inside its search at every corner
+       0.5 us inside its search at every corner, its rise 100 ns before a
+       sample
    * - A third range at a quarter of the tail puts the mirror's 8 units at
        66 uA over 0.12 V, where a tail moves 1% per mV of offset, and with
        the PTAT share doubled about a quarter of 20-sample sets miss 6%.
@@ -466,10 +467,12 @@ and the circuits by hand.
        and the comparator took 200 ns to decide it after 16 mV the other
        way, against the 200 ns between a code step and the sample.
      - serious
-     - A comparator with its tail raised from 0.12 to 0.33 mA and its
-       second stage halved decided 1 mV within 80 ns at 2.24 V and ended
-       the ramp at ff_85c at code 5, but the kick and S-parameter decks
-       lost operating points with it in CI, so it was taken back until the
-       comparator is held at defined levels while idle (R34).
-     - open: later work on the trim's yield, then a comparator bench and
-       make slow-ramp at ff_85c
+     - The controller samples cmp three clocks (300 ns) after each trial
+       bit instead of two, on one sampling stage that the code register
+       reads a clock later, still four clocks a bit. A faster comparator
+       (tail 0.33 mA) also mended the ramp but lost the kick deck's
+       operating point on KLU, as every change of that netlist tried did
+       at two of ten runs, held nodes or not.
+     - make slow-ramp at tt, ss_0c, ss_85c and ff_85c (doc/recorded_runs.md);
+       row logic_bench with cmp lagging 2.5 clocks, and planted fault
+       logic_early_cmp
