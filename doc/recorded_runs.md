@@ -6,7 +6,7 @@ Two system-level runs check the power-up cases that the system bench does not co
 
 vcc rises to 2.5 V by 0.3 us and vdig only from 1.0 to 1.2 us. trim_start is tied to vdig through 1 kohm, range is high, and the clock runs at 10 MHz from 0.1 us for 81 cycles, to 8.2 us. From 5.0 to 5.3 us vdig dips to 0.5 V, below the reset level of about 0.9 V, while the clock runs. From 9.0 to 9.3 us it dips again, after the clock has stopped, and the run ends at 12 us.
 
-Run: `make power-up` at commit c29a575 (deck benches/power_up.sp, the circuit with the flat supply slope and the bandgap ready trip), about 10 minutes on a busy machine.
+Run: `make power-up` at commit e951951 (deck benches/power_up.sp, the controller that samples cmp three clocks after each trial bit), about 9.5 minutes beside four slow ramps. The events below are the same to the digits printed as in the run at c29a575, before the controller's change, since both searches end at code 6 either way.
 
 | event | time | result |
 |---|---|---|
@@ -46,16 +46,16 @@ Earlier runs of the same target at tt only, at commits f950399 and 0a2e994, on c
 
 ## Range toggled during the search
 
-The system bench drops range from 1.6 to 2.2 us, inside its search (enable is high from 1.10 to 3.10 us), so that its rise falls 100 ns before the sample of the second bit, the failing case of the design review's R22. The controller holds range while enable is high, so the bias should not see the pulse at all. The bench was run once at tt as committed and once from a copy of the tree with the pulse taken out of its range source, both with `signoff sim signoff/eband_pa.toml system --corner tt --samples 0 --at temp=27` at commit 3846259.
+The system bench drops range from 1.6 to 2.1 us, inside its search (enable is high from 1.10 to 3.10 us), so that its rise falls 100 ns before the sample of cmp for the second bit (2.2 us), the failing case of the design review's R22. The controller holds range while enable is high, so the bias should not see the pulse at all. The bench was run once at tt as committed and once from a copy of the tree with the pulse taken out of its range source, both with `signoff sim signoff/eband_pa.toml system --corner tt --samples 0 --at temp=27` at commit 6d87a97.
 
 | figure | with the pulse | without |
 |---|---|---|
 | trim_code | 6 | 6 |
-| high-range tail, each cell | 26.0278 mA | 26.0278 mA |
-| low-range tail, each cell | 13.0003 mA | 13.0003 mA |
-| pdc_mw | 419.37 | 419.37 |
-| pdc_search_mw | 492.70 | 492.70 |
-| range_settle_ns | 7.60 | 7.60 |
-| gain_db | 24.758 | 24.758 |
+| high-range tail, cell 1 | 26.119 mA | 26.121 mA |
+| low-range tail, cell 1 | 13.046 mA | 13.046 mA |
+| pdc_mw | 420.82 | 420.85 |
+| pdc_search_mw | 493.38 | 493.39 |
+| range_settle_ns | 7.38 | 7.38 |
+| gain_db | 24.767 | 24.767 |
 
-Every figure is the same to the digits printed. The pulse stays in the system bench, so CI runs it at every corner and in every mismatch sample.
+The code, the low-range tail, the settling and the gain are the same to the digits printed. The high-range tail differs by 2 uA (0.008%) and the power by 0.03 mW. A run of the previous commit, whose pulse rose at 2.2 us (100 ns after the first sample at the controller's new timing), gave 26.120 mA and 420.84 mW, so the differences are of the size that moving the source's breakpoints gives on its own; they are not a change of code or of the bias. The pulse stays in the system bench, so CI runs it at every corner and in every mismatch sample. An earlier record of this pair at commit 3846259, on a circuit since changed, gave every figure the same to the digits printed.
