@@ -55,6 +55,7 @@ Each pair below was started together, with the changed deck in a scratch copy of
 | gminfactor=30 on KLU | kick | 128.3 / 89.5 | none (6,246 iterations instead of 9,886) | yes (b4144ac) |
 | default solver for the bias run | kick | 126.4 / 202.2 | none | no |
 | 0.5 ps step | branch | 137.0 / 77.4 | gain_db 29.729 to 29.602, psat_dbm 12.040 to 12.008, op1db_dbm 7.828 to 7.833, vce_peak_v 1.696 to 1.691 | no |
+| one DC sweep over all 16 codes, the search run on its cmp values, instead of four trial operating points | sparam | 1,189 / 1,218 (ss_0c, both ranges, wall time side by side with slow ramps running) | none at any corner (codes and the three figures of all ten runs as in the runs of the same circuit before) | no |
 
 The pulse clock's corners were breakpoints, and after each one ngspice starts again from about a tenth of the last step. The clock is now a tanh of a sine, gated to the same 23 cycles, with edges of 1 ns from 10 to 90% centred where the pulse edges were. The run at tt then took 3,274 time points instead of 3,841 (1,334 instead of 1,813 in the search) and 19,765 iterations instead of 20,814. The saving in CPU is smaller than in points, because the points after a breakpoint converge in one or two iterations. The codes, gain_db and pdc_idle_mw are unchanged at tt. The figures that moved did so by at most 80 ppm, under the run's reltol of 1e-4, because the steps fall elsewhere. With this deck, `signoff sim signoff/eband_pa.toml system --corner ss_85c,ff_0c,ff_85c --samples 0 -j 3` gave codes 12, 2 and 4, gain_db 15.799 at ss_85c, the worst tail 1.755% at ff_85c and the untrimmed error -17.593% at ss_85c, as in the CI run of 30458ec. At c2f0bed, `signoff sim signoff/eband_pa.toml system --corner tt,ss_0c --samples 0 -j 3` gave code 6, gain_db 24.758 and pdc_mw 419.38 at tt, pdc_mw 426.6 at 0 C and 427.32 at 85 C (code 8), and code 9 with 393.25 mW at ss_0c. The first two mismatch samples (`signoff sim signoff/eband_pa.toml system --corner tt --samples 2 --at temp=27 -j 2` at c2f0bed, against scratch copies of the same runs with the pulse clock) gave code 6, the same gain_db (24.7994 and 24.6517) and range_settle_ns, tails within 0.004% of each other (largest 1.257 against 1.260%) and pdc_mw 416.118 against 416.103 and 420.16 in both. The other 18 samples have not been run with it.
 
@@ -69,6 +70,8 @@ The cost of those operating points on KLU is the gmin stepping. ngspice's dynami
 The kick deck's operating points would also be 2.5 times cheaper on the default solver, but its transients are not: the 244 points of the bias run took 103 s on it against 10 s on KLU. KLU with `gminsteps=0` or `gminsteps=10` lost the operating point, with `pivrel=0.1` gmin and source stepping both failed, and `optran 0 0 0 100n 10u 0` reached it in 1,941 iterations and 25.1 s, no faster.
 
 The branch bench's step sets the waveform's sampling of the 83.5 GHz cycles, so no step above 0.25 ps keeps its figures.
+
+The DC sweep over the codes was meant to start each code from the solution at the code before, so that only its first point and the S-parameter run's own operating point would need gmin stepping. At tt both ranges took 231 and 246 s. At ss_0c, though, three to five of the sweep's points per run still fell back to gmin stepping, as every trial operating point of the deck as it stands does, and the two runs took 1,218 s against 1,189 s for the deck as it stands, started together (`signoff sim signoff/eband_pa.toml sparam --corner ss_0c --samples 0` in two copies of the tree at b98df69, one with the changed deck). The deck was left as it is.
 
 ## Mismatch samples without the tone
 

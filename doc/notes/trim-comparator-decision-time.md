@@ -13,3 +13,7 @@ At cd003a0 the rows cmp_decide (at most 130 ns) and cmp_trip (within 0.5 mV) hel
 ## Taken back
 
 The CI run of 16fe5db on a clean clone failed with this comparator. The kick deck lost its operating point at tt and ss_0c in the low range (transient operating point failed, timestep too small), and the S-parameter deck's second search point at ss_85c in the low range had not finished after 30 minutes (dynamic gmin, true gmin and source stepping failed). Before that run the kick deck had been run only at ss_85c and ff_85c, on an earlier step of the change (three times the tail, the second stage as wide as the load), and the S-parameter deck not at all. Both decks solve the whole amplifier with the comparator idle or in its search, and their operating points already lean on plain Newton to get past the ready detector's folded solution (the note on the S-parameter operating point). Which of the comparator's changes moved those solutions was not separated. A comparator sized for its offset lost the kick deck's operating point in the same way before (R34), with its first-stage nodes floating while enable is low. The comparator of the first cut is therefore back, and with it the slow ramp's miss at ff_85c. The change returns once the comparator's nodes are held at defined levels while enable is low and the ready detector's operating point no longer folds, with the kick and S-parameter decks run at every corner before CI.
+
+## Sampled a clock later instead
+
+The comparator was then held at defined levels while enable is low (its tail and both first-stage outputs at vcc through small PMOS on en, o2 at gnd), with the sizes of cd003a0. The S-parameter deck reached every operating point with it, with the codes of the CI run of 3ff54fa, but the kick deck lost its operating point on KLU at ss_0c and ss_85c in the low range, and every other change of that netlist tried lost two of its ten runs too (doc/notes/kick-operating-point-klu.md). So the comparator stayed as it was, and the controller now gives it more time: it samples cmp three clocks (300 ns) after each trial bit instead of two, on one sampling stage that the code register reads a clock later, still at four clocks a bit (doc/blocks/logic.md). The comparator bench of cd003a0, run on the committed comparator in a copy of the tree, decided 1 mV in 157 to 278 ns at 2.24 V and 130 to 197 ns at 2.625 V over the five corners, so the sample at 300 ns covers the 199.9 ns of the failing step at ff_85c, but not in every case the replica's own settling as well at ss_85c near the lowest rising trip.
