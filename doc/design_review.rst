@@ -369,9 +369,9 @@ and the circuits by hand.
        trips from a temperature-flat level inside the specified supply.
      - make trim-supply (codes across vcc at five corners), rows
        ready_rise and ready_fall at every corner, make slow-ramp at tt,
-       ss_0c, ss_85c and ff_85c. At ff_85c the ramp ends one code under
-       the system bench's code at full supply (pending key
-       slow_ramp_ff_85c)
+       ss_0c, ss_85c and ff_85c, each ending at the system bench's code
+       at full supply since the controller samples cmp three clocks after
+       each trial bit (the row on the ramp at ff_85c, below)
    * - The power-up and slow-ramp records name circuits that were changed
        since (bias split, full replica, steered units, enable path, range
        latch).

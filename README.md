@@ -58,7 +58,7 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 
 The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 5 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike (ff_85c was at 4 before the bias change of this run). The system bench drops the range pin inside its search at every corner, and the controller holds it off. Over the 20 mismatch samples at tt the worst of the tail values is 3.8%. The DC power after trim is 420.8 mW at tt at 27 C, 416.0 mW at 0 C and 419.4 mW at 85 C, 30.6 mW under the limit, and 493.4 mW during the search, when the full-size replica and the comparator are switched on. The specification holds DC power only after trim at tt. A return from the low to the high range settles within 2% in 7 ns at tt and 10 ns at worst. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Ready rises once vcc at the die passes 2.254 to 2.295 V over the corners and falls below 2.192 to 2.218 V (rows ready_rise and ready_fall), so the trim never searches below the specified supply. The DC trim search keeps each corner's code from 2.0 V up to 2.375 V, and the tails move -0.40 to +0.26% at the trimmed code over 2.375 to 2.625 V (doc/trim_supply.md). On a 1 ms supply ramp the search ends at the system bench's code at tt, ss_0c and ss_85c and one code low at ff_85c (doc/recorded_runs.md, pending key slow_ramp_ff_85c), because the comparator takes about 200 ns to decide a code 0.37% from its threshold. A comparator with a larger tail fixed that ramp but lost operating points of the kick and S-parameter benches in CI and was taken back (see the note on the comparator's decision time). kick_bias is 0.047 at ss_85c against 0.1, down from 0.076. The distribution's shorter degeneration is the likely cause, since a version with wider PMOS units instead slowed the same line and gave 0.225, but the changes of this run were not taken back one at a time to show it.
+Ready rises once vcc at the die passes 2.254 to 2.295 V over the corners and falls below 2.192 to 2.218 V (rows ready_rise and ready_fall), so the trim never searches below the specified supply. The DC trim search keeps each corner's code from 2.0 V up to 2.375 V, and the tails move -0.40 to +0.26% at the trimmed code over 2.375 to 2.625 V (doc/trim_supply.md). On a 1 ms supply ramp the search ends at the system bench's code at tt, ss_0c, ss_85c and ff_85c (make slow-ramp at e951951, doc/recorded_runs.md). At ff_85c that needs the controller's sample of cmp three clocks after each trial bit: with two, the comparator's 200 ns for a code 0.37% from its threshold left the search one code low. A comparator with a larger tail also mended that ramp, but any change of the comparator tried lost the kick bench's operating point at two of its ten runs (see the notes on the comparator's decision time and on the kick bench's operating point). kick_bias is 0.047 at ss_85c against 0.1, down from 0.076. The distribution's shorter degeneration is the likely cause, since a version with wider PMOS units instead slowed the same line and gave 0.225, but the changes of this run were not taken back one at a time to show it.
 
 Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). The DC trim runs with 20 mismatch samples at all five corners (doc/trim_mismatch.md) were recorded on the circuit before this run's bias change and stand on the pending list.
 

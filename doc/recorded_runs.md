@@ -29,18 +29,18 @@ Earlier runs of the same target, at commits f950399 and 46188a5, on circuits sin
 
 vcc ramps from 0 to its corner's value over 1 ms through 0.1 ohm, vdig is up by 0.2 us, and trim_start and range are tied to vdig. A clock over the whole millisecond would cost some 20,000 edges, so the 10 MHz clock runs from the time vcc passes 2.20 V, below the lowest ready trip, until 5 us after it passes 2.36 V, above the highest (690 cycles at tt). Every rise of ready and of enable over the whole ramp is counted, so a search that a glitch would start earlier shows up. enable follows trim_start, so it rises with the first clock edge, and the search itself starts four clocks after ready.
 
-Runs: `make slow-ramp` at commit c29a575 (deck benches/slow_ramp.sp, the circuit with the flat supply slope and the bandgap ready trip), at tt, ss_85c and ff_85c side by side, 60 to 62 minutes each on a busy machine. At ss_0c that run stopped at 1 ns (timestep too small in the target mirror's helper, with 50 uA into iref and vcc still at zero), so the deck's reference now ramps with the supply, reaching 50 uA at 0.8 ms, below every trip, and ss_0c ran alone at commit c25a021 (63 minutes, most of it beside the CI run). The code at full supply is that of the system bench at the same corner (`signoff sim signoff/eband_pa.toml system --corner C --samples 0`, same circuit).
+Runs: `make slow-ramp` at commit e951951 (deck benches/slow_ramp.sp, the controller that samples cmp three clocks after each trial bit), at tt, ss_0c, ss_85c and ff_85c side by side, 53 to 58 minutes each beside other runs. The code at full supply is that of the system bench at the same corner in the CI run of 3ff54fa, whose bias and comparator are those of this commit (the system bench at tt on e951951 gave code 6 again).
 
 | corner | ready rises | vcc at the die | trim_done | vcc at the die | code | system bench's code at full supply | cell 1 tail at the end |
 |---|---|---|---|---|---|---|---|
 | tt | 0.9104 ms | 2.256 V | 0.9125 ms | 2.261 V | 6 | 6 | +0.56% |
 | ss_0c | 0.9632 ms | 2.270 V | 0.9653 ms | 2.273 V | 9 | 9 | +0.93% |
 | ss_85c | 0.9660 ms | 2.278 V | 0.9682 ms | 2.279 V | 12 | 12 | -0.61% |
-| ff_85c | 0.8615 ms | 2.241 V | 0.8636 ms | 2.247 V | 4 | 5 | -3.01% |
+| ff_85c | 0.8615 ms | 2.241 V | 0.8636 ms | 2.247 V | 5 | 5 | +0.95% |
 
-At every corner ready rose once after the glitch while vdig comes up (about 0.12 us, inside the power-on reset), and one search ran. The searches ran at 2.25 to 2.28 V, where the old trip of about 2.9 VBE had let them run at 2.06 to 2.13 V.
+At every corner ready rose once after the glitch while vdig comes up (about 0.12 us, inside the power-on reset), and one search ran. The searches ran at 2.25 to 2.28 V, where the old trip of about 2.9 VBE had let them run at 2.06 to 2.13 V. Every search ended at the system bench's code.
 
-At ff_85c the search ended one code below the system bench's code at 2.625 V, so this record misses. The DC trim deck at ff_85c puts code 5 just under the comparator's trip at every supply (the replica 0.37% under it at 2.25 V, 0.76% at 2.5 V and 1.00% at 2.625 V, `signoff sim corners/trim_mismatch.toml trimdc --corner ff_85c --samples 0 --at vdd=2.25,2.5,2.625` at 3fb052c), so the DC search gives 5 at all three. The controller's search in the transient decided code 5 to be above the trip at 2.25 V, and at full supply, with 1.0% of margin, below. Two things meet there. The supply feed-forward over-corrects at ff_85c, where the tails fall 0.38% from 2.375 to 2.625 V at a fixed code against 0.02% at tt, so the residual moves 0.6% between the search's supply and full supply. And the transient search read code 5 as above the trip where the DC search read it as below. The tail still ends 3.0% low, inside the 6% limit. A scratch copy of the system bench's run deck of the CI run of 2efcd5b, at ff_85c with 2.245 V at the die, then showed the comparator's part: cmp fell 199.9 ns after the step to code 5, 2 ns after the edge that samples it. A comparator that decides 1 mV within 80 ns (commit cd003a0) ended this ramp at code 5 but lost operating points of other benches and was taken back (see the note on the comparator's decision time), and a feed-forward whose share follows the PA cell's own slope at each corner would remove the supply's part.
+The runs before, at commit c29a575 (tt, ss_85c and ff_85c) and c25a021 (ss_0c, after the deck's reference was made to ramp with the supply because the run stopped at 1 ns at ss_0c), on the controller that sampled cmp two clocks after each trial bit, gave the same events and codes at tt, ss_0c and ss_85c, and at ff_85c code 4 with cell 1 at -3.01%. There code 5 sits 1.7 mV of sense (0.37%) under the comparator's threshold at 2.245 V, and a scratch copy of the system bench's run deck of the CI run of 2efcd5b, at ff_85c with 2.245 V at the die, showed cmp falling 199.9 ns after the step to code 5, 2 ns after the edge that sampled it. With the sample at 300 ns the same step is decided right. A comparator that decides 1 mV within 80 ns (commit cd003a0) also ended this ramp at code 5, but lost operating points of other benches and was taken back (see the note on the comparator's decision time). The supply feed-forward over-corrects at ff_85c, where the tails fall 0.38% from 2.375 to 2.625 V at a fixed code against 0.02% at tt, so the residual still moves 0.6% between the search's supply and full supply there.
 
 Earlier runs of the same target at tt only, at commits f950399 and 0a2e994, on circuits since changed, tripped ready at 2.06 and 2.12 V and ended one code high (code 7, cell 1 +2.9% and +3.9%). At 46188a5 the clock window ended before ready rose and no search ran.
 
