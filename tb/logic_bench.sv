@@ -40,16 +40,12 @@ module logic_bench;
     .range_hold (range_hold)
   );
 
+  // The two loop models take every port from the bench's signal of the same name (.*), except
+  // range and cmp, and the offset one leaves ready and tail_ma to the nominal one
   trim_loop loop (
-    .spread_pct   (spread_pct),
-    .code         (code),
-    .enable       (enable),
-    .range        (range_hold),
-    .iref_present (iref_present),
-    .vcc_good     (vcc_good),
-    .cmp          (cmp_nominal),
-    .ready        (ready),
-    .tail_ma      (tail_ma)
+    .*,
+    .range (range_hold),
+    .cmp   (cmp_nominal)
   );
 
   // Replica 5% above the cells and threshold 1% low. At zero spread the switch point moves
@@ -58,15 +54,11 @@ module logic_bench;
     .ReplicaOffsetPct    (5.0),
     .ComparatorOffsetPct (-1.0)
   ) loop_offset (
-    .spread_pct   (spread_pct),
-    .code         (code),
-    .enable       (enable),
-    .range        (range_hold),
-    .iref_present (iref_present),
-    .vcc_good     (vcc_good),
-    .cmp          (cmp_offset),
-    .ready        (),
-    .tail_ma      ()
+    .*,
+    .range   (range_hold),
+    .cmp     (cmp_offset),
+    .ready   (),
+    .tail_ma ()
   );
 
   assign cmp = with_offsets ? cmp_offset : cmp_nominal;
@@ -291,16 +283,24 @@ module logic_bench;
     go_idle();
   endtask
 
+  // ready low for low_clocks: code 6, trim_done low and enable high three clocks after the
+  // fall, and again at the end if that is later; then ready back
+  task automatic drop_ready(int low_clocks);
+    vcc_good = 1'b0;
+    repeat (3) next_edge();
+    expect_outputs("three clocks after ready fell", 6, 1'b0, 1'b1);
+    if (low_clocks > 3) begin
+      repeat (low_clocks - 3) next_edge();
+      expect_outputs("ready low", 6, 1'b0, 1'b1);
+    end
+    restore_ready();
+  endtask
+
   task automatic case_ready_dropped();
     begin_case("ready_dropped", "ready low at clock 14: code 6, trim_done low, enable high at clock 3 after, then code 12 after 22 clocks from ready");
     start_search(12.5);
     search_edges(14);
-    vcc_good = 1'b0;
-    repeat (3) next_edge();
-    expect_outputs("three clocks after ready fell", 6, 1'b0, 1'b1);
-    repeat (5) next_edge();
-    expect_outputs("ready low", 6, 1'b0, 1'b1);
-    restore_ready();
+    drop_ready(8);
     finish_search(12);
     go_idle();
   endtask
@@ -310,34 +310,24 @@ module logic_bench;
     start_search(1.75);
     finish_search(1);
     expect_hold(1, 4);
-    vcc_good = 1'b0;
-    repeat (3) next_edge();
-    expect_outputs("three clocks after ready fell", 6, 1'b0, 1'b1);
-    restore_ready();
+    drop_ready(3);
     finish_search(1);
     go_idle();
   endtask
 
-  task automatic case_iref_missing();
-    begin_case("iref_missing", "no iref, so the threshold is the half-LSB leg alone and cmp stays high: code 0 after 22 clocks");
+  // A search with no spread, with iref present or not and with the offset loop's cmp or the
+  // nominal one, then the code held for hold_clocks (none for a count of 0)
+  task automatic case_no_spread(string name, string rule, logic iref, logic offsets, int want, int hold_clocks);
+    begin_case(name, rule);
     spread_pct = 0.0;
-    iref_present = 1'b0;
+    iref_present = iref;
+    with_offsets = offsets;
     trim_start = 1'b1;
     start_count();
-    finish_search(0);
-    expect_hold(0, 4);
+    finish_search(want);
+    expect_hold(want, hold_clocks);
     go_idle();
     iref_present = 1'b1;
-  endtask
-
-  task automatic case_offsets();
-    begin_case("replica_and_comparator_offset", "replica +5%, threshold -1%, no spread: code 4 after 22 clocks");
-    spread_pct = 0.0;
-    with_offsets = 1'b1;
-    trim_start = 1'b1;
-    start_count();
-    finish_search(4);
-    go_idle();
     with_offsets = 1'b0;
   endtask
 
@@ -430,8 +420,10 @@ module logic_bench;
     case_clock_stopped();
     case_ready_dropped();
     case_ready_dropped_after_done();
-    case_iref_missing();
-    case_offsets();
+    case_no_spread("iref_missing", "no iref, so the threshold is the half-LSB leg alone and cmp stays high: code 0 after 22 clocks",
+                   1'b0, 1'b0, 0, 4);
+    case_no_spread("replica_and_comparator_offset", "replica +5%, threshold -1%, no spread: code 4 after 22 clocks",
+                   1'b1, 1'b1, 4, 0);
     case_range_before_ready(1'b1);
     case_range_before_ready(1'b0);
     for (int clock = 1; clock <= SearchClocks; clock++) begin

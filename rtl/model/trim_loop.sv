@@ -29,28 +29,46 @@ module trim_loop #(
   // therefore reads low, so a switch point that falls on a code is resolved the same every run.
   localparam real Resolution = 1.0e-6;
 
+  // Timers of the range dip (RangeDipNs), the settling after enable (SettleNs) and ready
+  // (ReadyDelayNs)
+  // A restart sets the timer's output to now at once, and to later after the timer's delay
+  // unless it has been restarted since. Restarts are numbered, and a pending change whose number
+  // is no longer the last is dropped. The delays are written out, not passed in, so that the
+  // simulator knows them to be constant (a delay from an argument is a ZERODLY warning).
+  typedef enum logic [1:0] {Dip, Settle, Ready} timer_t;
+
+  int   restarts [3]  = '{0, 0, 0};
+  logic timer_out [3] = '{1'b0, 1'b0, 1'b0};
+
+  task automatic restart_timer(timer_t timer, logic now, logic later);
+    restarts[timer]++;
+    timer_out[timer] = now;
+    if (later != now) begin
+      fork
+        automatic int restart = restarts[timer];
+        begin
+          case (timer)
+            Dip:     #(RangeDipNs);
+            Settle:  #(SettleNs);
+            default: #(ReadyDelayNs);
+          endcase
+          if (restart == restarts[timer]) timer_out[timer] = later;
+        end
+      join_none
+    end
+  endtask
+
   // Return to the high range
   // The first bias reconnected the parked half of every PMOS output to the DAC's gate line,
   // which the replica shares, and every current fell to a quarter for 150 ns. The bias now
   // steers those units and dips for a few ns, but the model keeps the old dip, so that a
   // controller that lets range through during a search fails here. The dip reaches cmp without
   // the code's lag, as in the failing case of the design review (R22).
-  logic dipping = 1'b0;
-  int   range_rises = 0;
+  logic dipping;
 
-  always @(range) begin
-    if (range) begin
-      range_rises++;
-      dipping = 1'b1;
-      fork
-        automatic int event_number = range_rises;
-        begin
-          #(RangeDipNs);
-          if (event_number == range_rises) dipping = 1'b0;
-        end
-      join_none
-    end
-  end
+  always @(range) if (range) restart_timer(Dip, 1'b1, 1'b0);
+
+  assign dipping = timer_out[Dip];
 
   // Tails and replica, in units of their targets
   real core;
@@ -74,22 +92,11 @@ module trim_loop #(
   // Settling after enable
   // Until the replica and the comparator have settled, cmp shows the wrong decision, so a
   // controller that reads cmp too soon after enable rises ends at a wrong code.
-  logic settled = 1'b0;
-  int   enable_events = 0;
+  logic settled;
 
-  always @(enable) begin
-    enable_events++;
-    settled = 1'b0;
-    if (enable) begin
-      fork
-        automatic int event_number = enable_events;
-        begin
-          #(SettleNs);
-          if (event_number == enable_events) settled = 1'b1;
-        end
-      join_none
-    end
-  end
+  always @(enable) restart_timer(Settle, 1'b0, enable);
+
+  assign settled = timer_out[Settle];
 
   // Comparator output, a transport delay behind the code and enable, and at once low in a dip
   logic decision;
@@ -101,22 +108,8 @@ module trim_loop #(
   assign cmp = lagging && (!dipping || above_in_dip);
 
   // Ready
-  int vcc_events = 0;
+  always @(vcc_good) restart_timer(Ready, 1'b0, vcc_good);
 
-  initial ready = 1'b0;
-
-  always @(vcc_good) begin
-    vcc_events++;
-    ready = 1'b0;
-    if (vcc_good) begin
-      fork
-        automatic int event_number = vcc_events;
-        begin
-          #(ReadyDelayNs);
-          if (event_number == vcc_events) ready = 1'b1;
-        end
-      join_none
-    end
-  end
+  assign ready = timer_out[Ready];
 
 endmodule
