@@ -61,8 +61,66 @@ def sigma(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
+def gamma_ratio(a, x):
+    """Regularised lower incomplete gamma function P(a, x)."""
+    if x <= 0:
+        return 0.0
+    scale = math.exp(-x + a * math.log(x) - math.lgamma(a))
+
+    # Series below a + 1, continued fraction for the upper part above it
+    if x < a + 1:
+        term = total = 1.0 / a
+        n = a
+        for _ in range(10000):
+            n += 1
+            term *= x / n
+            total += term
+            if abs(term) < abs(total) * 1e-15:
+                break
+        return min(1.0, total * scale)
+    tiny = 1e-300
+    b = x + 1 - a
+    c = 1 / tiny
+    d = 1 / b
+    h = d
+    for i in range(1, 10000):
+        an = -i * (i - a)
+        b += 2
+        d = an * d + b
+        d = 1 / (d if abs(d) > tiny else tiny)
+        c = b + an / c
+        c = c if abs(c) > tiny else tiny
+        h *= d * c
+        if abs(d * c - 1) < 1e-15:
+            break
+    return max(0.0, 1.0 - scale * h)
+
+
+def chi2_quantile(p, degrees):
+    """The p quantile of the chi-square distribution, by bisection on its distribution function."""
+    if not 0 < p < 1 or degrees < 1:
+        raise MeasurementError(f"no chi-square quantile for p = {p} and {degrees} degrees of freedom")
+    low, high = 0.0, degrees + 10.0
+    while gamma_ratio(degrees / 2, high / 2) < p:
+        low, high = high, 2 * high
+    while high - low > 1e-12 * high:
+        middle = (low + high) / 2
+        if gamma_ratio(degrees / 2, middle / 2) < p:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_interval(spread, degrees, level=0.95):
+    """Confidence interval of a one-sigma spread found with the given degrees of freedom."""
+    tail = (1 - level) / 2
+    return (spread * math.sqrt(degrees / chi2_quantile(1 - tail, degrees)),
+            spread * math.sqrt(degrees / chi2_quantile(tail, degrees)))
+
+
 def summarise(nominal_log, sample_logs):
-    """Rows (name, label, nominal, mean, shift, sigma) for each term, and the cells' own spread."""
+    """Rows (name, label, nominal, mean, shift, sigma) for each term, the cells' own spread and its degrees."""
     if len(sample_logs) < 2:
         raise MeasurementError("fewer than two mismatch samples")
     nominal, _ = read_log(nominal_log)
@@ -79,16 +137,24 @@ def summarise(nominal_log, sample_logs):
         total = [cells[k][0] + cells[k][1] for k in cells]
         mean = sum(total) / len(total)
         own.extend(value - mean for value in total)
-    own_sigma = math.sqrt(sum(value ** 2 for value in own) / (len(own) - len(samples)))
-    return rows, own_sigma
+    own_degrees = len(own) - len(samples)
+    own_sigma = math.sqrt(sum(value ** 2 for value in own) / own_degrees)
+    return rows, own_sigma, own_degrees
 
 
-def table(rows, own_sigma, count):
-    lines = [f"| term | without mismatch | mean of {count} samples | shift | one sigma |",
-             "|---|---|---|---|---|"]
+def interval_text(spread, degrees):
+    low, high = sigma_interval(spread, degrees)
+    return f"{low:.2f} to {high:.2f}%"
+
+
+def table(rows, own_sigma, own_degrees, count):
+    lines = [f"| term | without mismatch | mean of {count} samples | shift | one sigma | 95% interval of sigma |",
+             "|---|---|---|---|---|---|"]
     for _, label, nominal, mean, shift, spread in rows:
-        lines.append(f"| {label} | {nominal:+.2f}% | {mean:+.2f}% | {shift:+.2f}% | {spread:.2f}% |")
-    lines.append(f"| each cell against the mean of its four | | | | {own_sigma:.2f}% |")
+        lines.append(f"| {label} | {nominal:+.2f}% | {mean:+.2f}% | {shift:+.2f}% | {spread:.2f}% "
+                     f"| {interval_text(spread, count - 1)} |")
+    lines.append(f"| each cell against the mean of its four | | | | {own_sigma:.2f}% "
+                 f"| {interval_text(own_sigma, own_degrees)} |")
     return "\n".join(lines)
 
 
@@ -97,11 +163,12 @@ def main(argv):
         print("usage: trim_terms.py NOMINAL_LOG SAMPLE_LOG SAMPLE_LOG ...", file=sys.stderr)
         return 2
     try:
-        rows, own_sigma = summarise(argv[1], argv[2:])
+        rows, own_sigma, own_degrees = summarise(argv[1], argv[2:])
+        text = table(rows, own_sigma, own_degrees, len(argv) - 2)
     except MeasurementError as error:
         print(f"trim_terms: {error}", file=sys.stderr)
         return 1
-    print(table(rows, own_sigma, len(argv) - 2))
+    print(text)
     return 0
 
 

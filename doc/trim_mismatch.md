@@ -151,6 +151,76 @@ Before the error terms were measured, three constructions of the low range were 
 
 The first two missed at the hot corners on the low range's systematic offset (+2.99% at ss_85c and -3.02% at ff_85c without mismatch), which the PTAT share brought under 0.6%. The third missed on an error common to the four cells, which the error terms above trace to the quantisation, the replica and, in the low range, the PTAT share. The same circuit as the third, with the bias split into blocks and so with new draws, gave 4.03% at ss_85c and 5.54% at ff_85c, so a single set of 20 samples moves the worst value by about two points.
 
+## Yield budget
+
+A record is one set of 20 samples, and its worst of 160 values moves by a point or two from one set to the next, so a single record says little about how often the row will miss. The budget draws many such sets from the error terms and gives, at each corner, the spread of the worst |tail error| of 160 values. No circuit is simulated. Every figure is typed from the tables of this note into meas/trim_budget.toml, and meas/trim_budget.py does the drawing:
+
+```
+python3 meas/trim_budget.py meas/trim_budget.toml --sets 20000 --seed 1
+```
+
+It runs in two seconds. With another seed the percentiles move by less than 0.1 point.
+
+### Model
+
+Each sample draws once the terms shared by the four cells: the cells' mean, the replica, the PMOS outputs, the target, the sense units, the replica's collector ratio and the search residual. Each is normal about its measured shift with its measured one sigma, and the replica enters with a minus sign because it sits in the denominator of the tail. The terms are drawn independently of each other.
+
+The residual is split in two. The quantisation is uniform over the corner's LSB, and the rest (comparator offset and DAC steps) is normal with the measured residual sigma less the quantisation in quadrature, floored at zero. At ff_85c that leaves 0.36% for the rest, close to the 0.3% that the 100 samples of the second record gave for the comparator.
+
+Each cell adds its own part, drawn as four normals of 0.60% less their mean in that sample. We take the mean out because the cells' term already holds the mean of the four.
+
+The low range adds the low-range share and the cells' gain at the low current, drawn once a sample and shared by the four cells, because the deck prints each as one figure a run. A part of the low-range share that differs from cell to cell is not measured and is not in the budget.
+
+The errors sit on the tail error of the corner's run without mismatch (mean of the four cells, in each range), and the shifts are added to it. With the shifts alone the mean at ff_85c would be -0.58% where the 20 samples gave +0.70%.
+
+### Inputs at each corner
+
+The error terms are measured only at ff_85c on the circuit as it stands (the table of the second record's terms). Those at ss_85c in "Contributions at the hot corners" are of the half-size replica and the one-diode PTAT share before the fix, so they are not used. The other four corners carry the terms of ff_85c, with their own LSB and their own errors without mismatch. A carried residual keeps the 0.36% beyond the quantisation but not the -0.51% shift, because that shift only says where the run without mismatch at ff_85c ended in its last LSB. So at the carried corners the mean is uncertain by up to half an LSB. The replica's collector ratio is not in the table and is held at zero, as "Contributions at the hot corners" found it negligible.
+
+| corner | one LSB | errors without mismatch (high, low) | error terms |
+|---|---|---|---|
+| tt | 3.68% | +0.27%, +0.06% | carried from ff_85c |
+| ss_0c | 3.20% | -1.11%, -1.55% | carried from ff_85c |
+| ss_85c | 2.89% | +0.11%, +0.43% | carried from ff_85c |
+| ff_0c | 4.38% | -0.32%, -0.16% | carried from ff_85c |
+| ff_85c | 4.11% | +1.28%, +1.84% | measured |
+
+One LSB is from the table of one LSB above (the same codes as the second record's runs without mismatch). The errors without mismatch are those of the second record's runs without mismatch, from its summary.
+
+### Result
+
+| corner | 50th percentile | 95th percentile | 99th percentile | sets over 6% |
+|---|---|---|---|---|
+| tt | 3.69% | 4.74% | 5.29% | 0.06% |
+| ss_0c | 4.58% | 5.71% | 6.27% | 2.25% |
+| ss_85c | 3.57% | 4.67% | 5.19% | 0.06% |
+| ff_0c | 3.99% | 5.04% | 5.54% | 0.24% |
+| ff_85c | 4.79% | 6.01% | 6.60% | 5.13% |
+
+So on the circuit as it stands, a new set of 20 samples at ff_85c misses 6% about one time in twenty, and at ss_0c one time in forty, where the low range's -1.55% without mismatch uses up part of the margin.
+
+### Against the records
+
+Each record's worst of 160 with its percentile in the budget (the share of the budget's sets with a lower worst):
+
+| construction | commit | tt | ss_0c | ss_85c | ff_0c | ff_85c |
+|---|---|---|---|---|---|---|
+| full replica, units switched at their gates | 12c9949 | 4.15% (78) | 3.61% (4) | 4.72% (96) | 4.49% (81) | 4.03% (11) |
+| full replica, drain steering (as it stands) | 3846259 | 4.55% (91) | 4.85% (66) | 4.04% (79) | 3.93% (46) | 6.04% (95) |
+| comparator sized for 0.5 mV | b701421 | 4.55% (91) | 4.85% (66) | 4.04% (79) | 3.93% (46) | 3.79% (5) |
+| half-size replica, bias split into blocks | e8d4379 | | | 4.03% (78) | | 5.54% (85) |
+| half-size replica, 8 of 18 units and a PTAT share | 301e43b | 5.69% (99.7) | | 6.66% (100) | | 7.85% (100) |
+| half-size replica, 10 of 18 units, no iref leak | d5f09db | 4.00% (71) | | 7.80% (100) | | |
+| half-size replica, 10 of 18 units, schematic PA cell | f29deea | 4.48% (90) | | 7.50% (100) | | 6.05% (95) |
+
+Only the first two rows are independent tests of the budget, ten sets in all. The third shares the second's draws and has a smaller comparator offset than the budget holds. The last four are older circuits that the budget does not describe. The two with 10 of 18 units carry the low range's systematic error of about 3% at the hot corners, and the two with 8 units carry the half-size replica's 0.61% offset against the cells at ff_85c and its wider replica and PTAT-share spreads. Their percentiles say nothing about the budget, and the high ones are expected.
+
+The ten sets sit higher than the budget predicts. Two of them are above its 95th percentile (ss_85c in the first record, ff_85c in the second) where one in two is expected, seven of ten are above the 66th, and their mean percentile is 65 against 50. By chance, two or more of ten above the 95th percentile happen 9% of the time, so this is not proof on its own, but the budget must be read as optimistic, not as a bound.
+
+The likeliest underestimated term is the replica. Its 0.38% at ff_85c comes from 20 samples, with a 95% interval of 0.29 to 0.56%, while the first record gave 0.69 to 0.79% for the same full-size cell and each PA cell's own part is 0.60% (0.51 to 0.73%). With 0.75% for the replica at every corner (the same command on the budget with that one figure changed), the ten sets fall at a mean percentile of 51 and none above the 95th, and the sets over 6% rise to 12.6% at ff_85c and 7.3% at ss_0c. The second candidate is the independence of the terms. The budget's spread of the high-range tail, mean of the four, is 1.38% at ff_85c, while the 20 samples gave 1.76% (1.34 to 2.57%), so the terms may add partly in phase. The third is a part of the low-range share that differs from cell to cell, which is not measured. Before the budget is used to argue a yield, these three should be checked on more samples of the circuit as it stands. No circuit was changed for this section.
+
+meas/trim_terms.py also gives the 95% interval of every sigma it prints, from the chi-square distribution with N - 1 degrees of freedom for a term over N samples and 3N for each cell's own part.
+
 ## Codes at the crossed corners
 
 `make trim-crossed` runs the same deck without mismatch at the twelve crossed corners of corners/crossed.toml (ss and ff transistors against both supplies and both passive corners). The runs below were made on the circuit of the CI run of commit 0513662 (no circuit file has changed since). The errors are the mean of the four cells in each range after trim, and the untrimmed error is at code 6.
