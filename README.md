@@ -21,7 +21,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 3ff54fa, on 2026-12-21. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit a68a1b9, on 2026-12-21. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | op1db_low | at least 2 | dBm | 3.105 | 2.059 (ss_85c) | met | model, from runs with the PA cell extracted |
 | model_agreement | at most 1 | dB | 0.2556 | 0.9475 (ff_85c) | met | model, from runs with the PA cell extracted |
 | psat | at least 12.5 | dBm | 15.78 | 15.78 (tt) | met (stretch) | model, from runs with the PA cell extracted |
-| tail_trim | at most 6 | % | 0.463 | 1.535 (ff_85c) | met | schematic, PA cell extracted |
+| tail_trim | at most 6 | % | 0.458 | 1.535 (ff_85c) | met | schematic, PA cell extracted |
 | tail_trim_mismatch | at most 6 | % | 3.783 | 3.783 (tt sample 13) | met | schematic, PA cell extracted |
 | untrimmed | reported | % | 0.561 | -18.1 (ss_85c) | reported (stretch) | schematic, PA cell extracted |
 | pdc | at most 450 | mW | 419.4 | 419.4 (tt temp=85) | met | schematic, PA cell extracted |
@@ -46,7 +46,7 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | logic_bench | at most 0 |  | 0 | 0 (tt) | met | RTL |
 | logic_reset | at most 0 |  | 0 | 0 (tt) | met | RTL |
 | flow_setup | at least 0 | ns | 8.587 | 8.587 (tt) | met | routed netlist |
-| flow_hold | at least 0 | ns | 0.1147 | 0.1147 (tt) | met | routed netlist |
+| flow_hold | at least 0 | ns | 0.1286 | 0.1286 (tt) | met | routed netlist |
 | flow_route | at most 0 |  | 0 | 0 (tt) | met | routed netlist |
 | kick_cm (own) | at most 0.3 |  | 0.02966 | 0.03761 (ss_85c hirange=0) | met | schematic, PA cell extracted |
 | kick_t4 (own) | at most 0.3 |  | 0.1 | 0.1 (tt hirange=0) | met | schematic, PA cell extracted |
@@ -66,18 +66,18 @@ Time of one run of each bench, read from the file times of each run folder in th
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 264 to 311 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| sparam | 364 to 1044 s | 10 |
-| kick | 82 to 156 s | 10 |
-| branch | 93 to 142 s | 5 |
+| system | 213 to 314 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 482 to 1093 s | 10 |
+| kick | 79 to 145 s | 10 |
+| branch | 142 to 186 s | 5 |
 | model | from its own run folders, not read for this table | 5, and 5 more for the planted combiner fault |
-| startup | 51 to 65 s | 5 |
+| startup | 32 to 41 s | 5 |
 | logic | not read for this table | 1, and 2 more for the planted logic faults |
 | flow | not read for this table | 1 |
 | combiner | under 1 s | 5, and 5 more for the planted fault |
 | pa_core (its own configuration) | not read for this table | 3, and the planted layout fault |
 
-The whole `.ci/run` took 40.9 minutes on 8 cores and 287.5 minutes of CPU (user plus system, /usr/bin/time), with nothing else running, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The S-parameter bench's ten runs add up to 107 minutes by their file times: its operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c, and each run takes 364 to 1044 s against 54 to 111 s before that detector (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The same circuit took 232.5 CPU-minutes and 32.6 minutes in the CI run of 2efcd5b, so the host's speed moves these figures by about a quarter from run to run. The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
+The whole `.ci/run` took 40.3 minutes on 8 cores and 278.0 minutes of CPU (user plus system, /usr/bin/time), with light other work (logic bench builds and unit tests) beside it, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The S-parameter bench's ten runs add up to 124 minutes by their file times: its operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c, and each run takes 482 to 1093 s against 54 to 111 s before that detector (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The same bias took 287.5 CPU-minutes and 40.9 minutes in the CI run of 3ff54fa and 232.5 and 32.6 in that of 2efcd5b, so the host's speed moves these figures by about a quarter from run to run. The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
 
 ## Pins
 

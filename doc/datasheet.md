@@ -4,7 +4,7 @@
 
 A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range. The replica that the search compares is itself a PA cell.
 
-Every figure below comes from the CI run of commit 3ff54fa (bash .ci/run on a clean clone, empty HOME, 2026-12-21). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
+Every figure below comes from the CI run of commit a68a1b9 (bash .ci/run on a clean clone, empty HOME, 2026-12-21). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
 
 ## Pins
 
@@ -32,7 +32,7 @@ Every figure below comes from the CI run of commit 3ff54fa (bash .ci/run on a cl
 | iref | 50 uA |
 | trim clock | up to 10 MHz, no lower limit |
 
-The trim logic is static, so the clock has no lower limit. Its upper limit is set by the bias loop and not by the logic. The comparator must answer a new code within two clocks (the controller samples cmp two clocks after each trial bit), and the bias core settles to 10% of a disturbance within 150 ns (row kick_bias), which 10 MHz allows. The routed controller meets timing at 50 MHz (rows flow_setup and flow_hold).
+The trim logic is static, so the clock has no lower limit. Its upper limit is set by the bias loop and not by the logic. The comparator must answer a new code within three clocks (the controller samples cmp three clocks after each trial bit), and the bias core settles to 10% of a disturbance within 150 ns (row kick_bias), which 10 MHz allows. The routed controller meets timing at 50 MHz (rows flow_setup and flow_hold).
 
 The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs passives), and ff_0c and ff_85c (2.625 V, bcs passives).
 
@@ -55,15 +55,15 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 | op1db_low | ≥ 2 | dBm | 3.105 | 2.059 | ss_85c | 0.059 | met | model, from schematic runs with the extracted PA cell |
 | model_agreement | ≤ 1 | dB | 0.2556 | 0.9475 | ff_85c | 0.0525 | met | model, from schematic runs with the extracted PA cell |
 | psat | ≥ 12.5 | dBm | 15.78 | 15.78 | tt | 3.28 | met (stretch) | model, from schematic runs with the extracted PA cell |
-| tail_trim | ≤ 6 | % | 0.463 | 1.535 | ff_85c | 4.465 | met | schematic, extracted PA cell |
+| tail_trim | ≤ 6 | % | 0.458 | 1.535 | ff_85c | 4.465 | met | schematic, extracted PA cell |
 | tail_trim_mismatch | ≤ 6 | % | 3.783 | 3.783 | tt sample 13 | 2.217 | met | schematic, extracted PA cell |
 | untrimmed | reported | % | 0.561 | -18.1 | ss_85c |  | reported (stretch) | schematic, extracted PA cell |
-| pdc | ≤ 450 | mW | 419.4 | 419.4 | tt temp=85 | 30.56 | met | schematic, extracted PA cell |
+| pdc | ≤ 450 | mW | 419.4 | 419.4 | tt temp=85 | 30.6 | met | schematic, extracted PA cell |
 | startup | ≤ 5 | us | 0 | 0 | tt | 5 | met | schematic |
 | logic_bench | ≤ 0 |  | 0 | 0 | tt | 0 | met | RTL |
 | logic_reset | ≤ 0 |  | 0 | 0 | tt | 0 | met | RTL |
 | flow_setup | ≥ 0 | ns | 8.587 | 8.587 | tt | 8.587 | met | routed netlist |
-| flow_hold | ≥ 0 | ns | 0.1147 | 0.1147 | tt | 0.1147 | met | routed netlist |
+| flow_hold | ≥ 0 | ns | 0.1286 | 0.1286 | tt | 0.1286 | met | routed netlist |
 | flow_route | ≤ 0 |  | 0 | 0 | tt | 0 | met | routed netlist |
 | kick_cm (own) | ≤ 0.3 |  | 0.02966 | 0.03761 | ss_85c hirange=0 | 0.2624 | met | schematic, extracted PA cell |
 | kick_t4 (own) | ≤ 0.3 |  | 0.1 | 0.1 | tt hirange=0 | 0.2 | met | schematic, extracted PA cell |
@@ -106,16 +106,16 @@ The search runs once trim_start and ready have been high for the controller's ho
 | corner | conditions | untrimmed error (%) | final code | DC power after trim (mW) | during the search (mW) | trim_start low (mW) |
 |---|---|---|---|---|---|---|
 | tt | tt, 2.5 V, 27 C | +0.6 | 6 | 420.8 | 493.4 | 420.8 |
-| ss_0c | ss, 2.375 V, 0 C, wcs passives | -8.9 | 9 | 400.8 | 465.6 | 363.9 |
-| ss_85c | ss, 2.375 V, 85 C, wcs passives | -18.1 | 12 | 395.4 | 440.7 | 329.1 |
+| ss_0c | ss, 2.375 V, 0 C, wcs passives | -8.9 | 9 | 400.7 | 465.6 | 363.9 |
+| ss_85c | ss, 2.375 V, 85 C, wcs passives | -18.1 | 12 | 395.2 | 440.7 | 329.1 |
 | ff_0c | ff, 2.625 V, 0 C, bcs passives | +16.6 | 2 | 436.5 | 565.3 | 509.3 |
-| ff_85c | ff, 2.625 V, 85 C, bcs passives | +4.9 | 5 | 443.3 | 533.3 | 460.4 |
+| ff_85c | ff, 2.625 V, 85 C, bcs passives | +4.9 | 5 | 443.3 | 533.4 | 460.4 |
 
 The untrimmed error is the mean of the four tails at code 6 against 26 mA. DC power is taken at the supply pins. The specification holds DC power after trim at the typical corner only, where it is also run at 0 and 85 C (see the pdc row).
 
 A return from the low to the high range leaves the tails more than 2% off their trimmed value for 7 ns at tt and at most 10 ns (at ff_0c), read from the system bench's time points, which are up to 20 ns apart there. A change of the range pin during a search reaches the bias only at trim_done, because the controller holds it.
 
-Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is at most 3.78% over the 159 values of 20 samples (row tail_trim_mismatch). The DC trim deck with 20 samples at each of the five corners (make trim-mismatch, outside CI) recorded:
+Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is at most 3.78% over the 160 values of 20 samples (row tail_trim_mismatch). The DC trim deck with 20 samples at each of the five corners (make trim-mismatch, outside CI) recorded:
 
 ```
 # Written by make trim-mismatch (build/trim_mismatch/summary.txt) at commit 3846259, extracted PA cell, 6 jobs; copied here for doc/datasheet.py
@@ -174,13 +174,10 @@ vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA c
 # Limits met at tt in CI but missed in the recorded corner runs
 trim_mismatch_corners  1 of 800 values over 6%: make trim-mismatch at 3846259 gives 4.55% at tt, 4.85% at ss_0c, 4.04% at ss_85c, 3.93% at ff_0c and 6.04% at ff_85c (sample 19, low range). Three constructions recorded since the loop's error terms were measured: before the steering (12c9949) 4.15, 3.61, 4.72, 4.49 and 4.03%; the steering (3846259) as above; and a comparator sized for its offset (b701421) 4.55, 4.85, 4.04, 3.93 and 3.79%, which was taken back because the kick bench lost its operating point at ff_85c in CI (doc/notes/bias-comparator-operating-point.md); doc/trim_mismatch.md. The bias has changed since (the trim path's headroom, the supply feed-forward and the bandgap ready trip), so this record no longer names the circuit as it stands; make trim-mismatch on it (started at 3fb052c) finished tt only, 4.36% worst of 160 values (sample 2), code 6 without mismatch, before it was stopped to free the machine for CI; the other four corners have not been run on it
 
-# Recorded runs that miss
-slow_ramp_ff_85c       make slow-ramp at c29a575 ends at code 4 at ff_85c, where the system bench finds code 5 at 2.625 V (cell 1 tail -3.0% at the end, inside 6%). Code 5 sits 1.7 mV of sense (0.37%) under the comparator's threshold at 2.245 V, where the ramp's search runs, and the comparator took 200 ns to decide it after the step from code 6, as long as the time to the sample of cmp (a scratch copy of the system bench's run deck of the CI run of 2efcd5b, at ff_85c with 2.245 V at the die). A comparator with its tail at 0.33 mA instead of 0.12 mA (cd003a0) decided 1 mV within 80 ns at 2.24 V and ended this ramp at code 5, but was taken back when the kick and S-parameter decks lost operating points with it in the CI run of 16fe5db; doc/recorded_runs.md, doc/notes/trim-comparator-decision-time.md
-
 # Parts of the specification's later work not built yet
 third_range           not built: the third, low-current range (a second range pin, its PMOS count and PTAT share, its own rows)
 combiner_layout       not built: the drawn output combiner (T4 to T6, their resonators and routes, with its own configuration)
 
 # CI run time
-ci_time               the CI run of 3ff54fa on a clean clone took 287.5 minutes of CPU and 40.9 minutes on 8 cores with nothing else running (the same circuit took 232.5 and 32.6 in the run of 2efcd5b), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range; the runs of 30458ec and e529309 took 187.2 and 191.4. The S-parameter bench's ten runs add up to 107 minutes by their file times (364 to 1044 s a run, 54 to 111 s before the bandgap ready detector), because its operating points run plain Newton first since that detector's hysteresis folds the solution along gmin stepping at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; three ready detectors that gmin stepping can follow (doc/notes/sparam-ready-detector-op.md), the first two of which gave the S-parameter deck noopiter at 45 to 146 s a run (the third was not run on it), but each lost another bench's run (the kick deck's operating point at ss_85c, or the startup bench's runs on the kit's npn thermal NaN), so none is on main; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
+ci_time               the CI run of a68a1b9 on a clean clone took 278.0 minutes of CPU and 40.3 minutes on 8 cores, with light other work (logic bench builds and unit tests) beside it (3ff54fa, the same bias: 287.5 and 40.9 with nothing else running; 2efcd5b: 232.5 and 32.6), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range. The S-parameter bench's ten runs add up to 124 minutes by their file times (482 to 1093 s a run, 54 to 111 s before the bandgap ready detector) and the system bench's 27 runs to 119, because the S-parameter deck's operating points run plain Newton first since that detector's hysteresis folds the solution along gmin stepping at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; three ready detectors that gmin stepping can follow (doc/notes/sparam-ready-detector-op.md), the first two of which gave the S-parameter deck noopiter at 45 to 146 s a run (the third was not run on it), but each lost another bench's run (the kick deck's operating point at ss_85c, or the startup bench's runs on the kit's npn thermal NaN), so none is on main; one DC sweep over all 16 codes in place of the search's four operating points, no faster at ss_0c (1,218 against 1,189 s for both ranges side by side) and not kept; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
 ```
