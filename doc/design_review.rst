@@ -359,7 +359,10 @@ and the circuits by hand.
        current flowing, and only then are the pair and load sized for
        0.5 mV counting both.
      - later work on the trim's yield: the kick bench at every corner and
-       make trim-mismatch at five corners in both ranges
+       make trim-mismatch at five corners in both ranges. Holding the nodes
+       alone (tail and first-stage outputs at vcc through PMOS on en) did
+       not bring the kick deck's operating point on KLU back at every run
+       (note on the kick deck's operating point)
    * - On a 1 ms vcc ramp with trim_start tied high, ready trips at 2.06 to
        2.12 V at tt and the search ends one code high, so every tail ends
        2.9 to 3.9% high at 2.5 V. The DC search at 2.05 V ends 1 to 4 codes
@@ -395,8 +398,13 @@ and the circuits by hand.
        at the worst corner, a Monte Carlo of the budget checked against
        every recorded set, and the circuit changed until the 95th
        percentile of the worst is under 5% at every corner.
-     - later work on the trim's yield: the budget's percentiles and make
-       trim-mismatch on the final circuit
+     - first cut of the budget (meas/trim_budget.py, its tests, and the
+       yield budget in the description of the trim with mismatch), from
+       the terms of 20 samples at ff_85c carried to the other corners:
+       95th percentile 4.7 to 6.0%, and the ten independent records sit
+       higher than it predicts. Later work on the trim's yield: the terms
+       from 60 samples at ff_85c, the circuit, and make trim-mismatch on
+       the final circuit
    * - With the comparator's tail held at gnd while enable is low, irep at
        vcc and itgt at vcc - 0.5 V turn the pair hard on (about 20 mA), and
        holding its outputs at vcc would cost about 49 mW, over the power
