@@ -21,7 +21,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit a68a1b9, on 2026-12-21. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit d6ecd8e, on 2026-12-21. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
@@ -66,18 +66,18 @@ Time of one run of each bench, read from the file times of each run folder in th
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 213 to 314 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| sparam | 482 to 1093 s | 10 |
-| kick | 79 to 145 s | 10 |
-| branch | 142 to 186 s | 5 |
+| system | 188 to 342 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 342 to 1317 s | 10 |
+| kick | 77 to 162 s | 10 |
+| branch | 116 to 151 s | 5 |
 | model | from its own run folders, not read for this table | 5, and 5 more for the planted combiner fault |
-| startup | 32 to 41 s | 5 |
+| startup | 58 to 66 s | 5 |
 | logic | not read for this table | 1, and 2 more for the planted logic faults |
 | flow | not read for this table | 1 |
 | combiner | under 1 s | 5, and 5 more for the planted fault |
 | pa_core (its own configuration) | not read for this table | 3, and the planted layout fault |
 
-The whole `.ci/run` took 40.3 minutes on 8 cores and 278.0 minutes of CPU (user plus system, /usr/bin/time), with light other work (logic bench builds and unit tests) beside it, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The S-parameter bench's ten runs add up to 124 minutes by their file times: its operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c, and each run takes 482 to 1093 s against 54 to 111 s before that detector (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The same bias took 287.5 CPU-minutes and 40.9 minutes in the CI run of 3ff54fa and 232.5 and 32.6 in that of 2efcd5b, so the host's speed moves these figures by about a quarter from run to run. The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
+The whole `.ci/run` took 38.9 minutes on 8 cores and 272.9 minutes of CPU (user plus system, /usr/bin/time), with nothing else running, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The S-parameter bench's ten runs add up to 101 minutes by their file times: its operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c, and each run takes 342 to 1317 s against 54 to 111 s before that detector (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The same bias took 278.0 CPU-minutes and 40.3 minutes in the CI run of a68a1b9 (with light other work beside it), 287.5 and 40.9 in that of 3ff54fa and 232.5 and 32.6 in that of 2efcd5b, so the host's speed moves these figures by about a quarter from run to run. The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
 
 ## Pins
 
