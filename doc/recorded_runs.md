@@ -29,7 +29,7 @@ Earlier runs of the same target, at commits f950399 and 46188a5, on circuits sin
 
 vcc ramps from 0 to its corner's value over 1 ms through 0.1 ohm, vdig is up by 0.2 us, and trim_start and range are tied to vdig. A clock over the whole millisecond would cost some 20,000 edges, so the 10 MHz clock runs from the time vcc passes 2.20 V, below the lowest ready trip, until 5 us after it passes 2.36 V, above the highest (690 cycles at tt). Every rise of ready and of enable over the whole ramp is counted, so a search that a glitch would start earlier shows up. enable follows trim_start, so it rises with the first clock edge, and the search itself starts four clocks after ready.
 
-Runs: `make slow-ramp` at commit e951951 (deck benches/slow_ramp.sp, the controller that samples cmp three clocks after each trial bit), at tt, ss_0c, ss_85c and ff_85c side by side, 53 to 58 minutes each beside other runs. The code at full supply is that of the system bench at the same corner in the CI run of 3ff54fa, whose bias and comparator are those of this commit (the system bench at tt on e951951 gave code 6 again).
+Runs: `make slow-ramp` at commit e951951 (deck benches/slow_ramp.sp, the controller that samples cmp three clocks after each trial bit), at tt, ss_0c, ss_85c and ff_85c side by side, 53 to 58 minutes each beside other runs. The code at full supply is that of the system bench at the same corner in the CI run of d6ecd8e, whose circuit and controller are those of this commit (codes 6, 9, 12 and 5).
 
 | corner | ready rises | vcc at the die | trim_done | vcc at the die | code | system bench's code at full supply | cell 1 tail at the end |
 |---|---|---|---|---|---|---|---|

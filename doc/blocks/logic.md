@@ -19,7 +19,7 @@ With ready already high, the clock edges after trim_start rises are:
 | 14, 18 | bits 2 and 1 decided, next trial bit set |
 | 22 | bit 0 decided, done rises, enable falls |
 
-A search therefore takes 22 clock periods (2.2 us at 10 MHz), and the bias, the replica and the comparator have three clock periods (300 ns) from each code change to the sample of cmp. With two (200 ns) the slow ramp's search at ff_85c ended one code low: code 5 sat 1.7 mV of sense under the threshold at 2.245 V, and cmp fell 199.9 ns after the step to it, 2 ns after the sample (doc/notes/trim-comparator-decision-time.md). The comparator bench of commit cd003a0 (benches/comparator.sp there, the replica as an ideal current stepped in 20 ns), run on the committed comparator in a copy of the tree at 2.24 V, decided 1 mV after 13 or 22 mV the other way in 157 to 278 ns over the five corners, the slowest at ss_85c, so a code within about 1 mV of the threshold can still be decided wrongly at ss_85c near the lowest rising trip (one LSB of code, inside the trim's window).
+A search therefore takes 22 clock periods (2.2 us at 10 MHz), and the bias, the replica and the comparator have three clock periods (300 ns) from each code change to the sample of cmp. With two (200 ns) the slow ramp's search at ff_85c ended one code low: code 5 sat 1.7 mV of sense under the threshold at 2.245 V, and cmp fell 199.9 ns after the step to it, 2 ns after the sample (doc/notes/trim-comparator-decision-time.md). The comparator bench of commit cd003a0 (benches/comparator.sp there, the replica as an ideal current stepped in 20 ns), run on the committed comparator in a copy of the tree at 2.24 V, decided 1 mV after 13 or 22 mV the other way in 157 to 278 ns over the five corners, the slowest at ss_85c, so a code within about 1 mV of the threshold can still be decided wrongly at ss_85c near the lowest rising trip, which ends the search one code (2.9% of the tail there) from the code at full supply.
 
 If the synchronised trim_start or ready falls at any time, the controller returns to code 6 with done low, so a search cut short leaves the nominal code. enable follows trim_start alone. It stays high while trim_start is high and done is low, even while ready is low, and a fall of ready after the search therefore switches the replica and the comparator on again for the next search. trim_start may be tied to vdig. The controller then runs one search after every power-on reset, and again whenever ready falls and rises.
 
