@@ -38,6 +38,7 @@ SOURCE = {
     "kick": "schematic, extracted PA cell",
     "combiner": "schematic",
     "startup": "schematic",
+    "hold": "schematic, extracted PA cell",
     "model": "model, from schematic runs with the extracted PA cell",
     "logic": "RTL",
     "flow": "routed netlist",
@@ -89,6 +90,38 @@ def run_log_figures(folder):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def read_hold(folder):
+    """Code, temperatures, DC power and each cell's signed tail error of one run of the hold bench."""
+    path = pathlib.Path(folder) / "run.log"
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    figures = run_log_figures(folder)
+    errors = {"high": {}, "low": {}}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith("cell "):
+            continue
+        match = re.match(r"^cell ([1-4]) (high|low) ([-+0-9.eE]+) A, ([-+0-9.eE]+) %$", line)
+        if not match:
+            raise DatasheetError(f"{path}: unparsed line: {line}")
+        errors[match.group(2)][int(match.group(1))] = float(match.group(4))
+    for state in errors:
+        if sorted(errors[state]) != list(range(1, tails.CELLS + 1)):
+            raise DatasheetError(f"{path}: {state} range lacks a cell")
+    return {
+        "code": need(figures, "trim_code", path),
+        "trim_temp": need(figures, "trim_temp_c", path),
+        "hold_temp": need(figures, "hold_temp_c", path),
+        "pdc": need(figures, "pdc_mw", path),
+        "high": max(errors["high"].values(), key=abs),
+        "low": max(errors["low"].values(), key=abs),
+    }
+
+
+def trimmed_worst(currents, state):
+    errors = [tails.error_pct(currents[(state, cell)], tails.TARGET_A[state]) for cell in range(1, tails.CELLS + 1)]
+    return max(errors, key=abs)
 
 
 def need(figures, name, where):
@@ -336,6 +369,19 @@ def build(args):
     record = pathlib.Path(args.record)
     if not record.is_file():
         raise DatasheetError(f"missing {record}")
+    hold_lines = ["| corner | searched at (C) | code | held at (C) | high range, held (%) | low range, held (%) "
+                  "| high range, trimmed (%) | low range, trimmed (%) | DC power, held (mW) |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+    hold_folders = sorted(path for path in (runs / "hold").glob("*") if path.is_dir())
+    if not hold_folders:
+        raise DatasheetError(f"no runs under {runs / 'hold'}")
+    for folder in hold_folders:
+        held = read_hold(folder)
+        trimmed = tails.read_tails(runs / "system" / folder.name / "tails.dat")
+        hold_lines.append(
+            f"| {folder.name} | {held['trim_temp']:.0f} | {held['code']:.0f} | {held['hold_temp']:.0f} "
+            f"| {held['high']:+.2f} | {held['low']:+.2f} | {trimmed_worst(trimmed, 'high'):+.2f} "
+            f"| {trimmed_worst(trimmed, 'low'):+.2f} | {held['pdc']:.1f} |")
     supply_record = pathlib.Path(args.supply_record)
     if not supply_record.is_file():
         raise DatasheetError(f"missing {supply_record}")
@@ -389,6 +435,7 @@ def build(args):
         cell_table="\n".join(cell_table),
         missing=", ".join(missing + cell_missing) or "none",
         corners="\n".join(corner_lines),
+        hold="\n".join(hold_lines),
         clock=TRIM_CLOCK_MHZ,
         search_us=search_us,
         settle_tt=settle[0],
@@ -486,6 +533,10 @@ The search runs once trim_start and ready have been high for the controller's ho
 The untrimmed error is the mean of the four tails at code 6 against 26 mA. DC power is taken at the supply pins. The specification holds DC power after trim at the typical corner only, where it is also run at 0 and 85 C (see the pdc row).
 
 A return from the low to the high range leaves the tails more than 2% off their trimmed value for {settle_tt:.0f} ns at tt and at most {settle_worst:.0f} ns (at {settle_where}), read from the system bench's time points, which are up to 20 ns apart there. A change of the range pin during a search reaches the bias only at trim_done, because the controller holds it.
+
+The trim runs once, and the die may then sit anywhere in 0 to 85 C. The hold bench searches in DC at one end of that range and holds the code at the other, with the whole amplifier (rows tail_hold, tail_hold_typical and pdc_hold). Each line gives the worst of the four cells, signed, held and, beside it, after the system bench's own search at the searched temperature. The typical corner's lines are its runs at 0 and 85 C.
+
+{hold}
 
 Mismatch: with fixed-seed mismatch samples at tt, the system bench's tail error after trim is {mismatch} (row tail_trim_mismatch). The DC trim deck with 20 samples at each of the five corners (make trim-mismatch, outside CI) recorded:
 

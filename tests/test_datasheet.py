@@ -66,3 +66,26 @@ def test_missing_or_garbled_inputs_fail():
         pass
     else:
         raise AssertionError("read_sparam accepted a garbled file")
+
+
+def test_hold_run_known_answer():
+    held = datasheet.read_hold(CASES / "hold_good")
+    assert held["code"] == 5
+    assert held["trim_temp"] == 0 and held["hold_temp"] == 85
+    assert math.isclose(held["pdc"], 378.207)
+    # the worst is the largest in size, with its sign
+    assert held["high"] == 3.1
+    assert held["low"] == -4.2
+
+
+def test_trimmed_worst_in_both_orders():
+    high = {("high", 1): 26e-3 * 1.01, ("high", 2): 26e-3 * 0.97, ("high", 3): 26e-3, ("high", 4): 26e-3 * 1.02}
+    assert math.isclose(datasheet.trimmed_worst(high, "high"), -3.0)
+    swapped = {("high", 1): 26e-3 * 0.97, ("high", 2): 26e-3 * 1.01, ("high", 3): 26e-3 * 1.02, ("high", 4): 26e-3}
+    assert math.isclose(datasheet.trimmed_worst(swapped, "high"), -3.0)
+
+
+def test_hold_run_garbled_or_short_fails():
+    _raises(datasheet.read_hold, CASES / "hold_garbled")
+    _raises(datasheet.read_hold, CASES / "hold_short")
+    _raises(datasheet.read_hold, CASES / "no_such_run")
