@@ -484,3 +484,8 @@ and the circuits by hand.
      - make slow-ramp at tt, ss_0c, ss_85c and ff_85c (doc/recorded_runs.md);
        row logic_bench with cmp lagging 2.5 clocks, and planted fault
        logic_early_cmp
+   * - A code found at one end of 0 to 85 C and held at the other moved
+       every tail 9 to 12%.
+     - serious
+     - Half of each DAC unit's degeneration is PTAT.
+     - rows tail_hold, tail_hold_typical and pdc_hold
