@@ -44,6 +44,8 @@ SOURCE = {
     "flow": "routed netlist",
     "pa_core": "extracted layout",
 }
+# Rows whose bench compares the high range alone, though the row names no range
+HIGH_RANGE_ONLY = ("model_agreement",)
 TRIM_CLOCK_MHZ = 10.0
 STATED_PEAKS_V = (1.6, 2.0, 2.5)
 FIGURE_SIZE = (6.0, 3.4)
@@ -79,9 +81,9 @@ def read_rows():
     return rows
 
 
-def run_log_figures(folder):
+def run_log_figures(folder, name="run.log"):
     """Every 'name = number' line of a run's log, ngspice's meas lines included."""
-    path = pathlib.Path(folder) / "run.log"
+    path = pathlib.Path(folder) / name
     if not path.is_file():
         raise DatasheetError(f"missing {path}")
     figures = {}
@@ -117,6 +119,24 @@ def read_hold(folder):
         "high": max(errors["high"].values(), key=abs),
         "low": max(errors["low"].values(), key=abs),
     }
+
+
+def low_range_offsets(model_logs):
+    """Transistor branch's low-range 1-dB point less the model's, in dB, at each corner."""
+    return {corner: need(figures, "branch_op1db_low_dbm", corner) - need(figures, "branch_op1db_model_low_dbm", corner)
+            for corner, figures in model_logs.items()}
+
+
+def low_range_sentence(offsets):
+    low, high = min(offsets.values()), max(offsets.values())
+    if low > 0:
+        return (f"In the low range the model's branch 1-dB point lies {low:.1f} to {high:.1f} dB below the "
+                f"transistor branch's (branch_error_low_db, printed only), so op1db_low is pessimistic by about that much.")
+    if high < 0:
+        return (f"In the low range the model's branch 1-dB point lies {-high:.1f} to {-low:.1f} dB above the "
+                f"transistor branch's (branch_error_low_db, printed only), so op1db_low is optimistic by about that much.")
+    return (f"In the low range the model's branch 1-dB point lies between {-high:.1f} dB and {-low:.1f} dB from the "
+            f"transistor branch's (branch_error_low_db, printed only, positive where the model is above).")
 
 
 def trimmed_worst(currents, state):
@@ -177,6 +197,8 @@ def figure_rows(rows, measured):
     missing = []
     for row in rows:
         name = row["name"] + (" (own)" if row["own"] else "")
+        if row["name"] in HIGH_RANGE_ONLY:
+            name += " (high range)"
         bench = row["figure"].split(".")[0]
         values = measured.get(row["name"])
         unit = row.get("unit", "")
@@ -365,6 +387,7 @@ def build(args):
     model = model_curves(runs)
     currents = read_corner_tails(runs)
     system_tt = run_log_figures(runs / "system" / "tt")
+    model_logs = {corner: run_log_figures(runs / "model" / corner, "command.log") for corner in CORNERS}
     corner_logs = {corner: run_log_figures(runs / "system" / corner) for corner in CORNERS}
     record = pathlib.Path(args.record)
     if not record.is_file():
@@ -436,6 +459,7 @@ def build(args):
         missing=", ".join(missing + cell_missing) or "none",
         corners="\n".join(corner_lines),
         hold="\n".join(hold_lines),
+        low_range_model=low_range_sentence(low_range_offsets(model_logs)),
         clock=TRIM_CLOCK_MHZ,
         search_us=search_us,
         settle_tt=settle[0],
@@ -499,6 +523,8 @@ The corners of every figure are tt (2.5 V, 27 C), ss_0c and ss_85c (2.375 V, wcs
 "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, "worst" is over all five corners, and the margin is the distance of the worst value from its limit, in the row's unit. Rows marked "own" are rows of the project beside the specification's. Rows not measured in this run: {missing}.
 
 {table}
+
+{low_range_model}
 
 The DRC count of flow_route leaves out the kit's density rules, which are judged on the whole chip after its fill. A block of logic alone fails every one of them, and the routed controller's GDS gives exactly one error for each density rule and no other (see the trim logic's description).
 

@@ -89,3 +89,33 @@ def test_hold_run_garbled_or_short_fails():
     _raises(datasheet.read_hold, CASES / "hold_garbled")
     _raises(datasheet.read_hold, CASES / "hold_short")
     _raises(datasheet.read_hold, CASES / "no_such_run")
+
+
+def test_low_range_offset_known_answer_and_sign():
+    figures = datasheet.run_log_figures(CASES / "model_log_good", "command.log")
+    offsets = datasheet.low_range_offsets({"tt": figures})
+    assert math.isclose(offsets["tt"], 1.3168, abs_tol=1e-4)
+    below = {"tt": 1.3168, "ss_85c": 0.9}
+    text = datasheet.low_range_sentence(below)
+    assert "0.9 to 1.3 dB below" in text and "pessimistic" in text
+    assert "0.9 to 1.3 dB below" in datasheet.low_range_sentence(dict(reversed(list(below.items()))))
+    above = {"tt": -1.3168, "ss_85c": -0.9}
+    assert "0.9 to 1.3 dB above" in datasheet.low_range_sentence(above)
+    assert "optimistic" in datasheet.low_range_sentence(above)
+    mixed = datasheet.low_range_sentence({"tt": 0.5, "ff_0c": -0.2})
+    assert "below" not in mixed and "above" in mixed
+
+
+def test_low_range_offset_missing_figure_fails():
+    figures = datasheet.run_log_figures(CASES / "model_log_good", "command.log")
+    del figures["branch_op1db_model_low_dbm"]
+    _raises(datasheet.low_range_offsets, {"tt": figures})
+    _raises(datasheet.run_log_figures, CASES / "model_log_good", "run.log")
+
+
+def test_model_agreement_row_names_its_range():
+    rows = [{"name": "model_agreement", "figure": "model.branch_error_db", "max": 1, "unit": "dB", "own": False}]
+    lines, missing = datasheet.figure_rows(rows, {"model_agreement": [("tt", 0.2556), ("ff_85c", 0.9475)]})
+    assert not missing
+    assert lines[2].startswith("| model_agreement (high range) |")
+    assert "| 0.9475 | ff_85c |" in lines[2]
