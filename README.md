@@ -1,6 +1,6 @@
 # E-band power amplifier on IHP SG13G2
 
-This is a differential, transformer-combined power amplifier for the transmit path of an 81 to 86 GHz backhaul radio, built at transistor level on IHP SG13G2. A 50 ohm single-ended input is split four ways by transformers, amplified in four identical branches of a cascode driver and a cascode PA cell on npn13G2, and combined again into a 50 ohm single-ended output. The PA tail currents are trimmed at power-up by a 4-bit successive-approximation search that compares a replica, itself a drawn PA cell, with a reference current. A range pin halves the PA tails for a low output range, and the trim controller holds it while a search runs. The search starts only once the bias block's ready flag has seen vcc pass a temperature-flat trip near 2.28 V, inside the specified supply, and the bias current is held flat against vcc, so the code that a search finds does not depend on the supply it ran at. The PA cell is drawn (layout/pa_core.py), and every bench that holds one simulates its extracted netlist. A real-number SystemVerilog model (rtl/model/) predicts the whole amplifier's compression from short transistor runs of one branch and the passives' losses, and also holds the trim loop around which the controller's self-checking bench runs. The controller is taken through Yosys and the kit's OpenROAD flow. doc/datasheet.md gives every figure with its limit, margin and source.
+This is a differential, transformer-combined power amplifier for the transmit path of an 81 to 86 GHz backhaul radio, built at transistor level on IHP SG13G2. A 50 ohm single-ended input is split four ways by transformers, amplified in four identical branches of a cascode driver and a cascode PA cell on npn13G2, and combined again into a 50 ohm single-ended output. The PA tail currents are trimmed at power-up by a 4-bit successive-approximation search that compares a replica, itself a drawn PA cell, with a reference current. A range pin halves the PA tails for a low output range, and the trim controller holds it while a search runs. The search starts only once the bias block's ready flag has seen vcc pass a temperature-flat trip near 2.28 V, inside the specified supply, and the bias current is held flat against vcc and temperature, so the code that a search finds does not depend on the supply it ran at, and holds the tails wherever in 0 to 85 C the die sits afterwards. The PA cell is drawn (layout/pa_core.py), and every bench that holds one simulates its extracted netlist. A real-number SystemVerilog model (rtl/model/) predicts the whole amplifier's compression from short transistor runs of one branch and the passives' losses, and also holds the trim loop around which the controller's self-checking bench runs. The controller is taken through Yosys and the kit's OpenROAD flow. doc/datasheet.md gives every figure with its limit, margin and source.
 
 ```
              splitter                  four branches                   combiner
