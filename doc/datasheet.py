@@ -398,11 +398,12 @@ def build(args):
     hold_folders = sorted(path for path in (runs / "hold").glob("*") if path.is_dir())
     if not hold_folders:
         raise DatasheetError(f"no runs under {runs / 'hold'}")
-    for folder in hold_folders:
-        held = read_hold(folder)
+    held_runs = sorted(((folder, read_hold(folder)) for folder in hold_folders),
+                       key=lambda item: (CORNERS.index(item[0].name.split("_temp_")[0]), item[1]["trim_temp"]))
+    for folder, held in held_runs:
         trimmed = tails.read_tails(runs / "system" / folder.name / "tails.dat")
         hold_lines.append(
-            f"| {folder.name} | {held['trim_temp']:.0f} | {held['code']:.0f} | {held['hold_temp']:.0f} "
+            f"| {folder.name.split('_temp_')[0]} | {held['trim_temp']:.0f} | {held['code']:.0f} | {held['hold_temp']:.0f} "
             f"| {held['high']:+.2f} | {held['low']:+.2f} | {trimmed_worst(trimmed, 'high'):+.2f} "
             f"| {trimmed_worst(trimmed, 'low'):+.2f} | {held['pdc']:.1f} |")
     supply_record = pathlib.Path(args.supply_record)

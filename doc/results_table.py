@@ -8,7 +8,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "eband_pa.limits.toml"
 OWN = ROOT / "signoff" / "eband_pa.toml"
-DRAWN_CELL_BENCHES = {"system", "sparam", "branch", "kick"}
+DRAWN_CELL_BENCHES = {"system", "sparam", "branch", "kick", "hold"}
 OTHER_SOURCES = {"model": "model, from runs with the PA cell extracted", "logic": "RTL", "flow": "routed netlist"}
 VALUES = ROOT / "build" / "signoff" / "eband_pa" / "spec" / "values.csv"
 

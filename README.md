@@ -21,14 +21,14 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit d6ecd8e, on 2026-12-21. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 52dcb68, on 2026-12-22. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
 | system_typical | at least 10 | dB | 24.77 | 24.77 (tt) | met | schematic, PA cell extracted |
-| system_corners | at least 10 | dB | 24.77 | 15.81 (ss_85c) | met | schematic, PA cell extracted |
-| s21 | at least 10 | dB | 24.28 | 15.25 (ss_85c hirange=1) | met | schematic, PA cell extracted |
-| s11 | at most -7 | dB | -16.97 | -11.98 (ff_85c hirange=1) | met | schematic, PA cell extracted |
+| system_corners | at least 10 | dB | 24.77 | 15.8 (ss_85c) | met | schematic, PA cell extracted |
+| s21 | at least 10 | dB | 24.28 | 15.24 (ss_85c hirange=1) | met | schematic, PA cell extracted |
+| s11 | at most -7 | dB | -16.97 | -11.96 (ff_85c hirange=1) | met | schematic, PA cell extracted |
 | mu | at least 1.05 |  | 1.092 | 1.092 (tt hirange=0) | met | schematic, PA cell extracted |
 | branch_op1db | at least 5 | dBm | 7.828 | 5.963 (ss_85c hirange=1) | met | schematic, PA cell extracted |
 | vce_peak | at most 1.6 | V | 1.696 | 1.82 (ff_0c hirange=1) | missed (stretch) | schematic, PA cell extracted |
@@ -38,46 +38,52 @@ The table below was written by doc/results_table.py from build/signoff/eband_pa/
 | op1db_low | at least 2 | dBm | 3.105 | 2.059 (ss_85c) | met | model, from runs with the PA cell extracted |
 | model_agreement | at most 1 | dB | 0.2556 | 0.9475 (ff_85c) | met | model, from runs with the PA cell extracted |
 | psat | at least 12.5 | dBm | 15.78 | 15.78 (tt) | met (stretch) | model, from runs with the PA cell extracted |
-| tail_trim | at most 6 | % | 0.458 | 1.535 (ff_85c) | met | schematic, PA cell extracted |
-| tail_trim_mismatch | at most 6 | % | 3.783 | 3.783 (tt sample 13) | met | schematic, PA cell extracted |
-| untrimmed | reported | % | 0.561 | -18.1 (ss_85c) | reported (stretch) | schematic, PA cell extracted |
-| pdc | at most 450 | mW | 419.4 | 419.4 (tt temp=85) | met | schematic, PA cell extracted |
+| tail_trim | at most 6 | % | 0.478 | 2.155 (ff_85c) | met | schematic, PA cell extracted |
+| tail_trim_mismatch | at most 6 | % | 3.991 | 3.991 (tt sample 6) | met | schematic, PA cell extracted |
+| untrimmed | reported | % | 0.583 | 14.37 (ff_85c) | reported (stretch) | schematic, PA cell extracted |
+| pdc | at most 450 | mW | 421.6 | 421.6 (tt temp=85) | met | schematic, PA cell extracted |
 | startup | at most 5 | us | 0 | 0 (tt) | met | schematic |
 | logic_bench | at most 0 |  | 0 | 0 (tt) | met | RTL |
 | logic_reset | at most 0 |  | 0 | 0 (tt) | met | RTL |
 | flow_setup | at least 0 | ns | 8.587 | 8.587 (tt) | met | routed netlist |
 | flow_hold | at least 0 | ns | 0.1286 | 0.1286 (tt) | met | routed netlist |
 | flow_route | at most 0 |  | 0 | 0 (tt) | met | routed netlist |
-| kick_cm (own) | at most 0.3 |  | 0.02966 | 0.03761 (ss_85c hirange=0) | met | schematic, PA cell extracted |
+| kick_cm (own) | at most 0.3 |  | 0.02966 | 0.03754 (ss_85c hirange=0) | met | schematic, PA cell extracted |
 | kick_t4 (own) | at most 0.3 |  | 0.1 | 0.1 (tt hirange=0) | met | schematic, PA cell extracted |
-| kick_halves (own) | at most 0.3 |  | 0.07718 | 0.08353 (ff_0c hirange=0) | met | schematic, PA cell extracted |
-| kick_bias (own) | at most 0.1 |  | 0.02507 | 0.04684 (ss_85c hirange=0) | met | schematic, PA cell extracted |
-| trim_window (own) | at least 1 and at most 14 |  | 6 | 2 (ff_0c) | met | schematic, PA cell extracted |
+| kick_halves (own) | at most 0.3 |  | 0.07718 | 0.08298 (ff_0c hirange=1) | met | schematic, PA cell extracted |
+| kick_bias (own) | at most 0.1 |  | 0.02423 | 0.04302 (ss_85c hirange=0) | met | schematic, PA cell extracted |
+| trim_window (own) | at least 1 and at most 14 |  | 6 | 3 (ff_0c) | met | schematic, PA cell extracted |
 | ready_rise (own) | at least 2.24 and at most 2.34 | V | 2.271 | 2.254 (ff_85c) | met | schematic |
 | ready_fall (own) | at least 2.1 and at most 2.235 | V | 2.199 | 2.192 (ff_0c) | met | schematic |
+| tail_hold (own) | at most 6 | % |  | 2.153 (ff_0c) | met | schematic, PA cell extracted |
+| tail_hold_typical (own) | at most 6 | % | 0.9242 | 0.9242 (tt temp=0) | met | schematic, PA cell extracted |
+| pdc_hold (own) | at most 450 | mW | 422 | 422 (tt temp=0) | met | schematic, PA cell extracted |
 
-The search ends at code 6 at tt, 9 at ss_0c, 12 at ss_85c, 2 at ff_0c and 5 at ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike (ff_85c was at 4 before the bias change of this run). The system bench drops the range pin inside its search at every corner, and the controller holds it off. Over the 20 mismatch samples at tt the worst of the tail values is 3.8%. The DC power after trim is 420.8 mW at tt at 27 C, 416.0 mW at 0 C and 419.4 mW at 85 C, 30.6 mW under the limit, and 493.4 mW during the search, when the full-size replica and the comparator are switched on. The specification holds DC power only after trim at tt. A return from the low to the high range settles within 2% in 7 ns at tt and 10 ns at worst. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
+The search ends at code 6 at tt, 10 at ss_0c and ss_85c, and 3 at ff_0c and ff_85c, in the system bench through the controller and in the S-parameter bench's DC search alike. The system bench drops the range pin inside its search at every corner, and the controller holds it off. Over the 20 mismatch samples at tt the worst of the tail values is 3.99%. The DC power after trim is 420.9 mW at tt at 27 C, 416.9 mW at 0 C and 421.6 mW at 85 C, 28.4 mW under the limit, and 493.5 mW during the search, when the full-size replica and the comparator are switched on. The specification holds DC power only after trim at tt. A return from the low to the high range settles within 2% in 7 ns at tt and 9 ns at worst. The peak collector-emitter voltage of the PA cascode at the 1-dB step is 1.70 V at tt and 1.82 V at ff_0c, above the 1.6 V of the stretch row.
 
-Ready rises once vcc at the die passes 2.254 to 2.295 V over the corners and falls below 2.192 to 2.218 V (rows ready_rise and ready_fall), so the trim never searches below the specified supply. The DC trim search keeps each corner's code from 2.0 V up to 2.375 V, and the tails move -0.40 to +0.26% at the trimmed code over 2.375 to 2.625 V (doc/trim_supply.md). On a 1 ms supply ramp the search ends at the system bench's code at tt, ss_0c, ss_85c and ff_85c (make slow-ramp at e951951, doc/recorded_runs.md). At ff_85c that needs the controller's sample of cmp three clocks after each trial bit: with two, the comparator's 200 ns for a code 0.37% from its threshold left the search one code low. A comparator with a larger tail also mended that ramp, but any change of the comparator tried lost the kick bench's operating point at two of its ten runs (see the notes on the comparator's decision time and on the kick bench's operating point). kick_bias is 0.047 at ss_85c against 0.1, down from 0.076. The distribution's shorter degeneration is the likely cause, since a version with wider PMOS units instead slowed the same line and gave 0.225, but the changes of this run were not taken back one at a time to show it.
+The trim runs once, and the die may then sit anywhere in 0 to 85 C. Half of each DAC unit's degeneration is PTAT, which cancels the core's fall with temperature and the PA mirror's, so the search ends at the same code at both ends of that range at every process corner. The hold bench searches at one end and holds the code at the other (rows tail_hold, tail_hold_typical and pdc_hold): every tail stays within 0.92% of its target at tt and 2.15% at worst (ff_0c, low range), and DC power at tt is 422.0 mW held at 85 C and 416.8 mW held at 0 C. With a quarter of the degeneration PTAT the same bench gave 9 to 12% and 461.8 mW (see the note on the code held across temperature).
 
-Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). The DC trim runs with 20 mismatch samples at all five corners (doc/trim_mismatch.md) were recorded on the circuit before this run's bias change and stand on the pending list.
+Ready rises once vcc at the die passes 2.254 to 2.295 V over the corners and falls below 2.192 to 2.218 V (rows ready_rise and ready_fall), so the trim never searches below the specified supply. The DC trim search without mismatch moves the tails by -0.14 to +0.54% at the trimmed code over 2.375 to 2.625 V (tail_supply_move_pct of the runs without mismatch of make trim-mismatch at d956c2b). doc/trim_supply.md and the slow-ramp and power-up records (doc/recorded_runs.md) were made before the DAC change and stand on the pending list. kick_bias is 0.043 at ss_85c against 0.1. The kick bench runs on ngspice's default solver, because on KLU its operating point was found or lost with any change of the netlist (see the note on the kick deck's operating point).
 
-Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy (for the model bench, the CPU time that it prints):
+Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement, which compares the high range. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). make trim-mismatch at d956c2b, 20 mismatch samples at each of the five corners in both ranges, keeps all 800 tail values inside 6%, worst 5.10% at ff_0c and 4.29% at tt (doc/trim_mismatch.md).
+
+Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy and the DC trim runs of make trim-mismatch beside it (for the model bench, the CPU time that it prints):
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 188 to 342 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| sparam | 342 to 1317 s | 10 |
-| kick | 77 to 162 s | 10 |
-| branch | 116 to 151 s | 5 |
+| system | 190 to 340 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 339 to 674 s | 10 |
+| kick | 461 to 697 s | 10 |
+| hold | 288 to 618 s | 6 (4 corners, tt at 0 and 85 C) |
+| branch | 99 to 131 s | 5 |
 | model | from its own run folders, not read for this table | 5, and 5 more for the planted combiner fault |
-| startup | 58 to 66 s | 5 |
+| startup | 30 to 37 s | 5 |
 | logic | not read for this table | 1, and 2 more for the planted logic faults |
 | flow | not read for this table | 1 |
 | combiner | under 1 s | 5, and 5 more for the planted fault |
 | pa_core (its own configuration) | not read for this table | 3, and the planted layout fault |
 
-The whole `.ci/run` took 38.9 minutes on 8 cores and 272.9 minutes of CPU (user plus system, /usr/bin/time), with nothing else running, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The S-parameter bench's ten runs add up to 101 minutes by their file times: its operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c, and each run takes 342 to 1317 s against 54 to 111 s before that detector (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The same bias took 278.0 CPU-minutes and 40.3 minutes in the CI run of a68a1b9 (with light other work beside it), 287.5 and 40.9 in that of 3ff54fa and 232.5 and 32.6 in that of 2efcd5b, so the host's speed moves these figures by about a quarter from run to run. The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
+The whole `.ci/run` took 49.9 minutes on 8 cores and 215.3 minutes of CPU (user plus system, /usr/bin/time), with four to ten ngspice runs of make trim-mismatch beside it for most of its time, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The CI run of d6ecd8e, before the hold bench and the kick bench's solver, took 38.9 minutes and 272.9 CPU-minutes with nothing else running, and the host's speed has moved these figures by about a quarter from run to run. The S-parameter bench's operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
 
 ## Pins
 

@@ -81,7 +81,7 @@ The full replica draws 26 mA during the search, 36 mW more than the half-size on
 
 ## Records after the fix
 
-`make trim-mismatch` was run on three constructions, each at all five corners with 20 samples and one run without mismatch, both ranges. Each took 40 to 45 minutes with five to seven jobs (`TRIM_JOBS=5` to `7`), from a copy of the tree at its commit.
+`make trim-mismatch` was run on four constructions, each at all five corners with 20 samples and one run without mismatch, both ranges, from a copy of the tree at its commit. The first three took 40 to 45 minutes each with five to seven jobs (`TRIM_JOBS=5` to `7`).
 
 The first is the full-size replica and the PTAT share from two diode units, with the high-range units still switched at their gates (commit 12c9949):
 
@@ -93,7 +93,7 @@ The first is the full-size replica and the PTAT share from two diode units, with
 | ff_0c | 4.49% | sample 7, low range | -3.99% | -4.49% | 0 | 1 to 2 |
 | ff_85c | 4.03% | sample 15, low range | -3.80% | +4.03% | 0 | 3 to 4 |
 
-The second adds the drain steering of the high-range units (commit 3846259), which is the circuit as it stands. Its new devices in every bias_out change the order of the mismatch draws, so its samples are new ones:
+The second adds the drain steering of the high-range units (commit 3846259). Its new devices in every bias_out change the order of the mismatch draws, so its samples are new ones:
 
 | corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The second adds the drain steering of the high-range units (commit 3846259), whi
 | ff_0c | 3.93% | sample 12, low range | -3.52% | -3.93% | 0 | 1 to 3 |
 | ff_85c | 6.04% | sample 19, low range | +5.03% | +6.04% | 1 | 3 to 5 |
 
-So the circuit as it stands misses 6% at ff_85c by 0.04 points, on one of 160 values, and holds at the other four corners. The summary of this run is kept in doc/records/trim_mismatch.txt.
+So that circuit missed 6% at ff_85c by 0.04 points, on one of 160 values, and held at the other four corners.
 
 In the failing sample the search ended at code 4, as without mismatch, with the replica 2.9% above its target. The residual was +0.63%, so the replica sat above the comparator's resistive trip point, which only the comparator's own offset can do (about 3 mV on the 0.5 V sense drop). The target term added 0.47 points over its value without mismatch, the cells' gain 0.47 points over the replica's, and the low-range share 0.84 points. Over the 100 samples of the second record, the residual was positive in 8 and reached +0.74%, so the comparator's offset is near 0.3% at one sigma, about twice what its first-stage sizing was chosen for. The kit's figures give 0.9 mV for the input pair and 1.0 mV for its PMOS load, 1.35 mV together or 0.27% of the sense drop, where the sizing counted 0.7 mV.
 
@@ -138,6 +138,37 @@ The third construction sized the comparator's input pair and load for 0.5 mV of 
 Every value of the 800 was inside 6%. The search ended above the trip point in 2 of the 100 samples, by 0.17% at most, and the failing sample of the second record ended one code lower (3), with its tails between -1.06% and +2.19%. But in the CI run of that circuit (commit c6aa23b) the kick bench found no operating point at ff_85c in the high range: with enable low, the comparator's larger first stage left its internal nodes without a defined level, and gmin stepping, source stepping and the transient operating point all failed (see the note on the comparator's operating point). That construction was taken back, so the circuit as it stands is the second, and the row trim_mismatch_corners stays on the pending list after three recorded constructions. The comparator sized for its offset, with its first-stage nodes held while enable is low, is the next step.
 
 What remains at ff_85c besides the comparator is the quantisation. One LSB is 4.1% there, and the run without mismatch ends 0.77% under the trip point, close to the top of its LSB, so the samples sit high, and the low range adds its own offset of +0.56%, the largest of the five corners (+0.32% at ss_85c and -0.45% at ss_0c). A low-range share whose temperature slope cancels those two, and more PTAT diode units (four against 64 did not converge at ss_85c), would add margin.
+
+### The DAC with half its degeneration PTAT
+
+The fourth construction is the circuit as it stands (commit d956c2b), with the comparator of the second: the trim path's headroom, the supply feed-forward and the bandgap ready trip since the second, and the DAC with half of each unit's degeneration PTAT. It ran as `make trim-mismatch TRIM_CORNERS=CORNER TRIM_JOBS=2`, one copy of the tree a corner, all five side by side, in about two hours. The DAC's resistors and switches have new sizes, so the same seeds give them new values, and the untrimmed current of each sample, and with it where the search ends inside the last LSB, moves:
+
+| corner | worst of 160 | where | high range worst | low range worst | over 6% | codes |
+|---|---|---|---|---|---|---|
+| tt | 4.29% | sample 2, low range | -3.44% | -4.29% | 0 | 5 to 6 |
+| ss_0c | 3.49% | sample 5, low range | -2.89% | -3.49% | 0 | 9 to 10 |
+| ss_85c | 3.70% | sample 6, low range | -2.99% | +3.70% | 0 | 9 to 11 |
+| ff_0c | 5.10% | sample 2, low range | -4.13% | -5.10% | 0 | 2 to 3 |
+| ff_85c | 3.66% | sample 19, high range | -3.66% | +3.50% | 0 | 1 to 3 |
+
+Every value holds 6%, and the worst of the 800 falls from 6.04 to 5.10%. At ff_0c the worst rose from 3.93%, which sits at the 96th percentile of the yield budget below at that corner (its 95th is 5.04%), so that set is a high draw, while tt, ss_0c, ss_85c and ff_85c sit lower than in the second record. The DAC's own mismatch is common to every cell and the replica and is trimmed out, so the change moves no term of the loop. At ff_0c, whose LSB of 4.24% is the largest, the terms were:
+
+| term | without mismatch | mean of 20 samples | shift | one sigma | 95% interval of sigma |
+|---|---|---|---|---|---|
+| PA cells, mean of the four (pair and mirror) | +2.03% | +1.83% | -0.20% | 0.37% | 0.28 to 0.54% |
+| replica (pair and mirror) | +2.01% | +2.13% | +0.13% | 0.40% | 0.30 to 0.58% |
+| PMOS outputs, cells against replica | +0.01% | +0.03% | +0.02% | 0.05% | 0.04 to 0.08% |
+| target mirror and half-unit leg | +1.63% | +1.62% | -0.01% | 0.13% | 0.10 to 0.19% |
+| sense units against the target unit | +0.00% | +0.01% | +0.01% | 0.11% | 0.08 to 0.16% |
+| search residual (quantisation, comparator offset) | -1.49% | -2.13% | -0.64% | 1.30% | 0.99 to 1.89% |
+| replica tail against its collectors | +0.17% | +0.17% | -0.00% | 0.00% | 0.00 to 0.00% |
+| low-range share (8 units and PTAT) | +13.93% | +14.24% | +0.31% | 0.52% | 0.39 to 0.75% |
+| cells' gain at the low-range current | -12.08% | -12.07% | +0.01% | 0.25% | 0.19 to 0.36% |
+| high-range tail, mean of the four | +0.31% | -0.65% | -0.96% | 1.62% | 1.23 to 2.36% |
+| low-range tail, mean of the four | +0.47% | -0.19% | -0.67% | 1.98% | 1.50 to 2.89% |
+| each cell against the mean of its four | | | | 0.62% | 0.52 to 0.75% |
+
+The runs without mismatch end at codes 6, 10, 10, 3 and 3, one LSB is 3.68, 3.14, 3.07, 4.24 and 4.27% of the tail, and the tails move -0.14 to +0.54% at the trimmed code from 2.375 to 2.625 V. The summary of this run is kept in doc/records/trim_mismatch.txt.
 
 ## Earlier records
 
@@ -175,7 +206,7 @@ The errors sit on the tail error of the corner's run without mismatch (mean of t
 
 ### Inputs at each corner
 
-The error terms are measured only at ff_85c on the circuit as it stands (the table of the second record's terms). Those at ss_85c in "Contributions at the hot corners" are of the half-size replica and the one-diode PTAT share before the fix, so they are not used. The other four corners carry the terms of ff_85c, with their own LSB and their own errors without mismatch. A carried residual keeps the 0.36% beyond the quantisation but not the -0.51% shift, because that shift only says where the run without mismatch at ff_85c ended in its last LSB. So at the carried corners the mean is uncertain by up to half an LSB. The replica's collector ratio is not in the table and is held at zero, as "Contributions at the hot corners" found it negligible.
+The error terms are measured only at ff_85c on the circuit of 3846259 (the table of the second record's terms). Those at ss_85c in "Contributions at the hot corners" are of the half-size replica and the one-diode PTAT share before the fix, so they are not used. The other four corners carry the terms of ff_85c, with their own LSB and their own errors without mismatch. A carried residual keeps the 0.36% beyond the quantisation but not the -0.51% shift, because that shift only says where the run without mismatch at ff_85c ended in its last LSB. So at the carried corners the mean is uncertain by up to half an LSB. The replica's collector ratio is not in the table and is held at zero, as "Contributions at the hot corners" found it negligible.
 
 | corner | one LSB | errors without mismatch (high, low) | error terms |
 |---|---|---|---|
@@ -197,7 +228,7 @@ One LSB is from the table of one LSB above (the same codes as the second record'
 | ff_0c | 3.99% | 5.04% | 5.54% | 0.24% |
 | ff_85c | 4.79% | 6.01% | 6.60% | 5.13% |
 
-So on the circuit as it stands, a new set of 20 samples at ff_85c misses 6% about one time in twenty, and at ss_0c one time in forty, where the low range's -1.55% without mismatch uses up part of the margin.
+So on the circuit of 3846259, a new set of 20 samples at ff_85c misses 6% about one time in twenty, and at ss_0c one time in forty, where the low range's -1.55% without mismatch uses up part of the margin.
 
 ### Against the records
 
@@ -206,18 +237,19 @@ Each record's worst of 160 with its percentile in the budget (the share of the b
 | construction | commit | tt | ss_0c | ss_85c | ff_0c | ff_85c |
 |---|---|---|---|---|---|---|
 | full replica, units switched at their gates | 12c9949 | 4.15% (78) | 3.61% (4) | 4.72% (96) | 4.49% (81) | 4.03% (11) |
-| full replica, drain steering (as it stands) | 3846259 | 4.55% (91) | 4.85% (66) | 4.04% (79) | 3.93% (46) | 6.04% (95) |
+| full replica, drain steering | 3846259 | 4.55% (91) | 4.85% (66) | 4.04% (79) | 3.93% (46) | 6.04% (95) |
+| DAC with half its degeneration PTAT (as it stands) | d956c2b | 4.29% (84) | 3.49% (2) | 3.70% (59) | 5.10% (96) | 3.66% (3) |
 | comparator sized for 0.5 mV | b701421 | 4.55% (91) | 4.85% (66) | 4.04% (79) | 3.93% (46) | 3.79% (5) |
 | half-size replica, bias split into blocks | e8d4379 | | | 4.03% (78) | | 5.54% (85) |
 | half-size replica, 8 of 18 units and a PTAT share | 301e43b | 5.69% (99.7) | | 6.66% (100) | | 7.85% (100) |
 | half-size replica, 10 of 18 units, no iref leak | d5f09db | 4.00% (71) | | 7.80% (100) | | |
 | half-size replica, 10 of 18 units, schematic PA cell | f29deea | 4.48% (90) | | 7.50% (100) | | 6.05% (95) |
 
-Only the first two rows are independent tests of the budget, ten sets in all. The third shares the second's draws and has a smaller comparator offset than the budget holds. The last four are older circuits that the budget does not describe. The two with 10 of 18 units carry the low range's systematic error of about 3% at the hot corners, and the two with 8 units carry the half-size replica's 0.61% offset against the cells at ff_85c and its wider replica and PTAT-share spreads. Their percentiles say nothing about the budget, and the high ones are expected.
+The DAC row is a circuit whose LSBs differ from the budget's (3.14 to 4.27% against 2.89 to 4.38%), so its percentiles are a rough guide only. Of the rest, only the first two rows are independent tests of the budget, ten sets in all. The third shares the second's draws and has a smaller comparator offset than the budget holds. The last four are older circuits that the budget does not describe. The two with 10 of 18 units carry the low range's systematic error of about 3% at the hot corners, and the two with 8 units carry the half-size replica's 0.61% offset against the cells at ff_85c and its wider replica and PTAT-share spreads. Their percentiles say nothing about the budget, and the high ones are expected.
 
 The ten sets sit higher than the budget predicts. Two of them are above its 95th percentile (ss_85c in the first record, ff_85c in the second) where one in two is expected, seven of ten are above the 66th, and their mean percentile is 65 against 50. By chance, two or more of ten above the 95th percentile happen 9% of the time, so this is not proof on its own, but the budget must be read as optimistic, not as a bound.
 
-The likeliest underestimated term is the replica. Its 0.38% at ff_85c comes from 20 samples, with a 95% interval of 0.29 to 0.56%, while the first record gave 0.69 to 0.79% for the same full-size cell and each PA cell's own part is 0.60% (0.51 to 0.73%). With 0.75% for the replica at every corner (the same command on the budget with that one figure changed), the ten sets fall at a mean percentile of 51 and none above the 95th, and the sets over 6% rise to 12.6% at ff_85c and 7.3% at ss_0c. The second candidate is the independence of the terms. The budget's spread of the high-range tail, mean of the four, is 1.38% at ff_85c, while the 20 samples gave 1.76% (1.34 to 2.57%), so the terms may add partly in phase. The third is a part of the low-range share that differs from cell to cell, which is not measured. Before the budget is used to argue a yield, these three should be checked on more samples of the circuit as it stands. No circuit was changed for this section.
+The likeliest underestimated term is the replica. Its 0.38% at ff_85c comes from 20 samples, with a 95% interval of 0.29 to 0.56%, while the first record gave 0.69 to 0.79% for the same full-size cell and each PA cell's own part is 0.60% (0.51 to 0.73%). With 0.75% for the replica at every corner (the same command on the budget with that one figure changed), the ten sets fall at a mean percentile of 51 and none above the 95th, and the sets over 6% rise to 12.6% at ff_85c and 7.3% at ss_0c. The second candidate is the independence of the terms. The budget's spread of the high-range tail, mean of the four, is 1.38% at ff_85c, while the 20 samples gave 1.76% (1.34 to 2.57%), so the terms may add partly in phase. The third is a part of the low-range share that differs from cell to cell, which is not measured. Before the budget is used to argue a yield, these three should be checked on more samples. No circuit was changed for this section.
 
 meas/trim_terms.py also gives the 95% interval of every sigma it prints, from the chi-square distribution with N - 1 degrees of freedom for a term over N samples and 3N for each cell's own part.
 

@@ -30,15 +30,15 @@ Every npn of bias_core, trim_dac, ptat and target runs with selft=1e-6. None of 
 
 The DAC reference is one diode-connected npn13G2 fed by the four core copies, over 61 mV of rppd, and its base is the DAC's base line. It had an emitter-follower beta helper, whose VBE put the core copies' knee at 2.1 to 2.35 V (see the note on the trim path's headroom). Every DAC unit is one npn13G2 over 0.14 V of rppd at about a fifteenth of the reference's density, so it sits Vt ln 15 (70 mV) lower in VBE. Half of each unit's degeneration is therefore PTAT. The core current falls 0.2%/K and the PA mirror's gain 0.02%/K, and the PTAT half cancels both, so at a fixed code the tails move less than 1.5% over 0 to 85 C and the code that a search finds holds wherever the die sits afterwards. With a quarter PTAT the tails fell about 10% from 0 to 85 C at a fixed code (see the note on the code held across temperature).
 
-The DAC output is 24 fixed units plus coded legs of 1, 2, 4 and 8 units on code0 to code3, each with its own lv NMOS switch in its emitter (W = 2 um, under 3 mV). The current into the distribution diode is (24 + code)/30 of its current at code 6, 203 uA at the target. One LSB is a thirtieth of the core current, so its share of the tail follows the core across the corners. The DC trim deck measures it at the final code from the replica's step to the neighbouring code:
+The DAC output is 24 fixed units plus coded legs of 1, 2, 4 and 8 units on code0 to code3, each with its own lv NMOS switch in its emitter (W = 2 um, under 3 mV). The current into the distribution diode is (24 + code)/30 of its current at code 6, 203 uA at the target. One LSB is a thirtieth of the core current, so its share of the tail follows the core across the corners. The DC trim deck measures it at the final code from the replica's step to the neighbouring code (its runs without mismatch at d956c2b):
 
 | corner | code | one LSB |
 |---|---|---|
 | tt | 6 | 3.68% |
-| ss_0c | 9 | 3.20% |
-| ss_85c | 12 | 2.89% |
-| ff_0c | 2 | 4.38% |
-| ff_85c | 4 | 4.11% |
+| ss_0c | 10 | 3.14% |
+| ss_85c | 10 | 3.07% |
+| ff_0c | 3 | 4.24% |
+| ff_85c | 3 | 4.27% |
 
 A half-unit leg, one npn with 2.28 units of emitter resistance on the same base line, sinks into the target mirror's output below its cascode. It raises the comparator threshold by half an LSB of the DAC itself, so the residual after the search is centred at every corner.
 
@@ -98,17 +98,17 @@ The comparator also holds the enable level shifter: an lv inverter on vdig and a
 
 ## Results
 
-All figures are from the DC trim deck (benches/trim_dc.sp), which holds the bias, the replica, the comparator and four extracted pa_core at their operating points and runs the search in its control block. Without mismatch, at commit 3846259 (`signoff sim corners/trim_mismatch.toml trimdc --corner CORNER --samples 0`, the runs without mismatch of `make trim-mismatch`):
+All figures are from the DC trim deck (benches/trim_dc.sp), which holds the bias, the replica, the comparator and four extracted pa_core at their operating points and runs the search in its control block. Without mismatch, at commit d956c2b (the runs without mismatch of `make trim-mismatch`, `signoff sim corners/trim_mismatch.toml trimdc --corner CORNER --samples 0`):
 
 | corner | code | untrimmed at code 6 | replica | high range after trim | low range after trim |
 |---|---|---|---|---|---|
-| tt | 6 | +0.27% | +0.20% | +0.27% | +0.06% |
-| ss_0c | 9 | -10.75% | -1.21% | -1.11% | -1.55% |
-| ss_85c | 12 | -17.56% | -0.07% | +0.11% | +0.43% |
-| ff_0c | 2 | +17.18% | -0.39% | -0.32% | -0.16% |
-| ff_85c | 4 | +9.50% | +1.20% | +1.28% | +1.84% |
+| tt | 6 | +0.60% | +0.58% | +0.60% | +0.40% |
+| ss_0c | 10 | -12.35% | +0.26% | +0.28% | -0.19% |
+| ss_85c | 10 | -12.27% | +0.11% | +0.13% | +0.47% |
+| ff_0c | 3 | +13.02% | +0.28% | +0.31% | +0.47% |
+| ff_85c | 3 | +14.37% | +1.58% | +1.60% | +2.19% |
 
-These runs predate the supply feed-forward, the plain-diode DAC reference and the shorter distribution rppd. On the circuit as it stands the codes at 2.375 V are 6, 9, 12, 2 and 5 (`make trim-supply` at c9edcac, see the description of the trim across the supply), so ff_85c moved up one code, and the system bench's untrimmed and trimmed figures are in the README's results. Every corner ends between codes 1 and 14, as the trim_window row asks. The low range sits within 0.56% of the high range at every corner. The runs with mismatch, the error terms of the loop and their spread are in the description of the trim with mismatch.
+The untrimmed current differs by under 1.4 points between 0 and 85 C at each process corner, so the search ends at the same code at both ends of the range, and every corner ends between codes 1 and 14, as the trim_window row asks. The low range sits within 0.6% of the high range at every corner. The runs with mismatch, the error terms of the loop and their spread are in the description of the trim with mismatch.
 
 The startup bench ramps vcc in 1 us and in 100 us into the bias level with diode loads on every output. At commit 3846259 (`signoff sim signoff/eband_pa.toml startup --corner C --samples 0`) every output settled with its ramp, settle_us 0.019 us at ss_0c and 0 at ff_85c, and ready rose 1.24 us into the fast ramp at ss_0c and 0.86 us at ff_85c. CI runs it at every corner.
 
