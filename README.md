@@ -21,7 +21,7 @@ The splitter and the combiner are each three single-loop transformer 2-way combi
 
 ## Results
 
-The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 52dcb68, on 2026-12-22. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the same run, gives the margins, the curves and the figures beside the rows.
+The table below was written by doc/results_table.py from build/signoff/eband_pa/spec/values.csv of the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit 52dcb68, on 2026-12-22. The verdict of that run was SIGNOFF PASS for the whole amplifier (every row met at every corner, the four planted faults caught) and SIGNOFF PASS for the drawn PA cell alone (signoff/pa_core.toml: DRC clean, LVS match, its tail row met, its planted layout fault caught). Every bench that holds a PA cell simulates the cell's extracted netlist (Magic, capacitance only) and the schematic of every other block, which signoff reports as "schematic". The replica is a fifth extracted PA cell. "tt" is the worst value at the typical corner, including its mismatch samples and its 0 and 85 C runs where a row asks for them, and "worst" is over all five corners. Rows marked "own" are the project's own rows in signoff/eband_pa.toml. doc/datasheet.md, written by doc/datasheet.py from the CI run of d18441a, whose values.csv is the same line for line, gives the margins, the curves and the figures beside the rows.
 
 | row | limit | unit | tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
@@ -67,23 +67,23 @@ Ready rises once vcc at the die passes 2.254 to 2.295 V over the corners and fal
 
 Two model rows have little margin. op1db_low is 2.06 dBm at ss_85c against 2 dBm, and the model's branch 1-dB point is 0.95 dB below the transistor branch's at ff_85c against the 1 dB of model_agreement, which compares the high range. The low-range figure is pessimistic: the model's low-range branch 1-dB point lies 0.9 to 1.3 dB below the transistor branch's at every corner (printed as branch_error_low_db, which gates nothing), because the branch compresses early in that range and then keeps gaining output (see the model's description). The flow's DRC count (flow_route) leaves out the kit's density rules. They are judged on the whole chip after its fill, and a block of logic alone fails each of them once (doc/blocks/logic.md). make trim-mismatch at d956c2b, 20 mismatch samples at each of the five corners in both ranges, keeps all 800 tail values inside 6%, worst 5.10% at ff_0c and 4.29% at tt (doc/trim_mismatch.md).
 
-Time of one run of each bench, read from the file times of each run folder in that CI run, with every core busy and the DC trim runs of make trim-mismatch beside it (for the model bench, the CPU time that it prints):
+Time of one run of each bench, read from the file times of each run folder in the CI run of d18441a (the same circuit, benches and figures as 52dcb68, its values.csv the same line for line), with every core busy and nothing else running (for the model bench, the CPU time that it prints):
 
 | bench | time a run | runs in `signoff run` |
 |---|---|---|
-| system | 190 to 340 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
-| sparam | 339 to 674 s | 10 |
-| kick | 461 to 697 s | 10 |
-| hold | 288 to 618 s | 6 (4 corners, tt at 0 and 85 C) |
-| branch | 99 to 131 s | 5 |
+| system | 111 to 136 s | 27 (5 corners, 20 mismatch samples, tt at 0 and 85 C) |
+| sparam | 139 to 317 s | 10 |
+| kick | 254 to 423 s | 10 |
+| hold | 166 to 389 s | 6 (4 corners, tt at 0 and 85 C) |
+| branch | 54 to 71 s | 5 |
 | model | from its own run folders, not read for this table | 5, and 5 more for the planted combiner fault |
-| startup | 30 to 37 s | 5 |
+| startup | 17 to 21 s | 5 |
 | logic | not read for this table | 1, and 2 more for the planted logic faults |
 | flow | not read for this table | 1 |
 | combiner | under 1 s | 5, and 5 more for the planted fault |
 | pa_core (its own configuration) | not read for this table | 3, and the planted layout fault |
 
-The whole `.ci/run` took 49.9 minutes on 8 cores and 215.3 minutes of CPU (user plus system, /usr/bin/time), with four to ten ngspice runs of make trim-mismatch beside it for most of its time, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). The CI run of d6ecd8e, before the hold bench and the kick bench's solver, took 38.9 minutes and 272.9 CPU-minutes with nothing else running, and the host's speed has moved these figures by about a quarter from run to run. The S-parameter bench's operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
+The whole `.ci/run` of d18441a took 27.1 minutes on 8 cores and 188.5 minutes of CPU (user plus system, /usr/bin/time) with nothing else running, over the 25 minutes and 150 CPU-minutes that CI aims at, which stands on the pending list (ci_time). That of 52dcb68 took 49.9 minutes and 215.3 CPU-minutes with the runs of make trim-mismatch beside it, and that of d6ecd8e, before the hold bench and the kick bench's solver, 38.9 minutes and 272.9 CPU-minutes, so the host's speed moves these figures a good deal from run to run. The kick bench's ten runs add up to 52 minutes by their file times on the default solver. The S-parameter bench's operating points run plain Newton before gmin stepping, because the ready detector's hysteresis loop folds the solution along the stepping at ss_85c (see the note on that operating point, which also gives three detectors that gmin stepping can follow and why none is on main yet). The bench clock of the system bench is a tanh of a sine, whose smooth edges cut the run's time points by 15% at tt (see the note on where CI's time goes, which also measures the savings that were tried and taken back).
 
 ## Pins
 

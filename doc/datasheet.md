@@ -4,7 +4,7 @@
 
 A differential, transformer-combined power amplifier for 81 to 86 GHz on IHP SG13G2. A single-ended 50 ohm input is split four ways, amplified by four branches of a cascode driver and a cascode PA cell on npn13G2, and combined into a single-ended 50 ohm output. The PA tails are trimmed at power-up by a 4-bit successive-approximation search against a reference current, and a range pin halves them for a low output range. The replica that the search compares is itself a PA cell.
 
-Every figure below comes from the CI run of commit 52dcb68 (bash .ci/run on a clean clone, empty HOME, 2026-12-22), written by doc/datasheet.py at the commit that holds this file. "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
+Every figure below comes from the CI run of commit d18441a (bash .ci/run on a clean clone, empty HOME, 2026-12-22). "schematic, extracted PA cell" means the netlist of every block is its hand-written schematic except pa_core, whose drawn layout is extracted (Magic, capacitance only). "model" means the real-number SystemVerilog model, whose parameters the model bench takes from short transistor runs at the same corner.
 
 ## Pins
 
@@ -195,5 +195,5 @@ third_range           not built: the third, low-current range (a second range pi
 combiner_layout       not built: the drawn output combiner (T4 to T6, their resonators and routes, with its own configuration)
 
 # CI run time
-ci_time               the CI run of 52dcb68 on a clean clone took 215.3 minutes of CPU and 49.9 minutes on 8 cores, with four to ten ngspice runs of make trim-mismatch beside it for most of that time (d6ecd8e, before the hold bench and the kick bench's default solver: 272.9 and 38.9 with nothing else running; a68a1b9: 278.0 and 40.3; 2efcd5b: 232.5 and 32.6), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range. By the file times of its run folders the system bench's 27 runs add up to 113 minutes, the kick bench's ten to 95 (461 to 697 s a run on the default solver, against 77 to 162 s on KLU in the run of d6ecd8e; KLU lost two of its ten operating points with the DAC of d956c2b), the S-parameter bench's ten to 86 (339 to 674 s a run) and the hold bench's six to 50. The S-parameter deck's operating points run plain Newton first since the bandgap ready detector's hysteresis folds the solution along gmin stepping at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; three ready detectors that gmin stepping can follow (doc/notes/sparam-ready-detector-op.md), the first two of which gave the S-parameter deck noopiter at 45 to 146 s a run (the third was not run on it), but each lost another bench's run (the kick deck's operating point at ss_85c, or the startup bench's runs on the kit's npn thermal NaN), so none is on main; one DC sweep over all 16 codes in place of the search's four operating points, no faster at ss_0c (1,218 against 1,189 s for both ranges side by side) and not kept; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
+ci_time               the CI run of d18441a on a clean clone took 188.5 minutes of CPU and 27.1 minutes on 8 cores with nothing else running (52dcb68, the same circuit: 215.3 and 49.9 with make trim-mismatch beside it; d6ecd8e, before the hold bench and the kick bench's default solver: 272.9 and 38.9), against the 150 CPU-minutes and 25 minutes that CI aims at before the third range. By the file times of the run folders of d18441a the system bench's 27 runs add up to 55 minutes, the kick bench's ten to 52 (254 to 423 s a run on the default solver, against 77 to 162 s on KLU in the run of d6ecd8e; KLU lost two of its ten operating points with the DAC of d956c2b), the S-parameter bench's ten to 37 and the hold bench's six to 30. The S-parameter deck's operating points run plain Newton first since the bandgap ready detector's hysteresis folds the solution along gmin stepping at ss_85c. Savings measured (doc/notes/ci-time-profile.md): the smooth bench clock, kept (system 279.2 to 266.7 s at tt); KLU with a gmin factor of 100 in the S-parameter deck (82 to 24 s) and 30 in the kick deck (128 to 90 s), both taken back because they lost operating points on the new bias; three ready detectors that gmin stepping can follow (doc/notes/sparam-ready-detector-op.md), the first two of which gave the S-parameter deck noopiter at 45 to 146 s a run (the third was not run on it), but each lost another bench's run (the kick deck's operating point at ss_85c, or the startup bench's runs on the kit's npn thermal NaN), so none is on main; one DC sweep over all 16 codes in place of the search's four operating points, no faster at ss_0c (1,218 against 1,189 s for both ranges side by side) and not kept; the 20 mismatch samples stopped before the tone would save 16.3% a run (about 14.6 CPU-minutes), which needs the lock keeper, since the row is locked
 ```
