@@ -42,7 +42,7 @@ ikbias 0 xdut.xbias.xcore.na pulse(0 20u 30n 0.5n 0.5n 2n 1)
 * Trapezoidal integration adds no damping of its own to a ring-down. With gear the RF run
 * also stopped at ss_85c in the low range, at the T4 kick.
 * The default solver, because on KLU whether the operating point is found moved with any change
-* of the netlist, and a run takes about three times as long.
+* of the netlist. A run takes about three times as long as on KLU.
 .options method=trap reltol=1e-4
 
 .control

@@ -6,17 +6,17 @@
 * DAC reference, one unit at 15 times the density of a DAC unit
 * The DAC units sit Vt ln 15 (70 mV) below it in VBE, so half of their 0.14 V of
 * degeneration is PTAT. That half cancels the core's fall of 0.2%/K and the PA mirror's
-* 0.02%/K, so at a fixed code the tails move under 1.5% over 0 to 85 C.
+* 0.02%/K, so at a fixed code the tails move under 2% over 0 to 85 C.
 * The reference is a plain diode. A beta helper stacked its VBE on nr and put the core
 * copies' knee at 2.1 to 2.35 V; the 40 units' base current (0.3% of the feed) is trimmed out.
 xqr1 nr nr er1 gnd npn13G2 Nx=1 selft=1e-6
-xrr1 er1 gnd gnd rppd w=2u l=4.35u ; 61 mV at 102 uA, the core's share of the degeneration
+xrr1 er1 gnd gnd rppd w=2u l=4.35u ; 62 mV at 105 uA at tt, the core's share of the degeneration
 xcnr nr gnd cap_cmim w=8u l=8u
 cwnr nr gnd 100f ; base line along the DAC
 
 * DAC fixed part, 24 units
-* With the PTAT share the codes at the five corners spread over about 10 LSB. 24 fixed
-* units put them between 2 and 12, inside the window with a code to spare at each end.
+* The codes at the five corners spread over about 7 LSB. 24 fixed units put them
+* between 3 and 10, inside the window with a code to spare at each end.
 xqa1 dacout nr ea1 gnd npn13G2 Nx=1 selft=1e-6
 xra1 ea1 gnd gnd rppd w=0.5u l=40u ; 20.7k, 0.14 V at 6.8 uA, for code 6 at tt
 xqa2 dacout nr ea2 gnd npn13G2 Nx=1 selft=1e-6

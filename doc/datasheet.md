@@ -188,7 +188,7 @@ The pending list of the project when this datasheet was written:
 vce_peak          1.82 V at ff_0c, 1.70 V at tt and 1.63 V at ss_85c on the PA cascode devices at the 1-dB step, with the extracted PA cell and the re-tuned pa_match, against 1.6 V (CI run of c0ec23e); the binding compression row, 5.96 dBm at ss_85c, was not traded for it
 
 # Records run on a circuit that has changed since
-records_before_dac    make trim-supply (doc/trim_supply.md, c9edcac), make slow-ramp and make power-up (doc/recorded_runs.md, e951951), make trim-crossed and make crossed (doc/corners.md) and make ready-mismatch (the note on the ready trip, d74b1a8) ran before the DAC's PTAT share (d956c2b) and have not been run on it; the DAC changed the codes at ss and ff (10 and 3 at both temperatures) and lowered the DAC reference's node by about 0.18 V, which only adds headroom
+records_before_dac    make trim-supply (doc/trim_supply.md, c9edcac), make slow-ramp and make power-up (doc/recorded_runs.md, e951951), make trim-crossed and make crossed (doc/corners.md) and make ready-mismatch (the note on the ready trip, d74b1a8) ran before the DAC's PTAT share (d956c2b) and have not been run on it; the DAC changed the codes at ss and ff (10 and 3 at both temperatures) and the DAC reference's node, so each of them must run again
 
 # Parts of the specification's later work not built yet
 third_range           not built: the third, low-current range (a second range pin, its PMOS count and PTAT share, its own rows)

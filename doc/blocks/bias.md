@@ -28,7 +28,7 @@ Every npn of bias_core, trim_dac, ptat and target runs with selft=1e-6. None of 
 
 ## DAC
 
-The DAC reference is one diode-connected npn13G2 fed by the four core copies, over 61 mV of rppd, and its base is the DAC's base line. It had an emitter-follower beta helper, whose VBE put the core copies' knee at 2.1 to 2.35 V (see the note on the trim path's headroom). Every DAC unit is one npn13G2 over 0.14 V of rppd at about a fifteenth of the reference's density, so it sits Vt ln 15 (70 mV) lower in VBE. Half of each unit's degeneration is therefore PTAT. The core current falls 0.2%/K and the PA mirror's gain 0.02%/K, and the PTAT half cancels both, so at a fixed code the tails move less than 1.5% over 0 to 85 C and the code that a search finds holds wherever the die sits afterwards. With a quarter PTAT the tails fell about 10% from 0 to 85 C at a fixed code (see the note on the code held across temperature).
+The DAC reference is one diode-connected npn13G2 fed by the four core copies, over 62 mV of rppd, and its base is the DAC's base line. It had an emitter-follower beta helper, whose VBE put the core copies' knee at 2.1 to 2.35 V (see the note on the trim path's headroom). Every DAC unit is one npn13G2 over 0.14 V of rppd at about a fifteenth of the reference's density, so it sits Vt ln 15 (70 mV) lower in VBE. Half of each unit's degeneration is therefore PTAT. The core current falls 0.2%/K and the PA mirror's gain 0.02%/K, and the PTAT half cancels both, so at a fixed code the tails move at most 1.7% over 0 to 85 C (ff, low range, in the runs without mismatch at d956c2b below) and the code that a search finds holds wherever the die sits afterwards. With a quarter PTAT the tails fell about 10% from 0 to 85 C at a fixed code (see the note on the code held across temperature).
 
 The DAC output is 24 fixed units plus coded legs of 1, 2, 4 and 8 units on code0 to code3, each with its own lv NMOS switch in its emitter (W = 2 um, under 3 mV). The current into the distribution diode is (24 + code)/30 of its current at code 6, 203 uA at the target. One LSB is a thirtieth of the core current, so its share of the tail follows the core across the corners. The DC trim deck measures it at the final code from the replica's step to the neighbouring code (its runs without mismatch at d956c2b):
 

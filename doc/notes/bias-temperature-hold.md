@@ -18,7 +18,7 @@ At a fixed code the bias current fell about 0.1%/K. The VBE/rppd core falls 0.2%
 
 ## Fix
 
-The reference's emitter resistor is a quarter as long (61 mV at 102 uA), so the unit's degeneration is 0.14 V and half of it PTAT, and the units' rppd were cut to 40 um to keep code 6 at tt. The half-unit leg went to 2.28 units of resistance for the smaller degeneration, and the coded legs' switches are twice as wide (under 3 mV). The DAC output now rises slightly with temperature and covers the PA mirror's fall as well.
+The reference's emitter resistor is a quarter as long (62 mV at 105 uA at tt, and 0.139 V across a unit at 6.8 uA, in an operating point of a scratch deck at d18441a that was not committed), so the unit's degeneration is 0.14 V and half of it PTAT, and the units' rppd were cut to 40 um to keep code 6 at tt. The half-unit leg went to 2.28 units of resistance for the smaller degeneration, and the coded legs' switches are twice as wide (under 3 mV). The DAC output now rises slightly with temperature and covers the PA mirror's fall as well.
 
 The share was chosen from the tail of one PA cell at code 6 against temperature (a scratch deck of operating points at 0, 27 and 85 C, not committed, through `signoff sim` on copies of the tree at b25a19e with only trim_dac changed):
 
@@ -42,6 +42,6 @@ The hold bench with the new DAC (`signoff sim signoff/eband_pa.toml hold`, each 
 | ff_0c | 0 C | 3 | 85 C | +1.59% | +2.15% | |
 | ff_85c | 85 C | 3 | 0 C | +0.28% | +0.43% | |
 
-The search now ends at the same code at both ends of 0 to 85 C at every process corner. The DC trim deck without mismatch (`signoff sim corners/trim_mismatch.toml trimdc --samples 0`, the same copy) ends at codes 6, 10, 10, 3 and 3 at tt, ss_0c, ss_85c, ff_0c and ff_85c, against 6, 9, 12, 2 and 5 before.
+The search now ends at the same code at both ends of 0 to 85 C at every process corner. At that fixed code the tails move from 0 to 85 C by -0.15 (high) and +0.66 points (low) at ss and by +1.29 and +1.72 points at ff (the runs without mismatch of make trim-mismatch at d956c2b), and by +1.08 and +1.66 points at tt (the system bench's runs at 0 and 85 C in the CI run of 52dcb68). The DC trim deck without mismatch (`signoff sim corners/trim_mismatch.toml trimdc --samples 0`, the same copy) ends at codes 6, 10, 10, 3 and 3 at tt, ss_0c, ss_85c, ff_0c and ff_85c, against 6, 9, 12, 2 and 5 before.
 
 The DAC's own mismatch is common to every cell and the replica, so the trim removes it. The smaller degeneration makes one unit's current spread about twice as much, which only moves the size of single code steps by a few percent of an LSB.
